@@ -1,0 +1,44 @@
+PHALF thd bench, 100 kHz at 0.6 Vppd
+*------------------------------------------------------------------------------
+* thd.sp  harmonic distortion at full scale, integrator 1 swing
+*------------------------------------------------------------------------------
+.include spice/phalf.sp
+.include spice/phalf_bias.sp
+.include spice/phalf_phases.sp
+.include spice/phalf_integrator1.sp
+.include spice/phalf_integrator2.sp
+.include spice/phalf_ota.sp
+.include spice/phalf_cmfb.sp
+
+*------------------------------------------------------------------------------
+* Supply, bias current and clock
+*------------------------------------------------------------------------------
+.param tramp=1u tclk=100n vtone=0 ftone=300k
+.include bench/sources.inc
+
+*------------------------------------------------------------------------------
+* Input, 0.3 Vppd per side around 0.6 V, 1 kOhm per side
+*------------------------------------------------------------------------------
+VINP inps 0 SIN(0.6 150m 100k)
+VINN inns 0 SIN(0.6 -150m 100k)
+RINP inps inp 1k
+RINN inns inn 1k
+
+XDUT vdd 0 inp inn outp outn clk ibias phalf
+CLP outp 0 1p
+CLN outn 0 1p
+
+.save v(outp) v(outn) v(inps) v(inns) v(vdd) v(xdut.p2) v(xdut.v1p) v(xdut.v1n)
+
+.control
+set wr_singlescale
+set wr_vecnames
+tran 1n 28u
+let p2 = v(xdut.p2)
+let outd = v(outp) - v(outn)
+let ind = v(inps) - v(inns)
+let v1d = v(xdut.v1p) - v(xdut.v1n)
+let vdd = v(vdd)
+wrdata wave.txt p2 outd ind v1d vdd
+.endc
+.end

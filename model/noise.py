@@ -1,0 +1,264 @@
+#------------------------------------------------------------------------------
+# noise.py  output noise estimate from kT/C and OTA .noise
+#------------------------------------------------------------------------------
+import glob
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from model import phalf_model as pm
+
+ROOT = Path(__file__).resolve().parents[1]
+
+
+class SimulationError(Exception):
+    pass
+
+
+#------------------------------------------------------------------------------
+# ngspice runs
+#------------------------------------------------------------------------------
+def spiceinit(folder):
+    """Kit device libraries and one thread, for every run in FOLDER."""
+    osdi = sorted(glob.glob(os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"),
+                                         "ihp-sg13g2", "libs.tech", "ngspice", "osdi", "*.osdi")))
+    if not osdi:
+        raise SimulationError("no OSDI libraries in the kit")
+    lines = ["set num_threads=1", "set ng_nomodcheck"] + [f"osdi {path}" for path in osdi]
+    (Path(folder) / ".spiceinit").write_text("\n".join(lines) + "\n")
+
+
+def run_ngspice(deck, folder, name):
+    """Run DECK in FOLDER as NAME.sp and return its log; any error stops the estimate."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    spiceinit(folder)
+    (folder / f"{name}.sp").write_text(deck)
+    result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
+    log = result.stdout + result.stderr
+    (folder / f"{name}.log").write_text(log)
+    if result.returncode != 0:
+        raise SimulationError(f"ngspice {name} exited with {result.returncode}, see {folder / name}.log")
+    for line in log.splitlines():
+        lowered = line.lower()
+        if re.search(r"\berror\b", lowered) or "timestep too small" in lowered or "stepping failed" in lowered:
+            raise SimulationError(f"ngspice {name}: {line.strip()}")
+        if "transient op" in lowered:
+            raise SimulationError(f"ngspice {name}: the operating point fell back to a transient one")
+    if "Using KLU" in log:
+        raise SimulationError(f"ngspice {name} used KLU, which gives wrong .noise results")
+    return log
+
+
+def printed(log, names):
+    """Values of lines 'name = number' in an ngspice log; each name must be there."""
+    values = {}
+    for name in names:
+        match = re.findall(rf"^\s*{re.escape(name)}\s*=\s*(\S+)", log, re.M | re.I)
+        if not match:
+            raise SimulationError(f"ngspice printed no {name}")
+        try:
+            values[name] = float(match[-1].rstrip(","))
+        except ValueError:
+            raise SimulationError(f"ngspice printed {name} = {match[-1]}, not a number")
+        if not math.isfinite(values[name]):
+            raise SimulationError(f"ngspice printed {name} = {match[-1]}")
+    return values
+
+
+def read_columns(path, count):
+    try:
+        data = np.loadtxt(path, skiprows=1, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise SimulationError(f"cannot read {path}: {error}")
+    if data.shape[0] < 10 or data.shape[1] < count or not np.all(np.isfinite(data)):
+        raise SimulationError(f"{path}: too short, too narrow or not finite")
+    return [data[:, index] for index in range(count)]
+
+
+#------------------------------------------------------------------------------
+# Noise spectrum and its folding
+#------------------------------------------------------------------------------
+NOISE_CONTROL = """
+.control
+noise v({output}) {source} dec 40 1k 100g
+setplot noise1
+set wr_singlescale
+set wr_vecnames
+wrdata {name}_spectrum.txt onoise_spectrum
+setplot noise2
+print onoise_total
+.endc
+.end
+"""
+
+
+def noise_spectrum(body, output, source, folder, name):
+    """Output noise density (V/sqrt(Hz)) against frequency, and ngspice's own total (V rms)."""
+    deck = body + NOISE_CONTROL.format(output=output, source=source, name=name)
+    log = run_ngspice(deck, folder, name)
+    frequency, density = read_columns(Path(folder) / f"{name}_spectrum.txt", 2)
+    if np.any(density <= 0):
+        raise SimulationError(f"{name}: zero or negative noise density")
+    return frequency, density, printed(log, ["onoise_total"])["onoise_total"]
+
+
+def folded_variance(frequency, density, reference):
+    """Wideband density at REFERENCE times (pi/2) times the -3 dB frequency above it.
+
+    Flicker noise is taken off first as K/f, with K the smallest S^2 f a decade
+    and more below REFERENCE, so that its slope is not read as the roll-off.
+    Returns the variance (V^2), the wideband density and the bandwidth.
+    """
+    if not frequency[0] * 10 <= reference < frequency[-1]:
+        raise SimulationError(f"reference {reference:g} Hz outside the spectrum or without a decade below it")
+    power = density ** 2
+    flicker = np.min((power * frequency)[frequency <= reference / 10])
+    wideband = power - flicker / frequency
+
+    level = np.interp(math.log(reference), np.log(frequency), wideband)
+    if not level > 0:
+        raise SimulationError(f"no wideband noise at {reference:g} Hz")
+    above = np.nonzero((frequency > reference) & (wideband < level / 2))[0]
+    if len(above) == 0:
+        raise SimulationError(f"the noise never falls 3 dB below its level at {reference:g} Hz")
+    upper = above[0]
+    lower = upper - 1
+    fraction = (wideband[lower] - level / 2) / (wideband[lower] - wideband[upper])
+    logf = np.log(frequency)
+    bandwidth = math.exp(logf[lower] + fraction * (logf[upper] - logf[lower]))
+    return level * math.pi / 2 * bandwidth, math.sqrt(level), bandwidth
+
+
+#------------------------------------------------------------------------------
+# OTA in each phase
+#------------------------------------------------------------------------------
+OTA_DECK = """PHALF noise, OTA{ota} in P{phase}
+.include {header}
+.include {netlist}
+{bias_include}
+
+VSUP  vdd   0     dc {{vdd}} ac 1
+IBIAS vdd   ibias 10u
+RBIAS vdd   ibias 1meg
+XBIAS vdd 0 ibias pb vcmo vcmi phalf_bias
+XOTA  vdd 0 sn sp outp outn cmc pb phalf_ota
+
+* feedback and summing-node capacitors of the phase, per side
+CFP   sp    outp  {feedback}
+CFN   sn    outn  {feedback}
+CIP   sp    vcmo  {input}
+CIN   sn    vcmo  {input}
+* estimated wire loads of the summing node and the output
+CWSP  sp    0     15f
+CWSN  sn    0     15f
+CLP   outp  0     {load}
+CLN   outn  0     {load}
+
+* Noiseless 100 MOhm DC paths: the summing nodes to VCMI, and the outputs to
+* CMC, which stands in for the sampled CMFB at DC. They open the loop below
+* about 1 kHz, far under the reference frequency of the estimate.
+RDP   sp    vcmi  100meg noisy=0
+RDN   sn    vcmi  100meg noisy=0
+RCP   outp  cmc   100meg noisy=0
+RCN   outn  cmc   100meg noisy=0
+"""
+
+CMFB_LOAD = 0.2e-12    # sensing and refresh capacitors and switch, per side
+
+
+def configurations(capacitors):
+    """Per-side feedback, input and load capacitance of each OTA in each phase."""
+    c = {name: capacitors.mean(name) for name in ("ca", "k1", "k4", "cb", "k5", "k6", "k2")}
+    return {
+        ("1", "2"): dict(feedback=c["ca"], input=c["k1"] + c["k4"], load=CMFB_LOAD + 40e-15),
+        ("1", "1"): dict(feedback=c["ca"], input=1e-18, load=c["k5"] + CMFB_LOAD + 40e-15),
+        ("2", "1"): dict(feedback=c["cb"] + c["k6"], input=c["k5"] + c["k2"], load=1e-12 + CMFB_LOAD + 30e-15),
+        ("2", "2"): dict(feedback=c["cb"], input=c["k2"], load=1e-12 + c["k4"] + CMFB_LOAD + 30e-15),
+    }
+
+
+def ota_noise(capacitors, header, netlist, folder, reference=2e6):
+    """Sampled output variance of each OTA in each phase, with its density and bandwidth."""
+    netlist_text = Path(netlist).read_text()
+    bias = "" if re.search(r"^\s*\.subckt\s+phalf_bias\b", netlist_text, re.M | re.I) \
+        else f".include {ROOT / 'spice' / 'phalf_bias.sp'}"
+    results = {}
+    for (ota, phase), values in configurations(capacitors).items():
+        body = OTA_DECK.format(ota=ota, phase=phase, header=header, netlist=netlist, bias_include=bias,
+                               **{key: f"{value:.6e}" for key, value in values.items()})
+        frequency, density, total = noise_spectrum(body, "outp,outn", "vsup", folder, f"ota{ota}_p{phase}")
+        variance, level, bandwidth = folded_variance(frequency, density, reference)
+        results[(ota, phase)] = dict(variance=variance, density=level, bandwidth=bandwidth, total=total)
+    return results
+
+
+def ota_output_variance(model, parts):
+    """Each OTA's sampled noise weighted by its transfer to the filter output.
+
+    In a hold phase the noise is an error on the voltage that the next branch
+    samples. In a transfer phase only the residual that leaves with the switched
+    plates stays, a fraction 1 - beta_transfer / beta_hold of the output noise.
+    """
+    k = model.coefficients()
+    c = model.capacitors
+    kept1 = c.mean("ca") * (1 - k["beta_transfer1"] / k["beta_hold1"])
+    kept2 = c.mean("cb") * (1 - k["beta_transfer2"] / k["beta_hold2"])
+    weights = {
+        ("1", "2"): kept1 ** 2 * model.noise_gain("q1"),
+        ("1", "1"): model.noise_gain("e1"),
+        ("2", "1"): kept2 ** 2 * model.noise_gain("q2"),
+        ("2", "2"): model.noise_gain("e2"),
+    }
+    return {key: parts[key]["variance"] * weight for key, weight in weights.items()}
+
+
+#------------------------------------------------------------------------------
+# Noise bench
+#------------------------------------------------------------------------------
+def corner_model(header_path, netlist_path):
+    header = Path(header_path).read_text()
+    section, temp = pm.corner_of_header(header)
+    cmim = pm.cmim_model(section, temp)
+    texts = [Path(netlist_path).read_text()]
+    texts += [(ROOT / "spice" / f"{cell}.sp").read_text() for cell in ("phalf_integrator1", "phalf_integrator2")]
+    return pm.read_capacitors(texts, cmim), temp
+
+
+def main():
+    try:
+        header, netlist, folder = (os.environ[name] for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"))
+    except KeyError as error:
+        print(f"noise: error: {error.args[0]} is not set", file=sys.stderr)
+        return 1
+
+    try:
+        capacitors, temp = corner_model(header, netlist)
+        parts = ota_noise(capacitors, header, netlist, Path(folder) / "noise")
+        model = pm.Model(capacitors=capacitors)
+        ktc = model.ktc_variance(temp)
+        weighted = ota_output_variance(model, parts)
+    except (pm.ModelError, SimulationError, OSError) as error:
+        print(f"noise: error: {error}", file=sys.stderr)
+        return 1
+
+    ota = sum(weighted.values())
+    lines = [("noise_uvrms", math.sqrt(ktc + ota) * 1e6), ("ktc_uvrms", math.sqrt(ktc) * 1e6),
+             ("ota_uvrms", math.sqrt(ota) * 1e6)]
+    for (number, phase), part in parts.items():
+        name = f"ota{number}_p{phase}"
+        lines += [(f"{name}_density_nv", part["density"] * 1e9),
+                  (f"{name}_bandwidth_mhz", part["bandwidth"] * 1e-6),
+                  (f"{name}_weighted_uvrms", math.sqrt(weighted[(number, phase)]) * 1e6)]
+    for name, value in lines:
+        print(f"{name} = {value:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,110 @@
+#------------------------------------------------------------------------------
+# test_noise.py  tests of the noise estimate
+#------------------------------------------------------------------------------
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from model import noise  # noqa: E402
+from model import phalf_model as pm  # noqa: E402
+from model.noise import SimulationError  # noqa: E402
+
+MODELS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
+KT = pm.BOLTZMANN * (27 + 273.15)
+
+
+@pytest.fixture
+def header(tmp_path):
+    path = tmp_path / "header.spice"
+    path.write_text(f".lib {MODELS}/cornerMOSlv.lib mos_tt\n.lib {MODELS}/cornerRES.lib res_typ\n"
+                    f".lib {MODELS}/cornerCAP.lib cap_typ\n.temp 27\n.param vdd=1.2\n")
+    return path
+
+
+#------------------------------------------------------------------------------
+# RC network with a known kT/C
+#------------------------------------------------------------------------------
+def test_rc_network_gives_ktc(tmp_path, header):
+    body = f"""RC network, kit rppd and cap_cmim
+.include {header}
+VIN in  0   dc 0.3 ac 1
+XR1 in  out 0 rppd w=0.5u l=10u b=0
+XC1 out 0   cap_cmim w=18.2u l=18.2u
+"""
+    frequency, density, total = noise.noise_spectrum(body, "out", "vin", tmp_path, "rc")
+    variance, level, bandwidth = noise.folded_variance(frequency, density, 1e6)
+    capacitance = pm.cmim_model("cap_typ", 27.0).value(18.2, 18.2)
+    assert variance == pytest.approx(KT / capacitance, rel=0.03)
+    assert total ** 2 == pytest.approx(KT / capacitance, rel=0.03)
+    assert 3e-9 < level < 30e-9          # a few kOhm of rppd makes noise
+    assert 20e6 < bandwidth < 200e6
+
+
+def test_mos_makes_noise(tmp_path, header):
+    body = f"""NMOS drain noise
+.include {header}
+VDD vdd 0   1.2
+VG  g   0   dc 0.6 ac 1
+RD  vdd d   10k noisy=0
+XM1 d   g   0 0 sg13_lv_nmos w=2u l=0.13u ng=1
+CD  d   0   1p
+"""
+    frequency, density, _ = noise.noise_spectrum(body, "d", "vg", tmp_path, "mos")
+    assert np.interp(1e6, frequency, density) > 5e-9
+
+
+#------------------------------------------------------------------------------
+# Known answer of the folding
+#------------------------------------------------------------------------------
+def test_folding_of_single_pole():
+    frequency = np.logspace(3, 11, 801)
+    density = 10e-9 / np.sqrt(1 + (frequency / 30e6) ** 2)
+    variance, level, bandwidth = noise.folded_variance(frequency, density, 1e6)
+    assert bandwidth == pytest.approx(30e6, rel=0.01)
+    assert variance == pytest.approx((10e-9) ** 2 * math.pi / 2 * 30e6, rel=0.02)
+
+
+def test_flat_spectrum_fails():
+    frequency = np.logspace(3, 11, 801)
+    with pytest.raises(SimulationError):
+        noise.folded_variance(frequency, np.full_like(frequency, 1e-9), 1e6)
+    with pytest.raises(SimulationError):
+        noise.folded_variance(frequency, np.full_like(frequency, 1e-9), 1e2)
+
+
+#------------------------------------------------------------------------------
+# Failed runs
+#------------------------------------------------------------------------------
+def test_broken_deck_fails(tmp_path, header):
+    body = f"broken\n.include {header}\nVIN in 0 dc 0 ac 1\nXR1 in out 0 rppd_missing w=1u l=1u\n"
+    with pytest.raises(SimulationError):
+        noise.noise_spectrum(body, "out", "vin", tmp_path, "broken")
+
+
+def test_missing_print_fails():
+    with pytest.raises(SimulationError):
+        noise.printed("onoise_total = 1e-5\n", ["onoise_total", "other"])
+    with pytest.raises(SimulationError):
+        noise.printed("onoise_total = nan\n", ["onoise_total"])
+
+
+def test_garbled_spectrum_fails(tmp_path):
+    path = tmp_path / "spectrum.txt"
+    path.write_text("frequency onoise_spectrum\n1e3 1e-9\n2e3 x\n")
+    with pytest.raises(SimulationError):
+        noise.read_columns(path, 2)
+
+
+def test_folding_ignores_flicker():
+    frequency = np.logspace(3, 11, 801)
+    power = (10e-9) ** 2 / (1 + (frequency / 30e6) ** 2) + (200e-9) ** 2 * 1e4 / frequency
+    variance, level, bandwidth = noise.folded_variance(frequency, np.sqrt(power), 2e6)
+    assert level == pytest.approx(10e-9, rel=0.01)
+    assert bandwidth == pytest.approx(30e6, rel=0.02)
