@@ -2,11 +2,11 @@ PHALF loop bench, OTA and CMFB return ratios in both phases
 *------------------------------------------------------------------------------
 * loop.sp  OTA and CMFB loop margins, Tian method
 *------------------------------------------------------------------------------
-.include ../spice/phalf_ota.sp
-.include ../spice/phalf_cmfb.sp
-.include ../spice/phalf_integrator1.sp
-.include ../spice/phalf_integrator2.sp
-.include ../spice/phalf_bias.sp
+.include spice/phalf_ota.sp
+.include spice/phalf_cmfb.sp
+.include spice/phalf_integrator1.sp
+.include spice/phalf_integrator2.sp
+.include spice/phalf_bias.sp
 
 *------------------------------------------------------------------------------
 * Supply, bias current, input
@@ -26,22 +26,22 @@ XBIAS VDD 0 IBIAS PB VCMO VCMI phalf_bias
 * Static phases
 *------------------------------------------------------------------------------
 * Phase 1 high at the start, changed in the control section
-VPH1   SP1D  0 {vdd}
-VPH1B  SP1B  0 0
-VPH1D  SP1DD 0 {vdd}
-VPH1DB SP1DB 0 0
-VPH2   SP2   0 0
-VPH2B  SP2B  0 {vdd}
-VPH2D  SP2DD 0 0
-VPH2DB SP2DB 0 {vdd}
-RPH1   SP1D  P1   200
-RPH1B  SP1B  P1B  200
-RPH1D  SP1DD P1D  200
-RPH1DB SP1DB P1DB 200
-RPH2   SP2   P2   200
-RPH2B  SP2B  P2B  200
-RPH2D  SP2DD P2D  200
-RPH2DB SP2DB P2DB 200
+VPH1   Q1    0     {vdd}
+VPH1B  Q1B   0     0
+VPH1D  Q1D   0     {vdd}
+VPH1DB Q1DB  0     0
+VPH2   Q2    0     0
+VPH2B  Q2B   0     {vdd}
+VPH2D  Q2D   0     0
+VPH2DB Q2DB  0     {vdd}
+RPH1   Q1    P1    200
+RPH1B  Q1B   P1B   200
+RPH1D  Q1D   P1D   200
+RPH1DB Q1DB  P1DB  200
+RPH2   Q2    P2    200
+RPH2B  Q2B   P2B   200
+RPH2D  Q2D   P2D   200
+RPH2DB Q2DB  P2DB  200
 
 *------------------------------------------------------------------------------
 * Integrator 1 with OTA1 and CMFB1
@@ -53,6 +53,7 @@ XINT1 VDD 0 INP INN OUTP OUTN S1P S1N V1P V1N VCMO VCMI
 + P1 P1B P1D P1DB P2 P2B P2D P2DB phalf_integrator1
 XCM1  VDD 0 V1P V1N CMC1 VCMO PB P1 P1B P2 P2B phalf_cmfb
 
+* Tian probes and injections
 VT1P  D1P V1P dc 0 ac 0
 VT1N  D1N V1N dc 0 ac 0
 IT1P  0   V1P dc 0 ac 0
@@ -68,6 +69,7 @@ XCM2  VDD 0 OUTP OUTN CMC2 VCMO PB P2 P2B P1 P1B phalf_cmfb
 CLP   OUTP 0 1p
 CLN   OUTN 0 1p
 
+* Tian probes and injections
 VT2P  D2P OUTP dc 0 ac 0
 VT2N  D2N OUTN dc 0 ac 0
 IT2P  0   OUTP dc 0 ac 0
@@ -151,6 +153,12 @@ foreach phase 1 2
   echo ota2_p{$phase}_in_cm_v = $&in2
   echo ota2_p{$phase}_out_cm_v = $&out2
   echo ota2_p{$phase}_cmc_v = $&cmc2
+  echo in_cm_v = $&in1
+  echo in_cm_v = $&in2
+  echo out_cm_v = $&out1
+  echo out_cm_v = $&out2
+  echo cmc_v = $&cmc1
+  echo cmc_v = $&cmc2
   echo ota1_p{$phase}_out_dm_v = $&dm1
   echo ota2_p{$phase}_out_dm_v = $&dm2
 
@@ -190,6 +198,8 @@ foreach phase 1 2
       alter it{$ota}n acmag = 0
 
       * return ratio, crossing and margin
+      * T = (Tv Ti - 1)/(Tv + Ti + 2), Tv = -v(driver)/v(load) with the probe
+      * driven, Ti = -i(probe)/i(load side) with the injection driven
       let tv = {$voltplot}.tv
       let ret = (tv*ti - 1)/(tv + ti + 2)
       let retmag = mag(ret)

@@ -82,10 +82,10 @@ foreach case a b c
   let k = k + 1
   let tbeg = tend - 125n
   let vcmo = v(vdd_$case) / 2
-  let cm1 = (v(x$case.v1p) + v(x$case.v1n)) / 2 - vcmo
+  let cm1 = (v(x{$case}.v1p) + v(x{$case}.v1n)) / 2 - vcmo
   let cm2 = (v(outp_$case) + v(outn_$case)) / 2 - vcmo
-  let s1 = (v(x$case.s1p) + v(x$case.s1n)) / 2
-  let s2 = (v(x$case.s2p) + v(x$case.s2n)) / 2
+  let s1 = (v(x{$case}.s1p) + v(x{$case}.s1n)) / 2
+  let s2 = (v(x{$case}.s2p) + v(x{$case}.s2n)) / 2
   meas tran e1 avg cm1 from=$&tbeg to=$&tend
   meas tran e2 avg cm2 from=$&tbeg to=$&tend
   meas tran m1 avg s1 from=$&tbeg to=$&tend

@@ -9,8 +9,8 @@
 *------------------------------------------------------------------------------
 * Input stage
 *------------------------------------------------------------------------------
-* Tail 60 uA, 2 um per 5 uA at l=1u as every mirror of PB
-XMT   TAIL  PB    VDD   VDD  sg13_lv_pmos w=24u l=1u ng=12
+* Tail 80 uA, 2 um per 5 uA at l=1u as every mirror of PB
+XMT   TAIL  PB    VDD   VDD  sg13_lv_pmos w=32u l=1u ng=16
 
 * Pair near weak inversion for gm/Id about 14, bulk on its own well, l=1u
 * for output resistance at only 0.35 V source-drain
@@ -21,17 +21,17 @@ XM2   XN    INN   TAIL  TAIL sg13_lv_pmos w=64u l=1u ng=16
 * The pair is cut off when both inputs sit near VDD - 0.3 V at power-up. These
 * devices then steer the tail current into the first-stage outputs, so the
 * second stage turns on and pulls the outputs down. Their gates sit on the
-* first-stage common mode (about 0.45 V), which leaves them off in operation.
+* first-stage common mode, which leaves them nearly off in operation.
 XMS1  XP    CM1   TAIL  TAIL sg13_lv_pmos w=4u l=1u ng=1
 XMS2  XN    CM1   TAIL  TAIL sg13_lv_pmos w=4u l=1u ng=1
 
 * Cascoded NMOS loads
-* Wide for moderate inversion, which holds the first-stage outputs near 0.4 V
+* Wide for moderate inversion, which holds the first-stage outputs near 0.36 V
 * and leaves the pair its source-drain voltage
-XM3   LP    CM1   VSS   VSS  sg13_lv_nmos w=16u l=1u ng=8
-XM4   LN    CM1   VSS   VSS  sg13_lv_nmos w=16u l=1u ng=8
-XM5   XP    CASC  LP    VSS  sg13_lv_nmos w=16u l=1u ng=4
-XM6   XN    CASC  LN    VSS  sg13_lv_nmos w=16u l=1u ng=4
+XM3   LP    CM1   VSS   VSS  sg13_lv_nmos w=20u l=1u ng=10
+XM4   LN    CM1   VSS   VSS  sg13_lv_nmos w=20u l=1u ng=10
+XM5   XP    CASC  LP    VSS  sg13_lv_nmos w=20u l=1u ng=5
+XM6   XN    CASC  LN    VSS  sg13_lv_nmos w=20u l=1u ng=5
 
 * First-stage common mode
 * 2 MOhm per side keeps the sense from loading the stage output. The
@@ -49,23 +49,30 @@ XMB2  CASC  CASC  VSS   VSS  sg13_lv_nmos w=0.5u l=1.25u ng=1
 *------------------------------------------------------------------------------
 * Output stage
 *------------------------------------------------------------------------------
-* Same l as the loads, so the second-stage current tracks the first
-XM7   OUTP  XP    VSS   VSS  sg13_lv_nmos w=40u l=1u ng=20
-XM8   OUTN  XN    VSS   VSS  sg13_lv_nmos w=40u l=1u ng=20
+* Same l as the loads, so the second-stage current tracks the first. The
+* 150 uA per side buys the gm that lets the nulling resistor sit near 1/gm.
+XM7   OUTP  XP    VSS   VSS  sg13_lv_nmos w=60u l=1u ng=30
+XM8   OUTN  XN    VSS   VSS  sg13_lv_nmos w=60u l=1u ng=30
 
-* 100 uA per side, half from PB and half from the CMFB
+* 150 uA per side, 50 uA from PB and 100 uA from the CMFB. A smaller CMC
+* share lowers the common-mode crossing into the first-stage common-mode
+* loop, which costs the CMFB its margin at ff_hot.
 XM9   OUTP  PB    VDD   VDD  sg13_lv_pmos w=20u l=1u ng=10
 XM10  OUTN  PB    VDD   VDD  sg13_lv_pmos w=20u l=1u ng=10
-XM11  OUTP  CMC   VDD   VDD  sg13_lv_pmos w=20u l=1u ng=10
-XM12  OUTN  CMC   VDD   VDD  sg13_lv_pmos w=20u l=1u ng=10
+XM11  OUTP  CMC   VDD   VDD  sg13_lv_pmos w=40u l=1u ng=20
+XM12  OUTN  CMC   VDD   VDD  sg13_lv_pmos w=40u l=1u ng=20
 
 *------------------------------------------------------------------------------
 * Miller compensation
 *------------------------------------------------------------------------------
-* 1.5 pF each, bottom plate on the low-impedance output
-XRZ1  XP    ZP    VSS  rppd w=1u l=8u b=0
-XRZ2  XN    ZN    VSS  rppd w=1u l=8u b=0
-XCC1  ZP    OUTP  cap_cmim w=31.5u l=31.5u
-XCC2  ZN    OUTN  cap_cmim w=31.5u l=31.5u
+* 1.84 pF each, bottom plate on the low-impedance output. The nulling
+* resistor is kept near 1/gm of the second stage (about 560 Ohm against
+* 0.5 mS^-1) because its own noise and the first-stage noise current reach the
+* output through it above the loop crossing, up to gm2/CL. A larger value
+* buys phase margin at the price of that noise plateau.
+XRZ1  XP    ZP    VSS  rppd w=2u l=4u b=0
+XRZ2  XN    ZN    VSS  rppd w=2u l=4u b=0
+XCC1  ZP    OUTP  cap_cmim w=35u l=35u
+XCC2  ZN    OUTN  cap_cmim w=35u l=35u
 
 .ends phalf_ota
