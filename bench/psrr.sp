@@ -13,8 +13,10 @@ PHALF psrr bench, 20 mV supply tone at 300 kHz
 *------------------------------------------------------------------------------
 * Supply with its tone, bias current and clock
 *------------------------------------------------------------------------------
-* The tone starts at the end of the ramp. Three whole periods from 5 us are
-* read, which is also a whole number of clock periods.
+* The tone starts at the end of the ramp. Three whole periods from 10 us are
+* read, which is also a whole number of clock periods. The mismatch offset
+* still drifts by about 100 uV until 9 us, and a window from 5 us read that
+* drift as a tone of 29 uV with the tone off, so the window starts at 10 us.
 .param tramp=1u tclk=100n vtone=20m ftone=300k
 .include bench/sources.inc
 
@@ -35,7 +37,7 @@ CLN outn 0 1p
 .control
 set wr_singlescale
 set wr_vecnames
-tran 1n 15u
+tran 1n 20u
 let p2 = v(xdut.p2)
 let outd = v(outp) - v(outn)
 let ind = v(inps) - v(inns)

@@ -164,7 +164,7 @@ def rejection_db(instants, output, supply, frequency):
 DEFAULTS = {
     "response": ([50e3, 200e3], 8e-6, 28e-6),
     "thd":      ([100e3],        8e-6, 28e-6),
-    "psrr":     ([300e3],        5e-6, 15e-6),
+    "psrr":     ([300e3],       10e-6, 20e-6),
 }
 
 COLUMNS = {

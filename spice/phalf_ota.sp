@@ -12,10 +12,11 @@
 * Tail 80 uA, 2 um per 5 uA at l=1u as every mirror of PB
 XMT   TAIL  PB    VDD   VDD  sg13_lv_pmos w=32u l=1u ng=16
 
-* Pair near weak inversion for gm/Id about 14, bulk on its own well, l=1u
-* for output resistance at only 0.35 V source-drain
-XM1   XP    INP   TAIL  TAIL sg13_lv_pmos w=64u l=1u ng=16
-XM2   XN    INN   TAIL  TAIL sg13_lv_pmos w=64u l=1u ng=16
+* Pair in weak inversion for gm/Id about 18, bulk on its own well, l=1u
+* for output resistance at only 0.35 V source-drain. The width lifts gm above
+* the load gm, which sets the input-referred noise.
+XM1   XP    INP   TAIL  TAIL sg13_lv_pmos w=128u l=1u ng=32
+XM2   XN    INN   TAIL  TAIL sg13_lv_pmos w=128u l=1u ng=32
 
 * Start-up
 * The pair is cut off when both inputs sit near VDD - 0.3 V at power-up. These
@@ -50,13 +51,13 @@ XMB2  CASC  CASC  VSS   VSS  sg13_lv_nmos w=0.5u l=1.25u ng=1
 * Output stage
 *------------------------------------------------------------------------------
 * Same l as the loads, so the second-stage current tracks the first. The
-* 150 uA per side buys the gm that lets the nulling resistor sit near 1/gm.
+* About 150 uA per side keeps the nulling resistor, and with it the noise plateau
+* above the loop crossing, small.
 XM7   OUTP  XP    VSS   VSS  sg13_lv_nmos w=60u l=1u ng=30
 XM8   OUTN  XN    VSS   VSS  sg13_lv_nmos w=60u l=1u ng=30
 
-* 150 uA per side, 50 uA from PB and 100 uA from the CMFB. A smaller CMC
-* share lowers the common-mode crossing into the first-stage common-mode
-* loop, which costs the CMFB its margin at ff_hot.
+* 150 uA per side, 50 uA from PB and 100 uA from the CMFB. An even or
+* smaller CMC share leaves the CMFB loop under 60 degrees at ff_hot.
 XM9   OUTP  PB    VDD   VDD  sg13_lv_pmos w=20u l=1u ng=10
 XM10  OUTN  PB    VDD   VDD  sg13_lv_pmos w=20u l=1u ng=10
 XM11  OUTP  CMC   VDD   VDD  sg13_lv_pmos w=40u l=1u ng=20
@@ -65,14 +66,13 @@ XM12  OUTN  CMC   VDD   VDD  sg13_lv_pmos w=40u l=1u ng=20
 *------------------------------------------------------------------------------
 * Miller compensation
 *------------------------------------------------------------------------------
-* 1.84 pF each, bottom plate on the low-impedance output. The nulling
-* resistor is kept near 1/gm of the second stage (about 560 Ohm against
-* 0.5 mS^-1) because its own noise and the first-stage noise current reach the
-* output through it above the loop crossing, up to gm2/CL. A larger value
-* buys phase margin at the price of that noise plateau.
-XRZ1  XP    ZP    VSS  rppd w=2u l=4u b=0
-XRZ2  XN    ZN    VSS  rppd w=2u l=4u b=0
-XCC1  ZP    OUTP  cap_cmim w=35u l=35u
-XCC2  ZN    OUTN  cap_cmim w=35u l=35u
+* 2 pF each, bottom plate on the low-impedance output. Above the loop
+* crossing the nulling resistor's own noise and the first-stage noise current
+* reach the output through it, flat up to gm2/CL, so it is held at 800 Ohm
+* (1/gm2 is near 480 Ohm). Less leaves OTA2 under 60 degrees at ff_hot.
+XRZ1  XP    ZP    VSS  rppd w=2u l=6u b=0
+XRZ2  XN    ZN    VSS  rppd w=2u l=6u b=0
+XCC1  ZP    OUTP  cap_cmim w=36.4u l=36.4u
+XCC2  ZN    OUTN  cap_cmim w=36.4u l=36.4u
 
 .ends phalf_ota
