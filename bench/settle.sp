@@ -17,10 +17,10 @@ PHALF settle bench, integrator 1 input branch from the 1 kOhm source
 * Two copies, one clocked normally and one whose step phase lasts 500 ns
 *------------------------------------------------------------------------------
 * P2 follows CLK high. The input steps from -0.3 V to +0.3 V differential in
-* P1, 30 ns before the P2 that starts at 3.1 us. The slow copy's clock stops
-* after 24 periods and gives that P2 a single 500 ns pulse, so its V1 step is
+* P1, 30 ns before the P2 that starts at 2.1 us. The slow copy's clock stops
+* after 16 periods and gives that P2 a single 500 ns pulse, so its V1 step is
 * the settled one.
-.param tstep=3.07u tp2=3.1u
+.param tstep=2.07u tp2=2.1u
 
 VSUP  vsup 0 PWL(0 0 1u {vdd})
 RSUPF vsup vddf 0.5
@@ -31,7 +31,7 @@ IBS   vdds ibs 10u
 RBS   vdds ibs 1Meg
 
 VCLKF clkf0 0 PULSE(0 {vdd} 100n 0.2n 0.2n 62.3n 125n)
-VCLKS clks1 0 PULSE(0 {vdd} 100n 0.2n 0.2n 62.3n 125n 24)
+VCLKS clks1 0 PULSE(0 {vdd} 100n 0.2n 0.2n 62.3n 125n 16)
 VHOLD clks0 clks1 PULSE(0 {vdd} {tp2} 0.2n 0.2n 499.8n 1u 1)
 RCLKF clkf0 clkf 200
 RCLKS clks0 clks 200
@@ -53,16 +53,16 @@ CLSN outsn 0 1p
 .save v(vddf) v(xf.p2) v(xs.p2) v(xf.v1p) v(xf.v1n) v(xs.v1p) v(xs.v1n)
 
 .control
-tran 1n 3.7u
+tran 1n 2.7u uic
 let v1f = v(xf.v1p) - v(xf.v1n)
 let v1s = v(xs.v1p) - v(xs.v1n)
 let half = v(vddf)[length(v(vddf)) - 1] / 2
 
 * P2 edges of the step phase in each copy
-meas tran trf when v(xf.p2)=$&half rise=1 td=3.08u
-meas tran tff when v(xf.p2)=$&half fall=1 td=3.08u
-meas tran trs when v(xs.p2)=$&half rise=1 td=3.08u
-meas tran tfs when v(xs.p2)=$&half fall=1 td=3.08u
+meas tran trf when v(xf.p2)=$&half rise=1 td=2.08u
+meas tran tff when v(xf.p2)=$&half fall=1 td=2.08u
+meas tran trs when v(xs.p2)=$&half rise=1 td=2.08u
+meas tran tfs when v(xs.p2)=$&half fall=1 td=2.08u
 
 let t0f = trf - 0.5n
 let t1f = tff - 1n

@@ -108,6 +108,11 @@ is listed in ``signoff/pending``.
        to VCMI + VDD - VCMO = 0.87 V, the PMOS pair is cut off, the second stage stays off and the outputs
        stay high. A CMFB cannot help, because no current passes the pair.
      - Two small PMOS devices per OTA share the pair's tail and feed the first-stage outputs, with their
-       gates on the first-stage common mode, so the first stage gets current while the pair is cut off.
-     - ``startup`` bench copy c starts with both OTAs' outputs at VDD and the summing nodes at 0.87 V; copy
-       d uses a 5 us ramp.
+       gates on the first-stage common mode, so the first stage keeps its current while the pair is cut
+       off. In a DC run of one OTA at ss_cold with its inputs held at 0.87 V, the outputs sat at 1.14 V
+       without these devices, and with them the first-stage outputs stayed at 0.39 V and the output
+       stage kept its current.
+     - ``startup`` bench: copy a with a 0.1 us ramp, copy b with a 2 us ramp and the clock 2 us late, and
+       copy c starting with both OTAs' outputs at VDD and the summing nodes at 0.87 V. Copy c starts the
+       rest of the circuit from zero, and in that start the filter also recovered without the start-up
+       devices (a run at ss_cold outside CI), so it does not reproduce the latched state on its own.

@@ -2,90 +2,151 @@
 * phalf_phases.sp  non-overlapping four-phase clock generator
 *------------------------------------------------------------------------------
 * Junction areas are left at zero on every transistor, so the kit's MOS
-* subcircuit computes as, ad, ps and pd from w and ng.
+* subcircuit computes as, ad, ps and pd from w and ng. Gates are short
+* channel (l=0.13u) unless marked as delay stages.
 
-*------------------------------------------------------------------------------
-* Gates
-*------------------------------------------------------------------------------
-.subckt phalf_phases_inv VDD VSS A Y wn=1u wp=2u l=0.13u
-XMN  Y A VSS VSS sg13_lv_nmos w={wn} l={l} ng=1
-XMP  Y A VDD VDD sg13_lv_pmos w={wp} l={l} ng=1
-.ends phalf_phases_inv
-
-.subckt phalf_phases_nor2 VDD VSS A B Y wn=1u wp=3u
-XMNA Y   A VSS VSS sg13_lv_nmos w={wn} l=0.13u ng=1
-XMNB Y   B VSS VSS sg13_lv_nmos w={wn} l=0.13u ng=1
-XMPB NS  B VDD VDD sg13_lv_pmos w={wp} l=0.13u ng=1
-XMPA Y   A NS  VDD sg13_lv_pmos w={wp} l=0.13u ng=1
-.ends phalf_phases_nor2
-
-* Output driver pair
-* P is three stages from the input and PB two, with the first stage of the
-* PB path sized up, so PB leads P by less than 0.1 ns. The 5/10 um last
-* stages give 0.28 ns edges into 0.3 pF at ss, 1.14 V.
-.subckt phalf_phases_driver VDD VSS IN P PB
-XI1  VDD VSS IN  N1 phalf_phases_inv wn=0.5u wp=1u
-XI2  VDD VSS N1  N2 phalf_phases_inv wn=1.5u wp=3u
-XI3  VDD VSS N2  P  phalf_phases_inv wn=5u   wp=10u
-XJ1  VDD VSS IN  M1 phalf_phases_inv wn=1.5u wp=3u
-XJ2  VDD VSS M1  PB phalf_phases_inv wn=5u   wp=10u
-.ends phalf_phases_driver
-
-* Delay stage
-* Long-channel inverter, about 0.4 ns at tt into its own kind
-.subckt phalf_phases_delay VDD VSS A Y
-XMN  Y A VSS VSS sg13_lv_nmos w=0.5u l=1u ng=1
-XMP  Y A VDD VDD sg13_lv_pmos w=1u   l=1u ng=1
-.ends phalf_phases_delay
-
-*------------------------------------------------------------------------------
-* Phase generator
-*------------------------------------------------------------------------------
 .subckt phalf_phases VDD VSS CLK P1 P1B P1D P1DB P2 P2B P2D P2DB
 
+*------------------------------------------------------------------------------
 * Input buffer
-XIN1 VDD VSS CLK  CKN  phalf_phases_inv wn=0.5u wp=1u
-XIN2 VDD VSS CKN  CK   phalf_phases_inv wn=1u   wp=2u
-XIN3 VDD VSS CK   CKB  phalf_phases_inv wn=1u   wp=2u
+*------------------------------------------------------------------------------
+XMIN1N CKN CLK VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMIN1P CKN CLK VDD VDD sg13_lv_pmos w=1u   l=0.13u ng=1
+XMIN2N CK  CKN VSS VSS sg13_lv_nmos w=1u   l=0.13u ng=1
+XMIN2P CK  CKN VDD VDD sg13_lv_pmos w=2u   l=0.13u ng=1
+XMIN3N CKB CK  VSS VSS sg13_lv_nmos w=1u   l=0.13u ng=1
+XMIN3P CKB CK  VDD VDD sg13_lv_pmos w=2u   l=0.13u ng=1
 
-* Cross-coupled latch
+*------------------------------------------------------------------------------
+* Cross-coupled NOR latch
+*------------------------------------------------------------------------------
 * Each NOR takes the other side's feedback from the end of its gap chain, so
 * a phase group can only close once the other group's delayed phase is open.
-XNA  VDD VSS CK   FB2  A    phalf_phases_nor2
-XNB  VDD VSS CKB  FB1  B    phalf_phases_nor2
+XMNAA  A    CK   VSS  VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XMNAB  A    FB2  VSS  VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XMPAB  NSA  FB2  VDD  VDD sg13_lv_pmos w=3u l=0.13u ng=1
+XMPAA  A    CK   NSA  VDD sg13_lv_pmos w=3u l=0.13u ng=1
 
+XMNBA  B    CKB  VSS  VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XMNBB  B    FB1  VSS  VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XMPBB  NSB  FB1  VDD  VDD sg13_lv_pmos w=3u l=0.13u ng=1
+XMPBA  B    CKB  NSB  VDD sg13_lv_pmos w=3u l=0.13u ng=1
+
+*------------------------------------------------------------------------------
 * Advance chains
-* Two stages, 0.73 to 1.0 ns at tt over -40 to 85 C, 0.64 ns at ff, -40 C
-XDA1 VDD VSS A    DA1  phalf_phases_delay
-XDA2 VDD VSS DA1  AD   phalf_phases_delay
-XDB1 VDD VSS B    DB1  phalf_phases_delay
-XDB2 VDD VSS DB1  BD   phalf_phases_delay
+*------------------------------------------------------------------------------
+* Long-channel inverters, about 0.4 ns each at tt. Two stages give 0.73 to
+* 1.0 ns at tt over -40 to 85 C, 0.64 ns at ff, -40 C.
+XMDA1N DA1  A    VSS  VSS sg13_lv_nmos w=0.5u l=1u ng=1
+XMDA1P DA1  A    VDD  VDD sg13_lv_pmos w=1u   l=1u ng=1
+XMDA2N AD   DA1  VSS  VSS sg13_lv_nmos w=0.5u l=1u ng=1
+XMDA2P AD   DA1  VDD  VDD sg13_lv_pmos w=1u   l=1u ng=1
+XMDB1N DB1  B    VSS  VSS sg13_lv_nmos w=0.5u l=1u ng=1
+XMDB1P DB1  B    VDD  VDD sg13_lv_pmos w=1u   l=1u ng=1
+XMDB2N BD   DB1  VSS  VSS sg13_lv_nmos w=0.5u l=1u ng=1
+XMDB2P BD   DB1  VDD  VDD sg13_lv_pmos w=1u   l=1u ng=1
 
+*------------------------------------------------------------------------------
 * Phase and delayed phase, inverted
-* The tied-low NOR copies the delayed-phase NOR, so P1 and P1D rise together.
-XPA  VDD VSS A    VSS  NA   phalf_phases_nor2
-XPAD VDD VSS A    AD   NAD  phalf_phases_nor2
-XPB  VDD VSS B    VSS  NB   phalf_phases_nor2
-XPBD VDD VSS B    BD   NBD  phalf_phases_nor2
+*------------------------------------------------------------------------------
+* The NOR with one input tied low copies the delayed-phase NOR, so P1 and
+* P1D rise together.
+XMPANA NA   A    VSS  VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XMPANB NA   VSS  VSS  VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XMPAPB NSPA VSS  VDD  VDD sg13_lv_pmos w=3u l=0.13u ng=1
+XMPAPA NA   A    NSPA VDD sg13_lv_pmos w=3u l=0.13u ng=1
 
+XMQANA NAD  A    VSS  VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XMQANB NAD  AD   VSS  VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XMQAPB NSQA AD   VDD  VDD sg13_lv_pmos w=3u l=0.13u ng=1
+XMQAPA NAD  A    NSQA VDD sg13_lv_pmos w=3u l=0.13u ng=1
+
+XMPBNA NB   B    VSS  VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XMPBNB NB   VSS  VSS  VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XMPBPB NSPB VSS  VDD  VDD sg13_lv_pmos w=3u l=0.13u ng=1
+XMPBPA NB   B    NSPB VDD sg13_lv_pmos w=3u l=0.13u ng=1
+
+XMQBNA NBD  B    VSS  VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XMQBNB NBD  BD   VSS  VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XMQBPB NSQB BD   VDD  VDD sg13_lv_pmos w=3u l=0.13u ng=1
+XMQBPA NBD  B    NSQB VDD sg13_lv_pmos w=3u l=0.13u ng=1
+
+*------------------------------------------------------------------------------
 * Gap chains
-* Five stages, an odd count for the feedback polarity, giving 1.9 to 2.7 ns
-* at tt over -40 to 85 C and 1.66 ns at ff, -40 C
-XGA1 VDD VSS NAD  GA1  phalf_phases_delay
-XGA2 VDD VSS GA1  GA2  phalf_phases_delay
-XGA3 VDD VSS GA2  GA3  phalf_phases_delay
-XGA4 VDD VSS GA3  GA4  phalf_phases_delay
-XGA5 VDD VSS GA4  FB1  phalf_phases_delay
-XGB1 VDD VSS NBD  GB1  phalf_phases_delay
-XGB2 VDD VSS GB1  GB2  phalf_phases_delay
-XGB3 VDD VSS GB2  GB3  phalf_phases_delay
-XGB4 VDD VSS GB3  GB4  phalf_phases_delay
-XGB5 VDD VSS GB4  FB2  phalf_phases_delay
+*------------------------------------------------------------------------------
+* Five long-channel stages, an odd count for the feedback polarity, giving
+* 1.9 to 2.7 ns at tt over -40 to 85 C and 1.66 ns at ff, -40 C
+XMGA1N GA1  NAD  VSS  VSS sg13_lv_nmos w=0.5u l=1u ng=1
+XMGA1P GA1  NAD  VDD  VDD sg13_lv_pmos w=1u   l=1u ng=1
+XMGA2N GA2  GA1  VSS  VSS sg13_lv_nmos w=0.5u l=1u ng=1
+XMGA2P GA2  GA1  VDD  VDD sg13_lv_pmos w=1u   l=1u ng=1
+XMGA3N GA3  GA2  VSS  VSS sg13_lv_nmos w=0.5u l=1u ng=1
+XMGA3P GA3  GA2  VDD  VDD sg13_lv_pmos w=1u   l=1u ng=1
+XMGA4N GA4  GA3  VSS  VSS sg13_lv_nmos w=0.5u l=1u ng=1
+XMGA4P GA4  GA3  VDD  VDD sg13_lv_pmos w=1u   l=1u ng=1
+XMGA5N FB1  GA4  VSS  VSS sg13_lv_nmos w=0.5u l=1u ng=1
+XMGA5P FB1  GA4  VDD  VDD sg13_lv_pmos w=1u   l=1u ng=1
 
+XMGB1N GB1  NBD  VSS  VSS sg13_lv_nmos w=0.5u l=1u ng=1
+XMGB1P GB1  NBD  VDD  VDD sg13_lv_pmos w=1u   l=1u ng=1
+XMGB2N GB2  GB1  VSS  VSS sg13_lv_nmos w=0.5u l=1u ng=1
+XMGB2P GB2  GB1  VDD  VDD sg13_lv_pmos w=1u   l=1u ng=1
+XMGB3N GB3  GB2  VSS  VSS sg13_lv_nmos w=0.5u l=1u ng=1
+XMGB3P GB3  GB2  VDD  VDD sg13_lv_pmos w=1u   l=1u ng=1
+XMGB4N GB4  GB3  VSS  VSS sg13_lv_nmos w=0.5u l=1u ng=1
+XMGB4P GB4  GB3  VDD  VDD sg13_lv_pmos w=1u   l=1u ng=1
+XMGB5N FB2  GB4  VSS  VSS sg13_lv_nmos w=0.5u l=1u ng=1
+XMGB5P FB2  GB4  VDD  VDD sg13_lv_pmos w=1u   l=1u ng=1
+
+*------------------------------------------------------------------------------
 * Output drivers
-XOA  VDD VSS NA   P1   P1B  phalf_phases_driver
-XOAD VDD VSS NAD  P1D  P1DB phalf_phases_driver
-XOB  VDD VSS NB   P2   P2B  phalf_phases_driver
-XOBD VDD VSS NBD  P2D  P2DB phalf_phases_driver
+*------------------------------------------------------------------------------
+* The true phase is three stages from its NOR and the complement two, with
+* the first complement stage sized up, so the complement leads by less than
+* 0.1 ns. The 5/10 um last stages give 0.28 ns edges into 0.3 pF at ss,
+* 1.14 V.
+XMO1AN O1A  NA   VSS  VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMO1AP O1A  NA   VDD  VDD sg13_lv_pmos w=1u   l=0.13u ng=1
+XMO1BN O1B  O1A  VSS  VSS sg13_lv_nmos w=1.5u l=0.13u ng=1
+XMO1BP O1B  O1A  VDD  VDD sg13_lv_pmos w=3u   l=0.13u ng=1
+XMO1CN P1   O1B  VSS  VSS sg13_lv_nmos w=5u   l=0.13u ng=1
+XMO1CP P1   O1B  VDD  VDD sg13_lv_pmos w=10u  l=0.13u ng=1
+XMC1AN C1A  NA   VSS  VSS sg13_lv_nmos w=1.5u l=0.13u ng=1
+XMC1AP C1A  NA   VDD  VDD sg13_lv_pmos w=3u   l=0.13u ng=1
+XMC1BN P1B  C1A  VSS  VSS sg13_lv_nmos w=5u   l=0.13u ng=1
+XMC1BP P1B  C1A  VDD  VDD sg13_lv_pmos w=10u  l=0.13u ng=1
+
+XMO1DAN O1DA NAD  VSS  VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMO1DAP O1DA NAD  VDD  VDD sg13_lv_pmos w=1u   l=0.13u ng=1
+XMO1DBN O1DB O1DA VSS  VSS sg13_lv_nmos w=1.5u l=0.13u ng=1
+XMO1DBP O1DB O1DA VDD  VDD sg13_lv_pmos w=3u   l=0.13u ng=1
+XMO1DCN P1D  O1DB VSS  VSS sg13_lv_nmos w=5u   l=0.13u ng=1
+XMO1DCP P1D  O1DB VDD  VDD sg13_lv_pmos w=10u  l=0.13u ng=1
+XMC1DAN C1DA NAD  VSS  VSS sg13_lv_nmos w=1.5u l=0.13u ng=1
+XMC1DAP C1DA NAD  VDD  VDD sg13_lv_pmos w=3u   l=0.13u ng=1
+XMC1DBN P1DB C1DA VSS  VSS sg13_lv_nmos w=5u   l=0.13u ng=1
+XMC1DBP P1DB C1DA VDD  VDD sg13_lv_pmos w=10u  l=0.13u ng=1
+
+XMO2AN O2A  NB   VSS  VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMO2AP O2A  NB   VDD  VDD sg13_lv_pmos w=1u   l=0.13u ng=1
+XMO2BN O2B  O2A  VSS  VSS sg13_lv_nmos w=1.5u l=0.13u ng=1
+XMO2BP O2B  O2A  VDD  VDD sg13_lv_pmos w=3u   l=0.13u ng=1
+XMO2CN P2   O2B  VSS  VSS sg13_lv_nmos w=5u   l=0.13u ng=1
+XMO2CP P2   O2B  VDD  VDD sg13_lv_pmos w=10u  l=0.13u ng=1
+XMC2AN C2A  NB   VSS  VSS sg13_lv_nmos w=1.5u l=0.13u ng=1
+XMC2AP C2A  NB   VDD  VDD sg13_lv_pmos w=3u   l=0.13u ng=1
+XMC2BN P2B  C2A  VSS  VSS sg13_lv_nmos w=5u   l=0.13u ng=1
+XMC2BP P2B  C2A  VDD  VDD sg13_lv_pmos w=10u  l=0.13u ng=1
+
+XMO2DAN O2DA NBD  VSS  VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMO2DAP O2DA NBD  VDD  VDD sg13_lv_pmos w=1u   l=0.13u ng=1
+XMO2DBN O2DB O2DA VSS  VSS sg13_lv_nmos w=1.5u l=0.13u ng=1
+XMO2DBP O2DB O2DA VDD  VDD sg13_lv_pmos w=3u   l=0.13u ng=1
+XMO2DCN P2D  O2DB VSS  VSS sg13_lv_nmos w=5u   l=0.13u ng=1
+XMO2DCP P2D  O2DB VDD  VDD sg13_lv_pmos w=10u  l=0.13u ng=1
+XMC2DAN C2DA NBD  VSS  VSS sg13_lv_nmos w=1.5u l=0.13u ng=1
+XMC2DAP C2DA NBD  VDD  VDD sg13_lv_pmos w=3u   l=0.13u ng=1
+XMC2DBN P2DB C2DA VSS  VSS sg13_lv_nmos w=5u   l=0.13u ng=1
+XMC2DBP P2DB C2DA VDD  VDD sg13_lv_pmos w=10u  l=0.13u ng=1
 
 .ends phalf_phases

@@ -21,11 +21,35 @@ the sampled charge does not depend on the signal.
 
 ## 1 Results
 
-The table gives each row of the specification as simulated on the schematic (transistors, with junction
-areas and estimated wire loads; no layout is extracted yet). Every figure names the run that made it.
-Rows that are not met stand in `signoff/pending` with their figure.
+Every row of the specification is simulated on the schematic, as transistors with junction areas and
+estimated wire loads. Rows that are not met stand in `signoff/pending` with their figure.
 
-RESULTS_TABLE
+The figures below come from one whole run of `signoff run signoff/phalf.toml` (2026-12-23) on the
+schematic, at tt (1.2 V, 27 C), ss_cold (ss, 1.14 V, -40 C) and ff_hot (ff, 1.26 V, 85 C). The worst
+value over the corners is given, with the corner where it falls.
+
+| Row | Limit | Worst | Where | Status |
+|---|---|---|---|---|
+| Gain at 50 kHz | -0.3 to 0.3 dB | -0.041 dB | ff_hot | met |
+| Gain at 200 kHz | -3.5 to -2.5 dB | -3.070 dB | ff_hot | met |
+| Gain at 200 kHz at tt alone (function_tt) | -3.5 to -2.5 dB | -3.050 dB | tt | met |
+| THD at 100 kHz, 0.6 Vppd | -60 dBc at most | -71.0 dBc | ss_cold | met |
+| Supply rejection, 20 mV at 300 kHz, 16 mismatch samples | 45 dB at least | 63.3 dB | tt, sample 10 | met |
+| Supply rejection, stretch | 60 dB at least | 63.3 dB | tt, sample 10 | met |
+| OTA phase margin, both OTAs and phases | 60 deg at least | 61.4 deg | ff_hot | met |
+| CMFB phase margin, both OTAs and phases | 60 deg at least | 86.6 deg | ff_hot | met |
+| Output common-mode error 10 us after the ramp | 30 mV at most | 1.7 mV | ss_cold | met |
+| Output noise to 4 MHz, estimate | 150 uV at most | 211.5 uV | tt | not met, pending |
+| Power | 1.5 mW at most | 1.073 mW | tt | met |
+| Model against transistors, gain at 200 kHz | 0.3 dB at most | 0.008 dB | ff_hot | met |
+| Non-overlap gap, -40 and 85 C | 1 ns at least | 1.66 ns | ff_hot, -40 C | met |
+| Advance of P1 before P1D, -40 and 85 C | 0.5 ns at least | 0.64 ns | ff_hot, -40 C | met |
+| Input branch settling error, -40 and 85 C | 0.05 % at most | 0.0145 % | ss_cold, -40 C | met |
+
+The project's own rows held the summing nodes at 0.276 to 0.312 V 10 us after the ramp, and the loop
+bench's operating point inside its windows. The noise estimate is the only row not met. It is dominated
+by OTA2's wideband noise in its hold phase and stands in `signoff/pending` with its figure. No row is yet
+judged on an extracted layout, because integrator 1 is not drawn yet.
 
 ## 2 Ports
 
@@ -64,3 +88,9 @@ The tests run the unit tests and then `signoff run` on every configuration in si
 
 `make sim BENCH=loop CORNER=ss_cold` runs one bench at one corner. CI runs `.ci/run`, which installs the
 packages that the tests use and calls `make test`.
+
+## 5 Records
+
+The design review table, with each finding's failing case, fix and covering bench, is in
+`doc/design_review.rst`. The cost of each bench and of the whole run is in `doc/cpu.rst`. Each design
+failure met so far has a short note with its cause and fix in `doc/notes/`.
