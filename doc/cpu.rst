@@ -105,8 +105,7 @@ reduced.
 4. Supply-rejection floor
 =========================
 
-The psrr bench's worst mismatch sample of the first run (sample 5, seed 5, tt) was run once outside CI
-with the supply tone off. Over 10 to 15 us of that 15 us run the differential output held under 1 uV at
-300 kHz, against 20.5 uV with the tone over the same span, so the floor is more than 20 dB under the
-figure. A run of the current 20 us bench without its tone is not made yet; its window is whole periods,
-which 10 to 15 us is not.
+The worst mismatch sample of the whole run (sample 10, seed 10, tt, 63.3 dB) was run once more outside
+CI with the supply tone off, with the same 20 us deck and the same 10 to 20 us window. The differential
+output then held 0.59 uV at 300 kHz, against 13.6 uV with the tone, so the floor is 27.3 dB under the
+figure, more than the 20 dB required. The figures come from the schematic.

@@ -88,7 +88,7 @@ is listed in ``signoff/pending``.
      - moderate
      - The supply-rejection figure (a tone of 20 uV or less at the output) is near the simulator's floor.
      - The psrr bench is run once without its tone, and that floor must be 20 dB below the figure.
-     - Run without tone, recorded in ``doc/cpu.rst`` beside the figure.
+     - Run without tone outside CI: 0.59 uV against 13.6 uV with the tone (27.3 dB), in ``doc/cpu.rst``.
 
 2. Second reading of the plan
 =============================

@@ -2,14 +2,13 @@
 # model_bench.py  model gain at 200 kHz against transistors
 #------------------------------------------------------------------------------
 import math
-import os
 import re
 import sys
 from pathlib import Path
 
 from model import measure
 from model import phalf_model as pm
-from model.noise import ROOT, SimulationError, corner_model, printed, run_ngspice
+from model.noise import ROOT, SimulationError, corner_model, printed, run_ngspice, signoff_environment
 
 LEAVES = ["phalf_ota", "phalf_cmfb", "phalf_integrator1", "phalf_integrator2", "phalf_phases", "phalf_bias"]
 
@@ -140,9 +139,9 @@ def transistor_gain(header, netlist, folder):
 #------------------------------------------------------------------------------
 def main():
     try:
-        header, netlist, folder = (os.environ[name] for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"))
-    except KeyError as error:
-        print(f"model_bench: error: {error.args[0]} is not set", file=sys.stderr)
+        header, netlist, folder = signoff_environment()
+    except SimulationError as error:
+        print(f"model_bench: error: {error}", file=sys.stderr)
         return 1
     folder = Path(folder) / "model"
 

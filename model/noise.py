@@ -230,11 +230,20 @@ def corner_model(header_path, netlist_path):
     return pm.read_capacitors(texts, cmim), temp
 
 
+def signoff_environment():
+    """Header, netlist and run folder that signoff gives a command bench."""
+    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR")
+    missing = [name for name in names if name not in os.environ]
+    if missing:
+        raise SimulationError(f"{missing[0]} is not set")
+    return [os.environ[name] for name in names]
+
+
 def main():
     try:
-        header, netlist, folder = (os.environ[name] for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"))
-    except KeyError as error:
-        print(f"noise: error: {error.args[0]} is not set", file=sys.stderr)
+        header, netlist, folder = signoff_environment()
+    except SimulationError as error:
+        print(f"noise: error: {error}", file=sys.stderr)
         return 1
 
     try:
