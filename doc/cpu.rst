@@ -90,7 +90,9 @@ The table gives each bench's runs in the whole run of ``signoff run signoff/phal
 
 The rows took 36 minutes of wall time and the four planted faults 9.4 minutes more. The whole run took
 45.7 minutes of wall time and 292 CPU minutes. After that run the settle bench was moved to a step at
-2.1 us and a 2.7 us run, which takes about a quarter off its time.
+2.1 us and a 2.7 us run. The next whole run, made by ``.ci/run`` on a clean clone with that change,
+took 35.4 minutes for the rows, 9.3 minutes for the faults, 44.8 minutes of wall time in all and
+280 CPU minutes.
 
 3. Against the 30 minute aim
 ============================

@@ -24,8 +24,8 @@ the sampled charge does not depend on the signal.
 Every row of the specification is simulated on the schematic, as transistors with junction areas and
 estimated wire loads. Rows that are not met stand in `signoff/pending` with their figure.
 
-The figures below come from one whole run of `signoff run signoff/phalf.toml` (2026-12-23) on the
-schematic, at tt (1.2 V, 27 C), ss_cold (ss, 1.14 V, -40 C) and ff_hot (ff, 1.26 V, 85 C). The worst
+The figures below come from the whole run of `signoff run signoff/phalf.toml` made by `.ci/run` on a
+clean clone (2026-12-24) on the schematic, at tt (1.2 V, 27 C), ss_cold (ss, 1.14 V, -40 C) and ff_hot (ff, 1.26 V, 85 C). The worst
 value over the corners is given, with the corner where it falls.
 
 | Row | Limit | Worst | Where | Status |
@@ -44,7 +44,7 @@ value over the corners is given, with the corner where it falls.
 | Model against transistors, gain at 200 kHz | 0.3 dB at most | 0.008 dB | ff_hot | met |
 | Non-overlap gap, -40 and 85 C | 1 ns at least | 1.66 ns | ff_hot, -40 C | met |
 | Advance of P1 before P1D, -40 and 85 C | 0.5 ns at least | 0.64 ns | ff_hot, -40 C | met |
-| Input branch settling error, -40 and 85 C | 0.05 % at most | 0.0145 % | ss_cold, -40 C | met |
+| Input branch settling error, -40 and 85 C | 0.05 % at most | 0.0126 % | ss_cold, -40 C | met |
 
 The project's own rows held the summing nodes at 0.276 to 0.312 V 10 us after the ramp, and the loop
 bench's operating point inside its windows. The noise estimate is the only row not met. It is dominated
