@@ -5,18 +5,18 @@ PYTHON  ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: setup response test pytest signoff sim clean
+.PHONY: setup response test pytest signoff sim gds plots crossings clean
 
 # Python packages that the benches' scripts and the tests import
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check --root-user-action=ignore -r requirements.txt
 
 # Main job: the whole filter at the typical corner, printing its gains
-response: setup
+response: setup gds
 	$(SIGNOFF) sim signoff/phalf.toml response --corner tt
 
 # Tests: unit tests, then every sign-off configuration, whole
-test: setup pytest signoff
+test: setup gds pytest signoff
 
 pytest:
 	$(PYTHON) -m pytest -q
@@ -30,8 +30,44 @@ signoff:
 # One bench at one corner while designing: make sim BENCH=loop CORNER=ss_cold
 BENCH  ?= response
 CORNER ?= tt
-sim:
+sim: gds
 	$(SIGNOFF) sim signoff/phalf.toml $(BENCH) --corner $(CORNER)
+
+# Crossings of the operating ranges, outside CI; figures go to doc/crossings.rst
+CROSSINGS := ss_cold_high ff_cold_high ff_hot_low ss_fast_passives ff_slow_passives sf fs
+crossings: setup gds
+	mkdir -p build/crossings
+	for kind in response thd; do \
+	  sed 's/^\.param vincm=0\.6$$/.param vincm=0.5/' bench/$$kind.sp > build/crossings/$${kind}_cm05.sp; \
+	  sed 's/^\.param vincm=0\.6$$/.param vincm=0.7/' bench/$$kind.sp > build/crossings/$${kind}_cm07.sp; \
+	  grep -q 'vincm=0.5' build/crossings/$${kind}_cm05.sp || exit 1; \
+	  grep -q 'vincm=0.7' build/crossings/$${kind}_cm07.sp || exit 1; \
+	done
+	for corner in $(CROSSINGS); do \
+	  $(SIGNOFF) sim bench/crossings.toml loop ota_start clock settle power --corner $$corner \
+	    --out build/crossings/$$corner > build/crossings/$$corner.log 2>&1; \
+	  echo "signoff sim exit $$?" >> build/crossings/$$corner.log; \
+	done
+	$(SIGNOFF) sim bench/crossings.toml response_cm05 response_cm07 thd_cm05 thd_cm07 --corner tt \
+	  --out build/crossings/tt > build/crossings/tt.log 2>&1; \
+	echo "signoff sim exit $$?" >> build/crossings/tt.log
+	grep -h -E "^(loop|ota_start|clock|settle|power|response|thd)|exit|rror" build/crossings/*.log
+
+# Integrator 1 layout from the kit's PCells, and its plot for the datasheet
+KLAYOUT      ?= klayout
+KIT_KLAYOUT  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+PLOT_PYTHON  ?= $(or $(PYTHON_EXE),$(PYTHON))
+LAYOUT_GDS   := build/gds/phalf_integrator1.gds
+
+gds: $(LAYOUT_GDS)
+
+$(LAYOUT_GDS): layout/phalf_integrator1.py spice/phalf_integrator1.sp
+	KLAYOUT_PATH=$(KIT_KLAYOUT) $(KLAYOUT) -zz -r layout/phalf_integrator1.py
+
+plots: doc/layout_integrator1.png
+
+doc/layout_integrator1.png: layout/plot_layout.py $(LAYOUT_GDS)
+	$(PLOT_PYTHON) layout/plot_layout.py $(LAYOUT_GDS) $@
 
 clean:
 	rm -rf build

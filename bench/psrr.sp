@@ -13,10 +13,9 @@ PHALF psrr bench, 20 mV supply tone at 300 kHz
 *------------------------------------------------------------------------------
 * Supply with its tone, bias current and clock
 *------------------------------------------------------------------------------
-* The tone starts at the end of the ramp. Three whole periods from 10 us are
-* read, which is also a whole number of clock periods. The mismatch offset
-* still drifts by about 100 uV until 9 us, and a window from 5 us read that
-* drift as a tone of 29 uV with the tone off, so the window starts at 10 us.
+* The tone starts at the end of the ramp. The window from 4 to 14 us holds three
+* whole tone periods and 80 clock periods. The mismatch offset still settles
+* through it, so the measurement fits a drift polynomial beside the tone.
 .param tramp=1u tclk=100n vtone=20m ftone=300k
 .include bench/sources.inc
 
@@ -32,16 +31,16 @@ XDUT vdd 0 inp inn outp outn clk ibias phalf
 CLP outp 0 1p
 CLN outn 0 1p
 
-.save v(outp) v(outn) v(inps) v(inns) v(vdd) v(xdut.p2)
+.save v(outp) v(outn) v(vdd) v(xdut.p2)
 
 .control
 set wr_singlescale
 set wr_vecnames
-tran 1n 20u
+tran 1n 14u
 let p2 = v(xdut.p2)
 let outd = v(outp) - v(outn)
-let ind = v(inps) - v(inns)
+let outcm = (v(outp) + v(outn)) / 2
 let vdd = v(vdd)
-wrdata wave.txt p2 outd ind vdd
+wrdata wave.txt p2 outd outcm vdd
 .endc
 .end

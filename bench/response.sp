@@ -17,12 +17,13 @@ PHALF response bench, two tones of 0.2 Vppd at 50 kHz and 200 kHz
 .include bench/sources.inc
 
 *------------------------------------------------------------------------------
-* Input, 0.1 Vppd per tone and side around 0.6 V, 1 kOhm per side
+* Input, 0.1 Vppd per tone and side around vincm, 1 kOhm per side
 *------------------------------------------------------------------------------
+.param vincm=0.6
 VINP1 inps inp1 SIN(0 50m 200k)
-VINP0 inp1 0    SIN(0.6 50m 50k)
+VINP0 inp1 0    SIN({vincm} 50m 50k)
 VINN1 inns inn1 SIN(0 -50m 200k)
-VINN0 inn1 0    SIN(0.6 -50m 50k)
+VINN0 inn1 0    SIN({vincm} -50m 50k)
 RINP  inps inp 1k
 RINN  inns inn 1k
 

@@ -2,11 +2,9 @@ PHALF settle bench, integrator 1 input branch from the 1 kOhm source
 *------------------------------------------------------------------------------
 * settle.sp  settling of integrator 1 at the end of its phase
 *------------------------------------------------------------------------------
-.include spice/phalf.sp
 .include spice/phalf_bias.sp
 .include spice/phalf_phases.sp
 .include spice/phalf_integrator1.sp
-.include spice/phalf_integrator2.sp
 .include spice/phalf_ota.sp
 .include spice/phalf_cmfb.sp
 
@@ -14,12 +12,50 @@ PHALF settle bench, integrator 1 input branch from the 1 kOhm source
 .options reltol=1e-5 vntol=1e-7 abstol=1e-13
 
 *------------------------------------------------------------------------------
+* Integrator 1 with its OTA, CMFB, phases and bias
+*------------------------------------------------------------------------------
+* K5 of integrator 2 is its next stage: three half units per side that sample
+* V1 in P1 and reset to VCMO in P2. Their summing plates go to VCMI, which
+* stands in for OTA2's virtual ground.
+.subckt settle_integrator1 VDD VSS INP INN FBP FBN CLK IBIAS V1P V1N
+XBIAS   VDD VSS IBIAS PB VCMO VCMI phalf_bias
+XPHASES VDD VSS CLK P1 P1B P1D P1DB P2 P2B P2D P2DB phalf_phases
+XINT1   VDD VSS INP INN FBP FBN S1P S1N V1P V1N VCMO VCMI
++       P1 P1B P1D P1DB P2 P2B P2D P2DB phalf_integrator1
+XOTA1   VDD VSS S1N S1P V1P V1N CMC1 PB phalf_ota
+XCMFB1  VDD VSS V1P V1N CMC1 VCMO PB P1 P1B P2 P2B phalf_cmfb
+
+* K5 load
+XK5P1 BLP A5P cap_cmim w=12.86u l=12.86u
+XK5P2 BLP A5P cap_cmim w=12.86u l=12.86u
+XK5P3 BLP A5P cap_cmim w=12.86u l=12.86u
+XK5N1 BLN A5N cap_cmim w=12.86u l=12.86u
+XK5N2 BLN A5N cap_cmim w=12.86u l=12.86u
+XK5N3 BLN A5N cap_cmim w=12.86u l=12.86u
+XMSP  BLP P1   VCMI VSS sg13_lv_nmos w=6u  l=0.13u ng=2
+XMSN  BLN P1   VCMI VSS sg13_lv_nmos w=6u  l=0.13u ng=2
+XMCP  BLP P2   VCMI VSS sg13_lv_nmos w=6u  l=0.13u ng=2
+XMCN  BLN P2   VCMI VSS sg13_lv_nmos w=6u  l=0.13u ng=2
+XN5P  A5P P1D  V1N  VSS sg13_lv_nmos w=6u  l=0.13u ng=2
+XP5P  A5P P1DB V1N  VDD sg13_lv_pmos w=12u l=0.13u ng=4
+XN5N  A5N P1D  V1P  VSS sg13_lv_nmos w=6u  l=0.13u ng=2
+XP5N  A5N P1DB V1P  VDD sg13_lv_pmos w=12u l=0.13u ng=4
+XN5RP A5P P2D  VCMO VSS sg13_lv_nmos w=4u  l=0.13u ng=2
+XP5RP A5P P2DB VCMO VDD sg13_lv_pmos w=8u  l=0.13u ng=2
+XN5RN A5N P2D  VCMO VSS sg13_lv_nmos w=4u  l=0.13u ng=2
+XP5RN A5N P2DB VCMO VDD sg13_lv_pmos w=8u  l=0.13u ng=2
+.ends settle_integrator1
+
+*------------------------------------------------------------------------------
 * Two copies, one clocked normally and one whose step phase lasts 500 ns
 *------------------------------------------------------------------------------
-* P2 follows CLK high. The input steps from -0.3 V to +0.3 V differential in
-* P1, 30 ns before the P2 that starts at 2.1 us. The slow copy's clock stops
-* after 16 periods and gives that P2 a single 500 ns pulse, so its V1 step is
-* the settled one.
+* P2 follows CLK high. The input steps from 0 to +0.3 V differential and the
+* fed-back output from 0 to -0.3 V in P1, 30 ns before the P2 that starts at
+* 2.1 us, so K1 and K4 both move V1 by full scale. Both are held at zero
+* before, because integrator 1 has no DC feedback in this bench. The
+* fed-back output comes through 200 Ohm, near OTA2's closed-loop output
+* resistance. The slow copy's clock stops after 16 periods and gives that P2
+* a single 500 ns pulse, so its V1 step is the settled one.
 .param tstep=2.07u tp2=2.1u
 
 VSUP  vsup 0 PWL(0 0 1u {vdd})
@@ -36,26 +72,29 @@ VHOLD clks0 clks1 PULSE(0 {vdd} {tp2} 0.2n 0.2n 499.8n 1u 1)
 RCLKF clkf0 clkf 200
 RCLKS clks0 clks 200
 
-VINP inps 0 PWL(0 0.45 {tstep} 0.45 {tstep+1n} 0.75)
-VINN inns 0 PWL(0 0.75 {tstep} 0.75 {tstep+1n} 0.45)
+VINP inps 0 PWL(0 0.6 {tstep} 0.6 {tstep+1n} 0.75)
+VINN inns 0 PWL(0 0.6 {tstep} 0.6 {tstep+1n} 0.45)
 RIFP inps infp 1k
 RIFN inns infn 1k
 RISP inps insp 1k
 RISN inns insn 1k
 
-XF vddf 0 infp infn outfp outfn clkf ibf phalf
-XS vdds 0 insp insn outsp outsn clks ibs phalf
-CLFP outfp 0 1p
-CLFN outfn 0 1p
-CLSP outsp 0 1p
-CLSN outsn 0 1p
+VFBP fbps 0 PWL(0 0 1u {vdd/2} {tstep} {vdd/2} {tstep+1n} {vdd/2-0.15})
+VFBN fbns 0 PWL(0 0 1u {vdd/2} {tstep} {vdd/2} {tstep+1n} {vdd/2+0.15})
+RFFP fbps fbfp 200
+RFFN fbns fbfn 200
+RFSP fbps fbsp 200
+RFSN fbns fbsn 200
 
-.save v(vddf) v(xf.p2) v(xs.p2) v(xf.v1p) v(xf.v1n) v(xs.v1p) v(xs.v1n)
+XF vddf 0 infp infn fbfp fbfn clkf ibf v1fp v1fn settle_integrator1
+XS vdds 0 insp insn fbsp fbsn clks ibs v1sp v1sn settle_integrator1
+
+.save v(vddf) v(xf.p2) v(xs.p2) v(v1fp) v(v1fn) v(v1sp) v(v1sn)
 
 .control
 tran 1n 2.7u uic
-let v1f = v(xf.v1p) - v(xf.v1n)
-let v1s = v(xs.v1p) - v(xs.v1n)
+let v1f = v(v1fp) - v(v1fn)
+let v1s = v(v1sp) - v(v1sn)
 let half = v(vddf)[length(v(vddf)) - 1] / 2
 
 * P2 edges of the step phase in each copy

@@ -1,6 +1,6 @@
 PHALF startup bench, common modes 10 us after the supply ramp
 *------------------------------------------------------------------------------
-* startup.sp  start-up of both OTAs from three supply and clock cases
+* startup.sp  start-up of both OTAs from two supply and clock cases
 *------------------------------------------------------------------------------
 .include spice/phalf.sp
 .include spice/phalf_bias.sp
@@ -11,34 +11,27 @@ PHALF startup bench, common modes 10 us after the supply ramp
 .include spice/phalf_cmfb.sp
 
 *------------------------------------------------------------------------------
-* Three copies, each with its own supply, bias current and clock
+* Two copies, each with its own supply, bias current and clock
 *------------------------------------------------------------------------------
 * a: 0.1 us ramp, clock from the start
 * b: 2 us ramp, clock starting 2 us after the ramp
-* c: supply up at once, both OTAs' outputs at VDD and the summing nodes at
-*    0.87 V, the state in which the PMOS pairs are cut off
-.param tra=0.1u trb=2u trc=10n tcb=4u
+* The state in which the PMOS pairs are cut off is held by the ota_start bench.
+.param tra=0.1u trb=2u tcb=4u
 
 VSA  vdda0 0 PWL(0 0 {tra} {vdd})
 VSB  vddb0 0 PWL(0 0 {trb} {vdd})
-VSC  vddc0 0 PWL(0 0 {trc} {vdd})
 RSA  vdda0 vdd_a 0.5
 RSB  vddb0 vdd_b 0.5
-RSC  vddc0 vdd_c 0.5
 
 IBA  vdd_a iba 10u
 IBB  vdd_b ibb 10u
-IBC  vdd_c ibc 10u
 RBA  vdd_a iba 1Meg
 RBB  vdd_b ibb 1Meg
-RBC  vdd_c ibc 1Meg
 
 VCA  clka0 0 PULSE(0 {vdd} 0     0.2n 0.2n 62.3n 125n)
 VCB  clkb0 0 PULSE(0 {vdd} {tcb} 0.2n 0.2n 62.3n 125n)
-VCC  clkc0 0 PULSE(0 {vdd} 0     0.2n 0.2n 62.3n 125n)
 RCA  clka0 clka 200
 RCB  clkb0 clkb 200
-RCC  clkc0 clkc 200
 
 *------------------------------------------------------------------------------
 * Inputs at 0.6 V through 1 kOhm, outputs loaded with 1 pF
@@ -48,36 +41,27 @@ RIAP vin inap 1k
 RIAN vin inan 1k
 RIBP vin inbp 1k
 RIBN vin inbn 1k
-RICP vin incp 1k
-RICN vin incn 1k
 
 XA vdd_a 0 inap inan outp_a outn_a clka iba phalf
 XB vdd_b 0 inbp inbn outp_b outn_b clkb ibb phalf
-XC vdd_c 0 incp incn outp_c outn_c clkc ibc phalf
 
 CLAP outp_a 0 1p
 CLAN outn_a 0 1p
 CLBP outp_b 0 1p
 CLBN outn_b 0 1p
-CLCP outp_c 0 1p
-CLCN outn_c 0 1p
 
-.ic v(xc.v1p)={vdd} v(xc.v1n)={vdd} v(outp_c)={vdd} v(outn_c)={vdd}
-+ v(xc.s1p)=0.87 v(xc.s1n)=0.87 v(xc.s2p)=0.87 v(xc.s2n)=0.87
-
-.save v(vdd_a) v(outp_a) v(outn_a) v(vdd_b) v(outp_b) v(outn_b) v(vdd_c) v(outp_c) v(outn_c)
+.save v(vdd_a) v(outp_a) v(outn_a) v(vdd_b) v(outp_b) v(outn_b)
 + v(xa.v1p) v(xa.v1n) v(xa.s1p) v(xa.s1n) v(xa.s2p) v(xa.s2n)
 + v(xb.v1p) v(xb.v1n) v(xb.s1p) v(xb.s1n) v(xb.s2p) v(xb.s2n)
-+ v(xc.v1p) v(xc.v1n) v(xc.s1p) v(xc.s1n) v(xc.s2p) v(xc.s2n)
 
 .control
 set noaskquit
 tran 2n 12u uic
 
 * each copy is read over the clock period that ends 10 us after its ramp
-compose tends values 10.1u 12u 10.01u
+compose tends values 10.1u 12u
 let k = 0
-foreach case a b c
+foreach case a b
   let tend = tends[k]
   let k = k + 1
   let tbeg = tend - 125n

@@ -17,10 +17,11 @@ PHALF thd bench, 100 kHz at 0.6 Vppd
 .include bench/sources.inc
 
 *------------------------------------------------------------------------------
-* Input, 0.3 Vppd per side around 0.6 V, 1 kOhm per side
+* Input, 0.3 Vppd per side around vincm, 1 kOhm per side
 *------------------------------------------------------------------------------
-VINP inps 0 SIN(0.6 150m 100k)
-VINN inns 0 SIN(0.6 -150m 100k)
+.param vincm=0.6
+VINP inps 0 SIN({vincm} 150m 100k)
+VINN inns 0 SIN({vincm} -150m 100k)
 RINP inps inp 1k
 RINN inns inn 1k
 

@@ -153,9 +153,47 @@ def peak_to_peak(values):
     return float(np.max(values) - np.min(values))
 
 
+def natural_pole(corner=200e3, clock=8e6):
+    """Continuous-time pole (1/s, upper half plane) of the bilinear Butterworth biquad."""
+    warp = np.tan(np.pi * corner / clock)
+    norm = 1 + np.sqrt(2) * warp + warp ** 2
+    roots = np.roots([1, 2 * (warp ** 2 - 1) / norm, (1 - np.sqrt(2) * warp + warp ** 2) / norm])
+    return complex(np.log(roots[np.argmax(roots.imag)]) * clock)
+
+
+def fitted_tone(instants, values, frequency, name, order=2, pole=None):
+    """Amplitude at FREQUENCY from a least-squares fit of a tone beside a drift.
+
+    The drift is a polynomial of ORDER and, given POLE, the filter's own damped
+    response to the offset that settles after start-up. Either would leak into a
+    plain DFT of a short window. Time is centred and scaled for the polynomial.
+    """
+    span = instants[-1] - instants[0]
+    columns = order + 3 + (2 if pole is not None else 0)
+    if len(values) < 4 * columns or not span > 0:
+        raise MeasureError(f"too few samples of {name} for a tone fit")
+    if frequency * span < 1.0:
+        raise MeasureError(f"window holds less than one period of {frequency:g} Hz")
+    scaled = (instants - instants[0]) / span * 2 - 1
+    basis = [scaled ** power for power in range(order + 1)]
+    if pole is not None:
+        elapsed = instants - instants[0]
+        decay = np.exp(pole.real * elapsed)
+        basis += [decay * np.cos(pole.imag * elapsed), decay * np.sin(pole.imag * elapsed)]
+    angle = 2 * np.pi * frequency * instants
+    basis = np.column_stack(basis + [np.cos(angle), np.sin(angle)])
+    solution, _, rank, _ = np.linalg.lstsq(basis, values, rcond=None)
+    if rank < basis.shape[1]:
+        raise MeasureError(f"tone fit of {name} is singular")
+    value = float(np.hypot(solution[-2], solution[-1]))
+    if not value > 0:
+        raise MeasureError(f"no tone at {frequency:g} Hz on {name}")
+    return value
+
+
 def rejection_db(instants, output, supply, frequency):
-    return 20 * np.log10(amplitude(instants, supply, frequency, "vdd")
-                         / amplitude(instants, output, frequency, "outd"))
+    return 20 * np.log10(fitted_tone(instants, supply, frequency, "vdd")
+                         / fitted_tone(instants, output, frequency, "outd", pole=natural_pole()))
 
 
 #------------------------------------------------------------------------------
@@ -164,13 +202,13 @@ def rejection_db(instants, output, supply, frequency):
 DEFAULTS = {
     "response": ([50e3, 200e3], 8e-6, 28e-6),
     "thd":      ([100e3],        8e-6, 28e-6),
-    "psrr":     ([300e3],       10e-6, 20e-6),
+    "psrr":     ([300e3],        4e-6, 14e-6),
 }
 
 COLUMNS = {
     "response": ["p2", "outd", "ind"],
     "thd":      ["p2", "outd", "v1d"],
-    "psrr":     ["p2", "outd", "vdd"],
+    "psrr":     ["p2", "outd", "vdd", "outcm"],
 }
 
 
@@ -193,7 +231,9 @@ def figures(kind, wave, tones, start, stop, offset=1e-9):
         return [("thd_dbc", thd_dbc(instants, values["outd"], tones[0], rate, start, stop)),
                 ("v1_peak_vppd", peak_to_peak(values["v1d"]))]
     if kind == "psrr":
-        return [("psrr_db", rejection_db(instants, values["outd"], values["vdd"], tones[0]))]
+        return [("psrr_db", rejection_db(instants, values["outd"], values["vdd"], tones[0])),
+                ("offset_mv", 1e3 * float(np.mean(values["outd"]))),
+                ("out_cm_v", float(np.mean(values["outcm"])))]
     raise MeasureError(f"unknown kind '{kind}'")
 
 

@@ -54,23 +54,38 @@ def subcircuits(text):
 
 
 def cmim_instances(fields_list):
-    """Name, width and length (um) of each cap_cmim instance."""
+    """Name, its two nets, width and length (um) of each cap_cmim instance."""
     result = []
     for fields in fields_list:
-        if not fields[0].upper().startswith("X") or "cap_cmim" not in [word.lower() for word in fields]:
+        words = [word.lower() for word in fields]
+        if not fields[0].upper().startswith("X") or "cap_cmim" not in words:
             continue
+        nets = [net.upper() for net in fields[1:words.index("cap_cmim")]]
+        if len(nets) != 2:
+            raise ModelError(f"{fields[0]}: cap_cmim with {len(nets)} nets, not 2")
         parameters = dict(re.findall(r"(\w+)\s*=\s*(\S+)", " ".join(fields)))
         parameters = {key.lower(): value for key, value in parameters.items()}
         if "w" not in parameters or "l" not in parameters:
             raise ModelError(f"{fields[0]}: cap_cmim without w and l")
-        result.append((fields[0].upper(), spice_number(parameters["w"]) * 1e6, spice_number(parameters["l"]) * 1e6))
+        result.append((fields[0].upper(), tuple(nets), spice_number(parameters["w"]) * 1e6,
+                       spice_number(parameters["l"]) * 1e6))
     return result
 
 
-# Instance names of each coefficient; the letter after the prefix is the side
+# Nets of each coefficient's capacitors, per side. An extracted netlist renumbers
+# its devices but keeps these nets, so instance names are never used.
 GROUPS = {
-    "phalf_integrator1": {"ca": r"XCA([PN])\d+", "k1": r"XK1([PN])", "k4": r"XK4([PN])"},
-    "phalf_integrator2": {"cb": r"XCB([PN])\d+", "k5": r"XK5([PN])\d+", "k6": r"XK6([PN])\d+", "k2": r"XK2([PN])"},
+    "phalf_integrator1": {
+        "ca": {"P": ("SP", "OUTP"), "N": ("SN", "OUTN")},
+        "k1": {"P": ("BP", "A1P"),  "N": ("BN", "A1N")},
+        "k4": {"P": ("BP", "A4P"),  "N": ("BN", "A4N")},
+    },
+    "phalf_integrator2": {
+        "cb": {"P": ("SP", "OUTP"), "N": ("SN", "OUTN")},
+        "k5": {"P": ("BP", "A5P"),  "N": ("BN", "A5N")},
+        "k6": {"P": ("BP", "A6P"),  "N": ("BN", "A6N")},
+        "k2": {"P": ("SP", "INN"),  "N": ("SN", "INP")},
+    },
 }
 
 
@@ -166,6 +181,8 @@ def read_units(texts, cmim=None):
     """Value (F) and area (um2) of every unit of each coefficient, per side, from netlist texts.
 
     The first text that holds a cell wins, so $SIGNOFF_NETLIST goes ahead of the schematic files.
+    A unit belongs to the coefficient whose two nets it joins, in either order. A unit with both
+    plates on one net is a dummy and is skipped; any other unit is an error.
     """
     cmim = cmim or CmimModel()
     found = {}
@@ -178,14 +195,20 @@ def read_units(texts, cmim=None):
     for cell, groups in GROUPS.items():
         if cell not in found:
             raise ModelError(f"no subcircuit {cell} in the netlist")
-        for name, pattern in groups.items():
-            sides = {"P": [], "N": []}
-            for instance, width, length in found[cell]:
-                match = re.fullmatch(pattern, instance)
-                if match:
-                    sides[match.group(1)].append((cmim.value(width, length), width * length))
+        owner = {frozenset(nets): (name, side) for name, sides in groups.items() for side, nets in sides.items()}
+        collected = {name: {"P": [], "N": []} for name in groups}
+        for instance, nets, width, length in found[cell]:
+            if nets[0] == nets[1]:
+                continue
+            if frozenset(nets) not in owner:
+                raise ModelError(f"{cell}: {instance} joins {nets[0]} and {nets[1]}, which is no coefficient")
+            name, side = owner[frozenset(nets)]
+            collected[name][side].append((cmim.value(width, length), width * length))
+        for name, sides in collected.items():
             if not (sides["P"] and sides["N"]):
-                raise ModelError(f"{cell}: no cap_cmim named like {pattern} on both sides")
+                nets = groups[name]
+                raise ModelError(f"{cell}: no cap_cmim between {' and '.join(nets['P'])} "
+                                 f"and between {' and '.join(nets['N'])}")
             units[name] = (sides["P"], sides["N"])
     return units
 

@@ -38,18 +38,18 @@ XK2N SN INP cap_cmim w=3.67u l=3.67u
 """
 
 
-def units(prefix, count, side_size, nodes="BP A"):
+def units(prefix, count, side_size, nodes):
     lines = []
     for side in "PN":
         for index in range(1, count + 1):
-            lines.append(f"{prefix}{side}{index} {nodes}{side} cap_cmim w={side_size} l={side_size}")
+            lines.append(f"{prefix}{side}{index} {nodes.format(side=side)} cap_cmim w={side_size} l={side_size}")
     return "\n".join(lines)
 
 
 def netlist(damping_units=3):
-    first = INTEGRATOR1.format(ca=units("XCA", 9, "18.2u", "SP OUT"))
-    second = INTEGRATOR2.format(cb=units("XCB", 6, "18.2u", "SP OUT"), k5=units("XK5", 3, "12.86u"),
-                                k6=units("XK6", damping_units, "12.86u"))
+    first = INTEGRATOR1.format(ca=units("XCA", 9, "18.2u", "S{side} OUT{side}"))
+    second = INTEGRATOR2.format(cb=units("XCB", 6, "18.2u", "S{side} OUT{side}"), k5=units("XK5", 3, "12.86u", "B{side} A5{side}"),
+                                k6=units("XK6", damping_units, "12.86u", "B{side} A6{side}"))
     return first + second
 
 
@@ -201,7 +201,7 @@ def test_spice_numbers():
 
 
 def test_missing_cell_fails():
-    first = INTEGRATOR1.format(ca=units("XCA", 9, "18.2u", "SP OUT"))
+    first = INTEGRATOR1.format(ca=units("XCA", 9, "18.2u", "S{side} OUT{side}"))
     with pytest.raises(ModelError):
         pm.read_capacitors([first])
 
@@ -210,6 +210,51 @@ def test_missing_side_fails():
     text = netlist().replace("XK2N SN INP cap_cmim w=3.67u l=3.67u", "")
     with pytest.raises(ModelError):
         pm.read_capacitors([text])
+
+
+def renumbered(text):
+    """TEXT with every instance renamed X0, X1 ... in reverse order, as an extraction leaves it."""
+    lines, count = [], 0
+    for line in reversed(text.splitlines()):
+        if line.startswith("X"):
+            line = f"X{count} " + line.split(" ", 1)[1]
+            count += 1
+        lines.append(line)
+    return "\n".join(reversed(lines))
+
+
+def test_renumbered_netlist_gives_the_same_capacitors():
+    cmim = pm.cmim_model()
+    plain = pm.read_capacitors([netlist()], cmim)
+    # inner nets in lower case and wiring capacitors beside the units, as Magic writes them
+    extracted = renumbered(netlist()).replace(" BP ", " bp ").replace(" A1N ", " a1n ")
+    extracted = extracted.replace(".ends phalf_integrator1", "Cw0 SP VSS 1.2e-15\nCw1 bp a1n 3e-16\n.ends phalf_integrator1")
+    assert "XCAP1" not in extracted and "X0 " in extracted and " bp " in extracted
+    assert pm.read_capacitors([extracted], cmim) == plain
+
+
+def test_nets_in_either_order_and_dummies():
+    cmim = pm.cmim_model()
+    plain = pm.read_capacitors([netlist()], cmim)
+    flipped = netlist().replace("XK4N BN A4N", "XK4N A4N BN")
+    dummy = netlist().replace("XK4P BP A4P cap_cmim w=18.2u l=18.2u",
+                              "XK4P BP A4P cap_cmim w=18.2u l=18.2u\nXD1 VSS VSS cap_cmim w=18.2u l=18.2u")
+    assert pm.read_capacitors([flipped], cmim) == plain
+    assert pm.read_capacitors([dummy], cmim) == plain
+
+
+def test_unit_on_wrong_nets_fails():
+    # one C_A unit joined to K1's nets, as a wrongly wired array would be
+    moved = netlist().replace("XCAP9 SP OUTP", "XCAP9 BP A1P")
+    capacitors = pm.read_capacitors([moved], pm.cmim_model())
+    assert capacitors.k1[0] == pytest.approx(2 * capacitors.k1[1])
+    assert capacitors.ca[0] == pytest.approx(capacitors.ca[1] * 8 / 9)
+    stray = netlist().replace("XCAP9 SP OUTP", "XCAP9 SP OUTN")
+    with pytest.raises(ModelError):
+        pm.read_capacitors([stray])
+    three = netlist().replace("XCAP9 SP OUTP", "XCAP9 SP OUTP VSS")
+    with pytest.raises(ModelError):
+        pm.read_capacitors([three])
 
 
 def test_unknown_corner_fails():

@@ -79,20 +79,4 @@ XP4RP A4P P1DB VCMO VDD sg13_lv_pmos w=8u l=0.13u ng=2
 XN4RN A4N P1D VCMO VSS sg13_lv_nmos w=4u l=0.13u ng=2
 XP4RN A4N P1DB VCMO VDD sg13_lv_pmos w=8u l=0.13u ng=2
 
-*------------------------------------------------------------------------------
-* Estimated wire loads
-*------------------------------------------------------------------------------
-* Bottom plates (Metal5) to substrate about 4 fF per unit, summing nodes and
-* outputs about 15 fF of routing across the array.
-CWA1P A1P VSS 5f
-CWA1N A1N VSS 5f
-CWA4P A4P VSS 5f
-CWA4N A4N VSS 5f
-CWBP  BP  VSS 6f
-CWBN  BN  VSS 6f
-CWSP  SP  VSS 15f
-CWSN  SN  VSS 15f
-CWOP  OUTP VSS 40f
-CWON  OUTN VSS 40f
-
 .ends phalf_integrator1

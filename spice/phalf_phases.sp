@@ -149,4 +149,18 @@ XMC2DAP C2DA NBD  VDD  VDD sg13_lv_pmos w=3u   l=0.13u ng=1
 XMC2DBN P2DB C2DA VSS  VSS sg13_lv_nmos w=5u   l=0.13u ng=1
 XMC2DBP P2DB C2DA VDD  VDD sg13_lv_pmos w=10u  l=0.13u ng=1
 
+*------------------------------------------------------------------------------
+* Estimated wire loads
+*------------------------------------------------------------------------------
+* Each phase line runs across both integrators' switch rows, about 400 um of
+* Metal2 at 0.1 fF/um with its neighbours.
+CWP1   P1    VSS  40f
+CWP1B  P1B   VSS  40f
+CWP1D  P1D   VSS  40f
+CWP1DB P1DB  VSS  40f
+CWP2   P2    VSS  40f
+CWP2B  P2B   VSS  40f
+CWP2D  P2D   VSS  40f
+CWP2DB P2DB  VSS  40f
+
 .ends phalf_phases

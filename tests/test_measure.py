@@ -104,11 +104,67 @@ def test_thd_folds_harmonic_above_half_rate():
     assert results["thd_dbc"] == pytest.approx(-40.0, abs=0.05)
 
 
+def psrr_record(held):
+    return record(held, vdd=sine(0.02, 300e3, 0.0, 1.2), outcm=lambda time: 0.6 + 0 * time)
+
+
 def test_psrr_sign_and_size():
-    held = sine(20e-6, 300e3, 0.4)
-    wave = record(held, vdd=sine(0.02, 300e3, 0.0, 1.2))
-    results = dict(measure.figures("psrr", wave, [300e3], 5e-6, 15e-6))
+    results = dict(measure.figures("psrr", psrr_record(sine(20e-6, 300e3, 0.4)), [300e3], 5e-6, 15e-6))
     assert results["psrr_db"] == pytest.approx(60.0, abs=0.01)
+    doubled = dict(measure.figures("psrr", psrr_record(sine(40e-6, 300e3, 0.4)), [300e3], 5e-6, 15e-6))
+    assert doubled["psrr_db"] == pytest.approx(60.0 - 6.02, abs=0.01)
+    louder = dict(measure.figures("psrr", psrr_record(sine(0.04, 300e3, 0.4)), [300e3], 5e-6, 15e-6))
+    assert louder["psrr_db"] == pytest.approx(-6.02, abs=0.01)
+
+
+def settling(time):
+    """Offset settling after start-up: a slow quadratic and the filter's own ringing."""
+    pole = measure.natural_pole()
+    elapsed = time - 2e-6
+    ringing = 1e-3 * np.exp(pole.real * elapsed) * np.cos(pole.imag * elapsed + 0.3)
+    return 1e-3 - 5e-5 * (time / 1e-6) + 2e-6 * (time / 1e-6) ** 2 + ringing
+
+
+def test_natural_pole_is_the_butterworth_pair():
+    pole = measure.natural_pole()
+    assert abs(pole) / (2 * np.pi) == pytest.approx(200e3, rel=0.01)
+    assert pole.real == pytest.approx(-pole.imag, rel=0.01)
+    assert pole.imag > 0
+
+
+def test_psrr_fit_takes_out_drift():
+    held = lambda time: sine(20e-6, 300e3, 0.4)(time) + settling(time)
+    results = dict(measure.figures("psrr", psrr_record(held), [300e3], 4e-6, 14e-6))
+    assert results["psrr_db"] == pytest.approx(60.0, abs=0.05)
+
+    # without the filter's ringing in the fit the drift leaks in
+    wave = psrr_record(held)
+    instants = measure.sample_times(wave["time"], wave["p2"], 4e-6, 14e-6)
+    polynomial = measure.fitted_tone(instants, held(instants), 300e3, "outd")
+    assert abs(20 * np.log10(polynomial / 20e-6)) > 1.0
+
+
+def test_psrr_fit_of_drift_alone_is_small():
+    wave = psrr_record(settling)
+    instants = measure.sample_times(wave["time"], wave["p2"], 4e-6, 14e-6)
+    residual = measure.fitted_tone(instants, settling(instants), 300e3, "outd", pole=measure.natural_pole())
+    assert residual < 0.02e-6
+
+
+def test_psrr_offset_and_common_mode():
+    held = lambda time: sine(20e-6, 300e3)(time) - 1.5e-3
+    wave = record(held, vdd=sine(0.02, 300e3, 0.0, 1.2), outcm=lambda time: 0.58 + 0 * time)
+    results = dict(measure.figures("psrr", wave, [300e3], 4e-6, 14e-6))
+    assert results["offset_mv"] == pytest.approx(-1.5, abs=0.01)
+    assert results["out_cm_v"] == pytest.approx(0.58, abs=1e-6)
+
+
+def test_tone_fit_needs_a_period():
+    instants = np.arange(20) * 125e-9
+    with pytest.raises(MeasureError):
+        measure.fitted_tone(instants, np.sin(2 * np.pi * 300e3 * instants), 300e3, "outd")
+    with pytest.raises(MeasureError):
+        measure.fitted_tone(instants[:8], np.zeros(8), 3e6, "outd")
 
 
 @pytest.mark.parametrize("values", [[0.1, 0.5, -0.2, 0.0], [0.0, -0.2, 0.5, 0.1]])
@@ -167,12 +223,12 @@ def test_command_line_prints_figures(tmp_path):
 
 
 def test_command_line_psrr_window_option(tmp_path):
-    wave = record(sine(20e-6, 250e3), vdd=sine(0.02, 250e3, 0.0, 1.2))
+    wave = record(sine(20e-6, 250e3), vdd=sine(0.02, 250e3, 0.0, 1.2), outcm=lambda time: 0.6 + 0 * time)
     write(tmp_path / "wave.txt", wave)
     assert run("psrr", tmp_path, "--tone", "250e3").returncode != 0
     result = run("psrr", tmp_path, "--tone", "250e3", "--window", "8e-6", "28e-6")
     assert result.returncode == 0, result.stderr
-    assert result.stdout.strip() == "psrr_db = 60.0000"
+    assert result.stdout.splitlines()[0] == "psrr_db = 60.0000"
 
 
 def garble(text, how):
