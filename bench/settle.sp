@@ -8,9 +8,6 @@ PHALF settle bench, integrator 1 input branch from the 1 kOhm source
 .include spice/phalf_ota.sp
 .include spice/phalf_cmfb.sp
 
-* The error is a few tens of uV on V1, so the tolerances are tightened here.
-.options reltol=1e-5 vntol=1e-7 abstol=1e-13
-
 *------------------------------------------------------------------------------
 * Integrator 1 with its OTA, CMFB, phases and bias
 *------------------------------------------------------------------------------

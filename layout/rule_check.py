@@ -4,8 +4,10 @@
 #------------------------------------------------------------------------------
 import argparse
 import math
+import re
 import sys
 from collections import defaultdict, namedtuple
+from pathlib import Path
 
 import klayout.db as db
 
@@ -270,15 +272,28 @@ def check(path, cell_name=None):
     return {name: len(found[name]) for name in RULE_NAMES}
 
 
+def simulated_cell(netlist, name):
+    """Fail unless NETLIST (the one that the benches simulate) holds a subcircuit NAME."""
+    try:
+        text = Path(netlist).read_text()
+    except OSError as error:
+        raise RuleCheckError(f"cannot read {netlist}: {error.strerror}")
+    if not re.search(rf"^\s*\.subckt\s+{re.escape(name)}\s", text, re.M | re.I):
+        raise RuleCheckError(f"{netlist}: no subcircuit {name}, so the layout checked is not the one simulated")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Project check of LU.b and the wide-line spacing rules")
     parser.add_argument("gds")
     parser.add_argument("--cell", help="top cell (default: the only top cell)")
+    parser.add_argument("--netlist", help="simulated netlist that must hold the top cell's extraction")
     parser.add_argument("--places", action="store_true", help="list each offending place after the counts")
     arguments = parser.parse_args(argv)
 
     try:
         found, layout = find_places(arguments.gds, arguments.cell)
+        if arguments.netlist:
+            simulated_cell(arguments.netlist, layout.top_cells()[0].name if not arguments.cell else arguments.cell)
     except RuleCheckError as error:
         print(f"rule_check: {error}", file=sys.stderr)
         return 1

@@ -288,3 +288,19 @@ def test_two_top_cells_need_a_name(tmp_path):
     with pytest.raises(RuleCheckError):
         rule_check.check(path)
     assert rule_check.check(path, "second") == dict.fromkeys(NAMES, 0)
+
+
+@pytest.mark.parametrize("text, passes", [
+    (f"* extracted\n.subckt {CELL} A B\nR1 A B 1k\n.ends {CELL}\n", True),
+    (".subckt other A B\n.ends other\n", False),
+    (None, False),
+], ids=["holds_cell", "other_cell", "missing"])
+def test_netlist_must_hold_the_cell(tmp_path, capsys, text, passes):
+    path = write_gds(tmp_path / "case.gds", TIE)
+    netlist = tmp_path / "netlist.spice"
+    if text is not None:
+        netlist.write_text(text)
+    result = rule_check.main([str(path), "--netlist", str(netlist)])
+    output = capsys.readouterr()
+    assert (result == 0) == passes
+    assert (output.out != "") == passes
