@@ -69,7 +69,7 @@ XL8  g2db vcmg 0 clock_gate_load
 * of periods 2 and 3 and close 15 ns after it.
 .control
 set num_threads=1
-tran 50p 480n
+tran 0.2n 480n
 
 let failed = 0
 meas tran vdd_avg avg v(vdd) from=225n to=475n

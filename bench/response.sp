@@ -36,7 +36,7 @@ CLN outn 0 1p
 .control
 set wr_singlescale
 set wr_vecnames
-tran 1n 28u
+tran 1n 25u
 let p2 = v(xdut.p2)
 let outd = v(outp) - v(outn)
 let ind = v(inps) - v(inns)

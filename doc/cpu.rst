@@ -6,16 +6,86 @@ PHALF simulation cost
 ============================
 
 The transistor transients of the whole circuit set the cost of the sign-off run. They are counted in
-simulated microseconds. A whole-circuit transient at tt takes 20 to 22 CPU seconds per simulated
-microsecond (response bench, 28 us in 619 s, and psrr bench, 20 us in about 400 s a sample), with eight
-runs sharing the eight cores. Most time points fall on the clock edges, about 600 a clock period, so the
-cost scales with the simulated time and hardly with the signal.
+simulated microseconds. With ``method=gear reltol=1e-3``, which every bench now uses, a whole-circuit
+transient at tt with the extracted integrator 1 takes about 10 CPU seconds per simulated microsecond
+(response bench, 25 us in 241 s, and psrr bench, 14 us in at most 148 s a sample), with the runs sharing
+the eight cores. At ``reltol=1e-4`` the same runs took about twice as long. Most time points fall on the
+clock edges, about 300 a clock period (60099 points in the 25 us response run at tt), so the cost scales
+with the simulated time and hardly with the signal.
 
-2. Bench times
+2. Tolerance of each bench
+==========================
+
+Each transient bench was run at ``reltol=1e-4`` and at ``reltol=1e-3`` (both with ``method=gear``) at
+tt, on the circuit with the second OTA of the noise rework (before the third attempt) and the extracted
+integrator 1, and its own figures were compared. The table gives the figures and the wall time of one run
+at each setting.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Figure
+     - reltol 1e-4
+     - reltol 1e-3
+     - Time, 1e-4 and 1e-3
+   * - response
+     - gain at 50 kHz, gain at 200 kHz
+     - -0.0313 dB, -3.0502 dB
+     - -0.0313 dB, -3.0503 dB
+     - 710 s, 348 s
+   * - thd
+     - THD at 100 kHz
+     - -90.02 dBc
+     - -90.38 dBc
+     - 703 s, 335 s
+   * - startup
+     - output common-mode error
+     - 1.299 mV
+     - 1.029 mV
+     - 1008 s, 493 s
+   * - power
+     - supply power
+     - 1.0727 mW
+     - 1.0727 mW
+     - 145 s, 77 s
+   * - model
+     - model against transistors at 200 kHz
+     - 0.0045 dB
+     - 0.0047 dB
+     - 443 s, 261 s
+   * - clock
+     - non-overlap gap, P1 advance
+     - 1.911 ns, 0.734 ns
+     - 1.912 ns, 0.733 ns
+     - short
+   * - psrr
+     - two mismatch samples
+     - 69.87 dB, 74.04 dB
+     - 70.71 dB, 71.41 dB
+     - about half
+
+The end-of-P2 output samples of the response bench moved by at most 39.9 uV between the two settings from
+2 to 28 us, and by at most 3.2 uV after 8 us. Every figure moves by far less than its margin to the limit,
+except supply rejection. The bench keeps ``1e-3``. Of the three psrr samples compared, two read lower there
+(by 2.6 dB, and by 11 dB for the worst sample of the mirrored drawing, section 5) and one 0.8 dB higher,
+and the worst sample keeps 22 dB above the 45 dB row and 7 dB above the 60 dB stretch goal. The THD window
+stays 8 to 28 us, the two periods after settling that the row reads.
+
+The settle bench reads an error of a few hundredths of a percent, so it was run at three settings, with its
+step at 2.1 us. It gave 0.011593 % at ``reltol=1e-5``, 0.011579 % at ``1e-4`` and 0.011594 % at ``1e-3``.
+
+The clock bench was run at ff_hot and 85 C with a time step of 50 ps and of 0.2 ns. The gap read 2.357 to
+2.368 ns against 2.346 to 2.347 ns, and the advance 0.863 to 0.866 ns against 0.869 to 0.874 ns, within
+0.02 ns of each other and far from the 1 ns and 0.5 ns rows. The run took 42 s with 50 ps and 17 s with
+0.2 ns, so the bench uses 0.2 ns.
+
+3. Bench times
 ==============
 
-The table gives each bench's runs in the whole run of ``signoff run signoff/phalf.toml`` on the schematic
-(2026-12-23, eight cores), the wall time of its longest run, and the time limit set from it in
+The table gives each bench's runs in the whole run of ``signoff run signoff/phalf.toml`` with the
+mirrored drawing of integrator 1 extracted and the present OTA and benches (2026-12-24, eight cores, one
+ngspice thread a run), the wall time of its longest run and of all its runs, and the time limit set in
 ``signoff/phalf.toml`` with a margin for a slower machine.
 
 .. list-table::
@@ -27,59 +97,65 @@ The table gives each bench's runs in the whole run of ``signoff run signoff/phal
      - Longest run
      - All runs
      - Limit
-   * - response
-     - 28 us
-     - 3 corners
-     - 641 s
-     - 1871 s
-     - 35 min
+   * - psrr
+     - 14 us
+     - 16 mismatch samples at tt
+     - 148 s
+     - 2216 s
+     - 30 min
    * - thd
      - 28 us
      - 3 corners
-     - 651 s
-     - 1894 s
+     - 274 s
+     - 802 s
      - 35 min
-   * - psrr
-     - 20 us
-     - 16 mismatch samples at tt
-     - 435 s
-     - 6437 s
-     - 30 min
    * - startup
-     - 3 copies of 12 us
+     - 2 copies of 12 us
      - 3 corners
-     - 933 s
-     - 2639 s
+     - 262 s
+     - 772 s
      - 45 min
+   * - response
+     - 25 us
+     - 3 corners
+     - 241 s
+     - 718 s
+     - 35 min
    * - settle
-     - 2 copies of 3.7 us, tight tolerances
+     - 4.7 us of integrator 1 alone
      - 3 corners, 2 temperatures
-     - 365 s
-     - 2014 s
+     - 78 s
+     - 444 s
      - 20 min
    * - model
-     - 18 us and an OTA AC run
+     - 15 us and an OTA AC run
      - 3 corners
-     - 389 s
-     - 1126 s
+     - 144 s
+     - 430 s
      - 30 min
-   * - power
-     - 7 us
-     - tt
-     - 142 s
-     - 142 s
-     - 10 min
    * - clock
      - 0.48 us
      - 3 corners, 2 temperatures
-     - 47 s
-     - 261 s
+     - 16 s
+     - 86 s
+     - 10 min
+   * - power
+     - 7 us
+     - tt
+     - 70 s
+     - 70 s
      - 10 min
    * - loop
      - AC only
+     - 3 corners at 3 temperatures
+     - 4 s
+     - 29 s
+     - 5 min
+   * - ota_start
+     - DC only
      - 3 corners
-     - 6 s
-     - 13 s
+     - 1 s
+     - 1 s
      - 5 min
    * - noise
      - AC and .noise only
@@ -88,26 +164,37 @@ The table gives each bench's runs in the whole run of ``signoff run signoff/phal
      - 1 s
      - 5 min
 
-The rows took 36 minutes of wall time and the four planted faults 9.4 minutes more. The whole run took
-45.7 minutes of wall time and 292 CPU minutes. After that run the settle bench was moved to a step at
-2.1 us and a 2.7 us run. The next whole run, made by ``.ci/run`` on a clean clone with that change,
-took 35.4 minutes for the rows, 9.3 minutes for the faults, 44.8 minutes of wall time in all and
-280 CPU minutes.
+4. The whole run
+================
 
-3. Against the 30 minute aim
-============================
+The rows took 731 s of wall time and the five planted faults 234 s. The whole run of
+``signoff/phalf.toml``, with the lock check and the extraction of integrator 1, took 16.1 minutes of wall
+time and 100.3 CPU minutes (5996 s user and 20 s system, read with ``/usr/bin/time``). The run of
+``signoff/phalf_integrator1.toml`` (DRC, LVS, extraction, rule check, settle bench and layout fault) took
+1.4 minutes and 8.0 CPU minutes. Together they cost 108 CPU minutes. The run before the tolerance and
+window changes, with the first drawing of integrator 1 extracted, took 28.4 minutes and 154 CPU minutes.
+The CPU time bounds the wall time on a machine with fewer cores: on 2 cores ``make test`` would take
+about 55 minutes, within the 120 minutes of CI.
 
-The whole run is over the 30 minute aim. The windows are those of the plan's CPU table except in two
-benches. The psrr bench reads 10 to 20 us instead of 5 to 15 us, because the mismatch offset is still
-settling before 10 us and a window from 5 us read that drift as a supply tone (see the design-failure
-note on the supply rejection window). The startup bench runs a third copy that starts with the outputs
-high, and ramps of 0.1 and 2 us, for the second reading of the plan. The mismatch sample count is not
-reduced.
+The levers taken were these: ``reltol=1e-3`` on every bench after the comparison above, one settle deck on
+integrator 1 alone for both configurations, the startup copy that started with the outputs high replaced
+by the ``ota_start`` DC bench, a psrr window from 4 to 14 us with the offset settling fitted out (see the
+design-failure note on the supply rejection window), a response window from 5 to 25 us, a model window from
+5 to 15 us, and a 0.2 ns step in the clock bench. The mismatch sample count stays 16. The settle bench
+grew from 2.7 to 4.7 us after the crossings (see the design-failure note Settle bench reference lost at ss
+with fast passives), which costs about 2.5 CPU minutes in each configuration.
 
-4. Supply-rejection floor
+5. Supply-rejection floor
 =========================
 
-The worst mismatch sample of the whole run (sample 10, seed 10, tt, 63.3 dB) was run once more outside
-CI with the supply tone off, with the same 20 us deck and the same 10 to 20 us window. The differential
-output then held 0.59 uV at 300 kHz, against 13.6 uV with the tone, so the floor is 27.3 dB under the
-figure, more than the 20 dB required. The figures come from the schematic.
+The worst mismatch sample of the whole run (sample 4, seed 4, tt, 67.6 dB) was run once more outside CI
+with the supply tone off, with the same deck at ``reltol=1e-3``, the same 14 us run and the same fit over
+4 to 14 us. The fitted differential output at 300 kHz was then 0.36 uV, against 8.30 uV with the tone,
+so the floor is 27.3 dB under the figure, more than the 20 dB required. The same sample was also run at
+``reltol=1e-4``, with and without the tone. It then read 2.29 uV with the tone (78.8 dB) and 0.21 uV
+without it. So at ``1e-3`` an error of about 6 uV that follows the supply tone adds to the output tone,
+and the floor run without the tone cannot show it. For this sample it lowers the figure by 11 dB, on the
+safe side of the rows. Among the two samples of section 2 it moved the figure by 0.8 dB up and 2.6 dB
+down. The figures come from the whole circuit with the mirrored integrator 1 extracted. The first
+drawing's worst sample (sample 14, 55.4 dB) had read 34.0 uV with the tone and 2.0 uV without it, 24.6
+dB apart.

@@ -54,7 +54,7 @@ is listed in ``signoff/pending``.
      - CI time was not budgeted, and the psrr samples and long start-up runs took most of it.
      - CPU counted in simulated microseconds. Only the startup bench runs 10 us after its ramp, the others
        read after settling, and psrr reads three tone periods per sample.
-     - CPU per simulated microsecond and each bench's time recorded in ``doc/cpu.rst``.
+     - CPU per simulated microsecond and each bench's time recorded in PHALF simulation cost.
    * - R6
      - serious
      - The settling budget counted the OTA alone. The input branch (1 kOhm source, transmission gate, NMOS
@@ -88,7 +88,8 @@ is listed in ``signoff/pending``.
      - moderate
      - The supply-rejection figure (a tone of 20 uV or less at the output) is near the simulator's floor.
      - The psrr bench is run once without its tone, and that floor must be 20 dB below the figure.
-     - Run without tone outside CI: 0.59 uV against 13.6 uV with the tone (27.3 dB), in ``doc/cpu.rst``.
+     - Run without tone outside CI at the bench's reltol 1e-3: 0.36 uV against 8.30 uV with the tone
+       (27.3 dB) for the worst sample of the last whole run, in PHALF simulation cost, section 5.
 
 2. Second reading of the plan
 =============================
@@ -112,7 +113,84 @@ is listed in ``signoff/pending``.
        off. In a DC run of one OTA at ss_cold with its inputs held at 0.87 V, the outputs sat at 1.14 V
        without these devices, and with them the first-stage outputs stayed at 0.39 V and the output
        stage kept its current.
-     - ``startup`` bench: copy a with a 0.1 us ramp, copy b with a 2 us ramp and the clock 2 us late, and
-       copy c starting with both OTAs' outputs at VDD and the summing nodes at 0.87 V. Copy c starts the
-       rest of the circuit from zero, and in that start the filter also recovered without the start-up
-       devices (a run at ss_cold outside CI), so it does not reproduce the latched state on its own.
+     - ``ota_start`` bench: one OTA with its inputs held at VCMI + VDD - VCMO, at every corner, printing the
+       output-stage current and output common mode. The project row ``ota_start_current`` holds the
+       current at 100 uA or more, and the fault ``no_startup`` (the two devices removed) must fail it.
+       The ``startup`` bench keeps copies a (0.1 us ramp) and b (2 us ramp, clock 2 us late). Its former
+       copy c, which started with the outputs at VDD but recovered without the devices too, was removed.
+
+3. Review of the first landing
+==============================
+
+The whole circuit as first landed was read against the specification, with short runs of the loop and
+noise benches. The table keeps each finding with the fix taken and the run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 10 34 26 24
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - V1
+     - serious
+     - Noise 211.5 uV at tt against 150. kT/C takes 93 uV, and OTA2 in its hold phase alone folds 158 uV.
+     - The estimate was completed with each OTA's flicker noise (V6), and the OTA was reworked a second
+       time: Miller capacitors from 2 to 5 pF, tail from 88 to 175 uA, a 192 um pair, 30 um drivers and a
+       650 Ohm nulling resistor. The noise bench gives 170.3 uV at tt, and 170.8 uV once the sources on
+       PB were widened for the output common mode. That is still over the limit, and the row stays
+       pending. The output stage of OTA2 in its hold phase goes as kT/C_L, which the filter fixes.
+     - ``noise`` bench at tt, and the design-failure notes Output noise, attempts 1 to 3, and Output
+       noise over its limit.
+   * - V2
+     - serious
+     - The model and the noise estimate found capacitors by instance name, and an extraction renumbers its
+       devices, so both would stop once integrator 1 is extracted.
+     - Each coefficient's capacitors are found by the two nets they join (SP and OUTP for C_A, BP and A1P
+       for K1, BP and A4P for K4, the same on the N side). A unit with both plates on one net is a dummy.
+     - ``model/test_phalf_model.py`` on a renumbered netlist with lower-case inner nets and wiring
+       capacitors; ``model_gain_200k`` on the extracted integrator 1 at every corner.
+   * - V3
+     - serious
+     - At ff, -40 C and 1.26 V the CMFB loop of OTA1 in P1 had 44.1 degrees (OTA2 in P2 52.0).
+     - The bypass capacitors across the first stage's common-mode sense resistors go from 0.3 to 0.6 pF,
+       so that the sense node follows the first-stage outputs. The loop bench then gives at least 119.7
+       degrees at every corner at -40 and 85 C.
+     - Project rows ``ota_pm_temps`` and ``cmfb_pm_temps`` on the loop bench at -40 and 85 C of every corner,
+       the design-failure note CMFB loop margin at ff, -40 C and 1.26 V, and the record of the block crossings.
+   * - V4
+     - serious
+     - The whole run cost 280 CPU minutes, too much for CI on 2 cores.
+     - reltol 1e-3 for every bench after comparing each bench's figures at 1e-4, one settle deck on
+       integrator 1 for both configurations, the startup copy c replaced by the ``ota_start`` bench, and a
+       psrr window from 4 to 14 us with the offset settling fitted out. 16 mismatch samples are kept.
+     - PHALF simulation cost.
+   * - V5
+     - moderate
+     - The start-up devices of S1 had no run that fails without them.
+     - The ``ota_start`` DC bench and the ``no_startup`` fault (see S1).
+     - ``ota_start_current`` row and the ``no_startup`` fault.
+   * - V6
+     - moderate
+     - The noise estimate subtracted flicker noise, so its band had no lower end.
+     - Each OTA's flicker noise from 10 Hz is included, shaped by its transfer to the output.
+     - ``noise`` bench and ``tests/test_noise.py``.
+   * - V7
+     - moderate
+     - The model's supply coupling is zero, while the psrr figure is set by mismatch.
+     - Not built yet. It belongs to the model's parameters from block runs, and is listed in
+       ``signoff/pending``.
+     - none yet
+   * - V8
+     - minor
+     - The phase lines had no wire loads, a layout fault needs its build step, one-unit groups cannot each
+       sit on the array's centre, and rule-check tests that pass or fail only at a margin miss a pair
+       counted twice.
+     - 40 fF of estimated wire on each phase line. The layout fault has build = "make gds". Each
+       coefficient's units of both sides are mirror pairs about the array's horizontal centre line, with
+       K1 and K4 in its middle column. The rule-check tests have known counts, both orders of unequal
+       widths, and a pair that must count once.
+     - ``clock`` and ``settle`` benches; fault ``unit_in_wrong_group`` (fails ``lvs``);
+       ``tests/test_rule_check.py`` and ``tests/test_layout_array.py``.

@@ -200,7 +200,7 @@ def rejection_db(instants, output, supply, frequency):
 # Bench figures
 #------------------------------------------------------------------------------
 DEFAULTS = {
-    "response": ([50e3, 200e3], 8e-6, 28e-6),
+    "response": ([50e3, 200e3], 5e-6, 25e-6),
     "thd":      ([100e3],        8e-6, 28e-6),
     "psrr":     ([300e3],        4e-6, 14e-6),
 }

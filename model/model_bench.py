@@ -13,7 +13,7 @@ from model.noise import ROOT, SimulationError, corner_model, printed, run_ngspic
 LEAVES = ["phalf_ota", "phalf_cmfb", "phalf_integrator1", "phalf_integrator2", "phalf_phases", "phalf_bias"]
 
 TONE   = 200e3
-WINDOW = (8e-6, 18e-6)
+WINDOW = (5e-6, 15e-6)
 
 
 def includes(netlist):

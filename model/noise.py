@@ -136,6 +136,58 @@ def folded_variance(frequency, density, reference):
 
 
 #------------------------------------------------------------------------------
+# Flicker noise in the band
+#------------------------------------------------------------------------------
+# The estimate covers 10 Hz to 4 MHz (fs/2). The kit's MOS flicker noise goes
+# as exactly 1/f (efo = 1), so K is fitted where the loop is closed and carried
+# down to 10 Hz as K/f.
+BAND        = (10.0, 4e6)
+FLICKER_FIT = (10e3, 500e3)
+
+
+def flicker_coefficient(frequency, density, window=FLICKER_FIT):
+    """K of a density S(f) = A/f^2 + K/f + W fitted over WINDOW (Hz), in V^2.
+
+    The A/f^2 term is the input pair's gate current noise integrated on the
+    feedback capacitor of the deck. It is fitted only to keep it out of K. In
+    the filter it is charge noise of about 1 uV at the output, left out.
+    """
+    frequency = np.asarray(frequency, dtype=float)
+    power = np.asarray(density, dtype=float) ** 2
+    if not (np.all(np.isfinite(frequency)) and np.all(np.isfinite(power))):
+        raise SimulationError("the spectrum is not finite")
+    inside = (frequency >= window[0]) & (frequency <= window[1])
+    count = np.count_nonzero(inside)
+    if count < 10 or frequency[0] > window[0] or frequency[-1] < window[1]:
+        raise SimulationError(f"the spectrum does not cover the flicker fit from {window[0]:g} to {window[1]:g} Hz")
+
+    # Each point is weighted by its own level, so the fit is relative.
+    span = frequency[inside]
+    basis = np.stack([span ** -2, 1 / span, np.ones(count)], axis=1) / power[inside, None]
+    (integrated, coefficient, white), *_ = np.linalg.lstsq(basis, np.ones(count), rcond=None)
+    low, high = np.interp(window, frequency, power)
+    if not coefficient / window[0] > 0.05 * low:
+        raise SimulationError("no 1/f noise found in the flicker fit window")
+    if integrated / window[0] ** 2 < -0.01 * low or white < -0.01 * high:
+        raise SimulationError("the flicker fit needs a negative term")
+    fitted = integrated / span ** 2 + coefficient / span + white
+    if np.max(np.abs(fitted / power[inside] - 1)) > 0.02:
+        raise SimulationError("the spectrum is not A/f^2 + K/f + W in the flicker fit window")
+    return float(coefficient)
+
+
+def flicker_variance(coefficient, gain, band=BAND, points=2000):
+    """Integral of K/f times GAIN(f) (the squared transfer) over BAND, in V^2."""
+    if not (coefficient > 0 and math.isfinite(coefficient)):
+        raise SimulationError(f"flicker coefficient {coefficient} is not a positive number")
+    logf = np.linspace(math.log(band[0]), math.log(band[1]), points)
+    weight = np.asarray(gain(np.exp(logf)), dtype=float)
+    if weight.shape != logf.shape or not np.all(np.isfinite(weight)) or np.any(weight < 0):
+        raise SimulationError("the transfer of a flicker source is not finite and positive")
+    return float(coefficient * np.trapezoid(weight, logf))
+
+
+#------------------------------------------------------------------------------
 # OTA in each phase
 #------------------------------------------------------------------------------
 OTA_DECK = """PHALF noise, OTA{ota} in P{phase}
@@ -194,28 +246,52 @@ def ota_noise(capacitors, header, netlist, folder, reference=2e6):
                                **{key: f"{value:.6e}" for key, value in values.items()})
         frequency, density, total = noise_spectrum(body, "outp,outn", "vsup", folder, f"ota{ota}_p{phase}")
         variance, level, bandwidth = folded_variance(frequency, density, reference)
-        results[(ota, phase)] = dict(variance=variance, density=level, bandwidth=bandwidth, total=total)
+        results[(ota, phase)] = dict(variance=variance, density=level, bandwidth=bandwidth, total=total,
+                                     flicker=flicker_coefficient(frequency, density))
     return results
 
 
-def ota_output_variance(model, parts):
-    """Each OTA's sampled noise weighted by its transfer to the filter output.
+SOURCES = {("1", "2"): "q1", ("1", "1"): "e1", ("2", "1"): "q2", ("2", "2"): "e2"}
+
+
+def source_scale(model):
+    """Factor from each OTA's output noise in each phase to its model source.
 
     In a hold phase the noise is an error on the voltage that the next branch
     samples. In a transfer phase only the residual that leaves with the switched
-    plates stays, a fraction 1 - beta_transfer / beta_hold of the output noise.
+    plates stays, a fraction 1 - beta_transfer / beta_hold of the output noise,
+    as charge on the integrating capacitor.
     """
     k = model.coefficients()
     c = model.capacitors
     kept1 = c.mean("ca") * (1 - k["beta_transfer1"] / k["beta_hold1"])
     kept2 = c.mean("cb") * (1 - k["beta_transfer2"] / k["beta_hold2"])
-    weights = {
-        ("1", "2"): kept1 ** 2 * model.noise_gain("q1"),
-        ("1", "1"): model.noise_gain("e1"),
-        ("2", "1"): kept2 ** 2 * model.noise_gain("q2"),
-        ("2", "2"): model.noise_gain("e2"),
-    }
-    return {key: parts[key]["variance"] * weight for key, weight in weights.items()}
+    return {("1", "2"): kept1 ** 2, ("1", "1"): 1.0, ("2", "1"): kept2 ** 2, ("2", "2"): 1.0}
+
+
+def ota_output_variance(model, parts):
+    """Each OTA's folded wideband noise weighted by its transfer to the filter output."""
+    scale = source_scale(model)
+    return {key: parts[key]["variance"] * scale[key] * model.noise_gain(source)
+            for key, source in SOURCES.items()}
+
+
+def ota_flicker_variance(model, parts, band=BAND):
+    """Each OTA's flicker noise shaped by its transfer to the filter output, over BAND.
+
+    The phases of one OTA are added as powers, although at low frequency they
+    carry the same input-referred noise.
+    """
+    missing = [key for key in SOURCES if key not in parts or "flicker" not in parts[key]]
+    if missing:
+        raise SimulationError(f"no flicker noise of OTA{missing[0][0]} in P{missing[0][1]}")
+    scale = source_scale(model)
+    result = {}
+    for key, source in SOURCES.items():
+        def gain(frequency, source=source, factor=scale[key]):
+            return factor * np.abs(model.transfer(frequency, **{source: 1.0})) ** 2
+        result[key] = flicker_variance(parts[key]["flicker"], gain, band)
+    return result
 
 
 #------------------------------------------------------------------------------
@@ -252,18 +328,25 @@ def main():
         model = pm.Model(capacitors=capacitors)
         ktc = model.ktc_variance(temp)
         weighted = ota_output_variance(model, parts)
+        flicker = ota_flicker_variance(model, parts)
     except (pm.ModelError, SimulationError, OSError) as error:
         print(f"noise: error: {error}", file=sys.stderr)
         return 1
 
-    ota = sum(weighted.values())
+    # Every figure is integrated from 10 Hz to 4 MHz.
+    wideband = sum(weighted.values())
+    low = sum(flicker.values())
+    ota = wideband + low
     lines = [("noise_uvrms", math.sqrt(ktc + ota) * 1e6), ("ktc_uvrms", math.sqrt(ktc) * 1e6),
-             ("ota_uvrms", math.sqrt(ota) * 1e6)]
+             ("ota_uvrms", math.sqrt(ota) * 1e6), ("ota_wideband_uvrms", math.sqrt(wideband) * 1e6),
+             ("ota_flicker_10hz_4mhz_uvrms", math.sqrt(low) * 1e6)]
     for (number, phase), part in parts.items():
         name = f"ota{number}_p{phase}"
         lines += [(f"{name}_density_nv", part["density"] * 1e9),
                   (f"{name}_bandwidth_mhz", part["bandwidth"] * 1e-6),
-                  (f"{name}_weighted_uvrms", math.sqrt(weighted[(number, phase)]) * 1e6)]
+                  (f"{name}_weighted_uvrms", math.sqrt(weighted[(number, phase)]) * 1e6),
+                  (f"{name}_flicker_1khz_nv", math.sqrt(part["flicker"] / 1e3) * 1e9),
+                  (f"{name}_flicker_uvrms", math.sqrt(flicker[(number, phase)]) * 1e6)]
     for name, value in lines:
         print(f"{name} = {value:.4f}")
     return 0

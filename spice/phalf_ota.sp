@@ -9,26 +9,27 @@
 *------------------------------------------------------------------------------
 * Input stage
 *------------------------------------------------------------------------------
-* Tail 80 uA, 2 um per 5 uA at l=1u as every mirror of PB
-XMT   TAIL  PB    VDD   VDD  sg13_lv_pmos w=32u l=1u ng=16
+* Tail 64 um, 2 um per 5 uA at l=1u as every mirror of PB (175 uA at tt)
+XMT   TAIL  PB    VDD   VDD  sg13_lv_pmos w=64u l=1u ng=32
 
-* Pair in weak inversion for gm/Id about 18, bulk on its own well, l=1u
-* for output resistance at only 0.35 V source-drain. The width lifts gm above
-* the load gm, which sets the input-referred noise.
-XM1   XP    INP   TAIL  TAIL sg13_lv_pmos w=128u l=1u ng=32
-XM2   XN    INN   TAIL  TAIL sg13_lv_pmos w=128u l=1u ng=32
+* Pair near weak inversion (gm/Id about 15), bulk on its own well, l=1u for
+* output resistance at only about 0.3 V source-drain. The width lowers the flicker
+* noise and keeps gm/Id up, which outweighs the feedback factor that its gate
+* capacitance (1.2 pF) costs.
+XM1   XP    INP   TAIL  TAIL sg13_lv_pmos w=192u l=1u ng=48
+XM2   XN    INN   TAIL  TAIL sg13_lv_pmos w=192u l=1u ng=48
 
 * Start-up
 * The pair is cut off when both inputs sit near VDD - 0.3 V at power-up. These
 * devices then steer the tail current into the first-stage outputs, so the
 * second stage turns on and pulls the outputs down. Their gates sit on the
-* first-stage common mode, which leaves them nearly off in operation.
-XMS1  XP    CM1   TAIL  TAIL sg13_lv_pmos w=4u l=1u ng=1
-XMS2  XN    CM1   TAIL  TAIL sg13_lv_pmos w=4u l=1u ng=1
+* first-stage common mode, which leaves them nearly off in operation. Their
+* gate capacitance slows the sense node CM1, so they are kept no wider than
+* the start-up current needs.
+XMS1  XP    CM1   TAIL  TAIL sg13_lv_pmos w=6u l=1u ng=2
+XMS2  XN    CM1   TAIL  TAIL sg13_lv_pmos w=6u l=1u ng=2
 
 * Cascoded NMOS loads
-* Wide for moderate inversion, which holds the first-stage outputs near 0.36 V
-* and leaves the pair its source-drain voltage
 XM3   LP    CM1   VSS   VSS  sg13_lv_nmos w=20u l=1u ng=10
 XM4   LN    CM1   VSS   VSS  sg13_lv_nmos w=20u l=1u ng=10
 XM5   XP    CASC  LP    VSS  sg13_lv_nmos w=20u l=1u ng=5
@@ -36,12 +37,12 @@ XM6   XN    CASC  LN    VSS  sg13_lv_nmos w=20u l=1u ng=5
 
 * First-stage common mode
 * 2 MOhm per side keeps the sense from loading the stage output. The
-* capacitors bypass the pole of the sense node, which otherwise rings in the
-* common-mode loop near 1 MHz.
+* capacitors (0.6 pF) bypass the pole of the sense node. With 0.3 pF the
+* CMFB loop kept only 50 degrees at ff, -40 C and 1.26 V.
 XRC1  XP    CM1   VSS  rhigh w=0.5u l=680u b=0
 XRC2  XN    CM1   VSS  rhigh w=0.5u l=680u b=0
-XCB1  CM1   XP    cap_cmim w=14u l=14u
-XCB2  CM1   XN    cap_cmim w=14u l=14u
+XCB1  CM1   XP    cap_cmim w=20u l=20u
+XCB2  CM1   XN    cap_cmim w=20u l=20u
 
 * Cascode bias, 5 uA into a long diode
 XMB1  CASC  PB    VDD   VDD  sg13_lv_pmos w=2u l=1u ng=1
@@ -50,29 +51,32 @@ XMB2  CASC  CASC  VSS   VSS  sg13_lv_nmos w=0.5u l=1.25u ng=1
 *------------------------------------------------------------------------------
 * Output stage
 *------------------------------------------------------------------------------
-* Same l as the loads, so the second-stage current tracks the first. The
-* About 150 uA per side keeps the nulling resistor, and with it the noise plateau
-* above the loop crossing, small.
-XM7   OUTP  XP    VSS   VSS  sg13_lv_nmos w=60u l=1u ng=30
-XM8   OUTN  XN    VSS   VSS  sg13_lv_nmos w=60u l=1u ng=30
+* Same l as the loads, so the second-stage current (about 175 uA per side)
+* tracks the first. The width is set by the start-up current and the
+* non-dominant pole. More current raises the noise of the nulling resistor,
+* which goes as Rz gm7.
+XM7   OUTP  XP    VSS   VSS  sg13_lv_nmos w=30u l=1u ng=15
+XM8   OUTN  XN    VSS   VSS  sg13_lv_nmos w=30u l=1u ng=15
 
-* 150 uA per side, 50 uA from PB and 100 uA from the CMFB. An even or
-* smaller CMC share leaves the CMFB loop under 60 degrees at ff_hot.
-XM9   OUTP  PB    VDD   VDD  sg13_lv_pmos w=20u l=1u ng=10
-XM10  OUTN  PB    VDD   VDD  sg13_lv_pmos w=20u l=1u ng=10
+* About 66 uA per side from PB, the rest from the CMFB. The switched-capacitor
+* CMFB sets the output common mode to VCMO + CMC - PB, so this share is chosen
+* to hold CMC at PB at tt. With 20 um, CMC sat 14 mV under PB at tt and the
+* outputs 27 mV under VCMO at ff_hot.
+XM9   OUTP  PB    VDD   VDD  sg13_lv_pmos w=24u l=1u ng=12
+XM10  OUTN  PB    VDD   VDD  sg13_lv_pmos w=24u l=1u ng=12
 XM11  OUTP  CMC   VDD   VDD  sg13_lv_pmos w=40u l=1u ng=20
 XM12  OUTN  CMC   VDD   VDD  sg13_lv_pmos w=40u l=1u ng=20
 
 *------------------------------------------------------------------------------
 * Miller compensation
 *------------------------------------------------------------------------------
-* 2 pF each, bottom plate on the low-impedance output. Above the loop
-* crossing the nulling resistor's own noise and the first-stage noise current
-* reach the output through it, flat up to gm2/CL, so it is held at 800 Ohm
-* (1/gm2 is near 480 Ohm). Less leaves OTA2 under 60 degrees at ff_hot.
-XRZ1  XP    ZP    VSS  rppd w=2u l=6u b=0
-XRZ2  XN    ZN    VSS  rppd w=2u l=6u b=0
-XCC1  ZP    OUTP  cap_cmim w=36.4u l=36.4u
-XCC2  ZN    OUTN  cap_cmim w=36.4u l=36.4u
+* 5 pF each, bottom plate on the low-impedance output. The first stage's
+* in-band noise goes as kT/(beta Cc), hence the size. The nulling resistor
+* adds noise above the loop crossing in proportion to Rz gm7, so it is held
+* at 650 Ohm, close to 1/gm7 (600 Ohm).
+XRZ1  XP    ZP    VSS  rppd w=2u l=4.75u b=0
+XRZ2  XN    ZN    VSS  rppd w=2u l=4.75u b=0
+XCC1  ZP    OUTP  cap_cmim w=57.7u l=57.7u
+XCC2  ZN    OUTN  cap_cmim w=57.7u l=57.7u
 
 .ends phalf_ota

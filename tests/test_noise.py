@@ -58,6 +58,7 @@ CD  d   0   1p
 """
     frequency, density, _ = noise.noise_spectrum(body, "d", "vg", tmp_path, "mos")
     assert np.interp(1e6, frequency, density) > 5e-9
+    assert noise.flicker_coefficient(frequency, density) > 0
 
 
 #------------------------------------------------------------------------------
@@ -108,3 +109,91 @@ def test_folding_ignores_flicker():
     variance, level, bandwidth = noise.folded_variance(frequency, np.sqrt(power), 2e6)
     assert level == pytest.approx(10e-9, rel=0.01)
     assert bandwidth == pytest.approx(30e6, rel=0.02)
+
+
+#------------------------------------------------------------------------------
+# Flicker noise in the band
+#------------------------------------------------------------------------------
+def test_flicker_of_pure_one_over_f():
+    coefficient = 4e-11
+    variance = noise.flicker_variance(coefficient, np.ones_like, (10.0, 4e6))
+    assert variance == pytest.approx(coefficient * math.log(4e5), rel=1e-4)
+
+
+def test_flicker_through_high_pass():
+    # |H|^2 = f^2 / (f^2 + f0^2) integrates against K/f to K/2 ln((f2^2 + f0^2) / (f1^2 + f0^2))
+    coefficient, corner = 4e-11, 200e3
+    variance = noise.flicker_variance(coefficient, lambda f: f ** 2 / (f ** 2 + corner ** 2), (10.0, 4e6))
+    expected = coefficient / 2 * math.log((4e6 ** 2 + corner ** 2) / (10.0 ** 2 + corner ** 2))
+    assert variance == pytest.approx(expected, rel=1e-3)
+    assert not 0.75 * expected < noise.flicker_variance(2 * coefficient, lambda f: f ** 2 / (f ** 2 + corner ** 2),
+                                                          (10.0, 4e6)) < 1.5 * expected
+
+
+def test_flicker_band_starts_at_10_hz():
+    assert noise.BAND == (10.0, 4e6)
+    full = noise.flicker_variance(1e-11, np.ones_like)
+    assert full / noise.flicker_variance(1e-11, np.ones_like, (1e3, 4e6)) == pytest.approx(math.log(4e5) / math.log(4e3))
+
+
+def test_flicker_coefficient_is_fitted():
+    frequency = np.logspace(3, 11, 321)
+    power = 5e-11 / frequency + (12e-9) ** 2 / (1 + (frequency / 100e6) ** 2)
+    assert noise.flicker_coefficient(frequency, np.sqrt(power)) == pytest.approx(5e-11, rel=0.01)
+    assert not 0.75 < noise.flicker_coefficient(frequency, np.sqrt(2 * power)) / 5e-11 < 1.5
+
+
+def test_flicker_fit_leaves_out_integrated_gate_current():
+    frequency = np.logspace(3, 11, 321)
+    power = 1e-7 / frequency ** 2 + 3e-11 / frequency + (10e-9) ** 2 / (1 + (frequency / 100e6) ** 2)
+    assert noise.flicker_coefficient(frequency, np.sqrt(power)) == pytest.approx(3e-11, rel=0.01)
+
+
+def test_flicker_fit_without_flicker_fails():
+    frequency = np.logspace(3, 11, 321)
+    with pytest.raises(SimulationError):
+        noise.flicker_coefficient(frequency, np.full_like(frequency, 12e-9))
+
+
+def test_flicker_fit_of_garbled_spectrum_fails():
+    frequency = np.logspace(3, 11, 321)
+    density = np.sqrt(5e-11 / frequency + (12e-9) ** 2)
+    broken = density.copy()
+    broken[100] = np.nan
+    with pytest.raises(SimulationError):
+        noise.flicker_coefficient(frequency, broken)
+    with pytest.raises(SimulationError):
+        noise.flicker_coefficient(frequency[frequency > 1e6], density[frequency > 1e6])
+    bumped = density.copy()
+    bumped[(frequency > 50e3) & (frequency < 60e3)] *= 1.5
+    with pytest.raises(SimulationError):
+        noise.flicker_coefficient(frequency, bumped)
+
+
+def test_flicker_of_bad_input_fails():
+    with pytest.raises(SimulationError):
+        noise.flicker_variance(0.0, np.ones_like)
+    with pytest.raises(SimulationError):
+        noise.flicker_variance(float("nan"), np.ones_like)
+    with pytest.raises(SimulationError):
+        noise.flicker_variance(1e-11, lambda f: np.full_like(f, np.nan))
+    with pytest.raises(SimulationError):
+        noise.flicker_variance(1e-11, lambda f: np.ones(3))
+
+
+def test_flicker_reaches_output_of_model():
+    model = pm.Model()
+    parts = {key: dict(flicker=1e-11) for key in noise.SOURCES}
+    flicker = noise.ota_flicker_variance(model, parts)
+    assert all(value > 0 for value in flicker.values())
+    # OTA1's input error in its transfer phase reaches the output with a DC gain of (K1 + K4)/K4 = 2,
+    # and its output noise is that error over beta_transfer = C_A/(C_A + K1 + K4)
+    scale = noise.source_scale(model)[("1", "2")]
+    low = math.sqrt(scale) * abs(model.transfer(10.0, q1=1.0)[0])
+    assert low == pytest.approx(2.0 * 4.5 / 5.5, rel=0.01)
+    with pytest.raises(SimulationError):
+        noise.ota_flicker_variance(model, {**parts, ("2", "2"): dict(flicker=-1.0)})
+    with pytest.raises(SimulationError):
+        noise.ota_flicker_variance(model, {key: value for key, value in parts.items() if key != ("1", "1")})
+    with pytest.raises(SimulationError):
+        noise.ota_flicker_variance(model, {**parts, ("1", "2"): dict(variance=1e-9)})

@@ -21,35 +21,52 @@ the sampled charge does not depend on the signal.
 
 ## 1 Results
 
-Every row of the specification is simulated on the schematic, as transistors with junction areas and
-estimated wire loads. Rows that are not met stand in `signoff/pending` with their figure.
+Every row of the specification is simulated at transistor level. Integrator 1 is drawn, and every
+whole-circuit bench simulates its extraction (capacitance only) in place of its schematic. The other
+blocks are schematics with junction areas and estimated wire loads. Rows that are not met stand in
+`signoff/pending` with their figure.
 
-The figures below come from the whole run of `signoff run signoff/phalf.toml` made by `.ci/run` on a
-clean clone (2026-12-24) on the schematic, at tt (1.2 V, 27 C), ss_cold (ss, 1.14 V, -40 C) and ff_hot (ff, 1.26 V, 85 C). The worst
-value over the corners is given, with the corner where it falls.
+The figures below come from the last whole run of `signoff run signoff/phalf.toml` of 2026-12-24 in the
+working tree of this change (third-attempt OTA, mirrored layout of integrator 1), at tt (1.2 V, 27 C),
+ss_cold (ss, 1.14 V, -40 C) and ff_hot (ff, 1.26 V, 85 C). The worst value over the corners is given,
+with the corner where it falls. The source column names what was
+simulated: the whole circuit with integrator 1 extracted, a block's schematic alone, or the Python model.
 
-| Row | Limit | Worst | Where | Status |
-|---|---|---|---|---|
-| Gain at 50 kHz | -0.3 to 0.3 dB | -0.041 dB | ff_hot | met |
-| Gain at 200 kHz | -3.5 to -2.5 dB | -3.070 dB | ff_hot | met |
-| Gain at 200 kHz at tt alone (function_tt) | -3.5 to -2.5 dB | -3.050 dB | tt | met |
-| THD at 100 kHz, 0.6 Vppd | -60 dBc at most | -71.0 dBc | ss_cold | met |
-| Supply rejection, 20 mV at 300 kHz, 16 mismatch samples | 45 dB at least | 63.3 dB | tt, sample 10 | met |
-| Supply rejection, stretch | 60 dB at least | 63.3 dB | tt, sample 10 | met |
-| OTA phase margin, both OTAs and phases | 60 deg at least | 61.4 deg | ff_hot | met |
-| CMFB phase margin, both OTAs and phases | 60 deg at least | 86.6 deg | ff_hot | met |
-| Output common-mode error 10 us after the ramp | 30 mV at most | 1.7 mV | ss_cold | met |
-| Output noise to 4 MHz, estimate | 150 uV at most | 211.5 uV | tt | not met, pending |
-| Power | 1.5 mW at most | 1.073 mW | tt | met |
-| Model against transistors, gain at 200 kHz | 0.3 dB at most | 0.008 dB | ff_hot | met |
-| Non-overlap gap, -40 and 85 C | 1 ns at least | 1.66 ns | ff_hot, -40 C | met |
-| Advance of P1 before P1D, -40 and 85 C | 0.5 ns at least | 0.64 ns | ff_hot, -40 C | met |
-| Input branch settling error, -40 and 85 C | 0.05 % at most | 0.0126 % | ss_cold, -40 C | met |
+| Row | Limit | Worst | Where | Source | Status |
+|---|---|---|---|---|---|
+| Gain at 50 kHz | -0.3 to 0.3 dB | -0.035 dB | ff_hot | whole circuit, integrator 1 extracted (response bench) | met |
+| Gain at 200 kHz | -3.5 to -2.5 dB | -3.071 dB | ff_hot | whole circuit, integrator 1 extracted (response bench) | met |
+| Gain at 200 kHz at tt alone (function_tt) | -3.5 to -2.5 dB | -3.064 dB | tt | whole circuit, integrator 1 extracted (response bench) | met |
+| THD at 100 kHz, 0.6 Vppd | -60 dBc at most | -69.5 dBc | ss_cold | whole circuit, integrator 1 extracted (thd bench) | met |
+| Supply rejection, 20 mV at 300 kHz, 16 mismatch samples | 45 dB at least | 67.6 dB | tt, sample 4 | whole circuit, integrator 1 extracted (psrr bench) | met |
+| Supply rejection, stretch | 60 dB at least | 67.6 dB | tt, sample 4 | whole circuit, integrator 1 extracted (psrr bench) | met |
+| OTA phase margin, both OTAs and phases | 60 deg at least | 62.5 deg | ff_hot | OTA schematic (loop bench) | met |
+| CMFB phase margin, both OTAs and phases | 60 deg at least | 120.0 deg | ff_hot | OTA and CMFB schematics (loop bench) | met |
+| Output common-mode error 10 us after the ramp | 30 mV at most | 12.3 mV | ff_hot | whole circuit, integrator 1 extracted (startup bench) | met |
+| Output noise to 4 MHz, estimate | 150 uV at most | 170.8 uV | tt | OTA schematic .noise and kT/C (noise bench) | not met, pending |
+| Power | 1.5 mW at most | 1.351 mW | tt | whole circuit, integrator 1 extracted (power bench) | met |
+| Model against transistors, gain at 200 kHz | 0.3 dB at most | 0.016 dB | ss_cold | model with the extracted capacitors, against the whole circuit (model bench) | met |
+| Non-overlap gap, -40 and 85 C | 1 ns at least | 1.66 ns | ff_hot, -40 C | whole circuit, integrator 1 extracted (clock bench) | met |
+| Advance of P1 before P1D, -40 and 85 C | 0.5 ns at least | 0.64 ns | ff_hot, -40 C | whole circuit, integrator 1 extracted (clock bench) | met |
+| Input branch settling error, -40 and 85 C | 0.05 % at most | 0.0056 % | ss_cold, 85 C | integrator 1 extracted with its OTA, CMFB, phases and bias (settle bench) | met |
 
-The project's own rows held the summing nodes at 0.276 to 0.312 V 10 us after the ramp, and the loop
-bench's operating point inside its windows. The noise estimate is the only row not met. It is dominated
-by OTA2's wideband noise in its hold phase and stands in `signoff/pending` with its figure. No row is yet
-judged on an extracted layout, because integrator 1 is not drawn yet.
+The project's own rows held the summing nodes at 0.285 to 0.303 V 10 us after the ramp, the loop bench's
+operating point inside its windows, both loops' margins at -40 and 85 C of every corner (OTA at least
+62.5 degrees, CMFB at least 120.0 degrees), the output-stage current of an OTA with its inputs at three
+quarters of the supply at 120.9 uA or more (row 100 uA), and integrator 1's output common mode at the end
+of the settle bench's 500 ns phase within 11.7 mV of VCMO (row 30 mV). The five planted faults were
+caught. The sign-off tool's table calls these rows "met on the schematic", because the other blocks are
+not drawn. The run decks include the extracted integrator 1 (renumbered devices, lower-case inner nets).
+
+The noise estimate is the only row not met. It is dominated by OTA2's wideband noise in its hold phase,
+and stays pending after three recorded attempts. Supply rejection is set by mismatch once the drawn P and
+N wiring of integrator 1 are mirror images. At the bench's tolerance (reltol 1e-3) its worst sample reads
+lower than at 1e-4 (78.8 dB for sample 4), as recorded in PHALF simulation cost, section 5. The runs at
+the crossings of the operating ranges are recorded in PHALF block crossings.
+
+The drawn integrator 1 has its own configuration, `signoff/phalf_integrator1.toml`, which runs DRC, LVS,
+the capacitance-only extraction, the project's own rule check, the layout fault and the settling row on
+the extraction.
 
 ## 2 Ports
 
@@ -66,31 +83,40 @@ judged on an extracted layout, because integrator 1 is not drawn yet.
 | Folder | Contents |
 |---|---|
 | spice/ | one leaf subcircuit a file, and the top level phalf.sp that only wires them |
-| bench/ | one ngspice testbench a bench, listed in signoff/phalf.toml |
+| bench/ | one ngspice testbench a bench, listed in signoff/phalf.toml, and bench/crossings.toml for the crossings |
 | model/ | the z-domain model, the measurement code, the noise estimate and their tests |
-| signoff/ | the sign-off configuration, the copied locked limits, the pending list and the fault patches |
-| tests/ | unit tests of the measurement and noise code |
-| doc/ | the design review table, design-failure notes and run records |
+| layout/ | the KLayout script that draws integrator 1, the project's own rule check, and the script that plots the layout |
+| signoff/ | the sign-off configurations of the filter and of integrator 1, the copied locked limits, the pending list and the fault patches |
+| tests/ | unit tests of the measurement, noise and rule-check code; the rule-check tests draw their small layouts as they run |
+| doc/ | the design review table, the cost and crossings records, design-failure notes and the layout plot |
 
 ## 4 Use
 
-PHALF needs ngspice (45 or later), the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`, Python 3 with numpy
-and pytest, and `signoff`, the project's sign-off tool. Only a run of `signoff run` whose last line is
-`SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is on the pending list.
+PHALF needs ngspice (45 or later), the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`, KLayout with its
+Python module, Python 3 with numpy and pytest, and `signoff`, the project's sign-off tool. Only a run of
+`signoff run` whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item
+is on the pending list.
 
-The main job runs the response bench at the typical corner and prints the two gains:
+The main job draws integrator 1 and runs the response bench at the typical corner, printing the two gains:
 
     make response
 
-The tests run the unit tests and then `signoff run` on every configuration in signoff/:
+The tests draw integrator 1, run the unit tests and then `signoff run` on every configuration in signoff/:
 
     make test
 
-`make sim BENCH=loop CORNER=ss_cold` runs one bench at one corner. CI runs `.ci/run`, which installs the
-packages that the tests use and calls `make test`.
+`make gds` draws integrator 1 into build/gds/phalf_integrator1.gds, which is not committed. `make sim
+BENCH=loop CORNER=ss_cold` runs one bench at one corner. `make crossings` runs the block benches at the
+crossings of the operating ranges, outside CI, and `make plots` redraws the layout plot. CI runs
+`.ci/run`, which installs the packages that the tests use and calls `make test`.
 
 ## 5 Records
 
-The design review table, with each finding's failing case, fix and covering bench, is in
-`doc/design_review.rst`. The cost of each bench and of the whole run is in `doc/cpu.rst`. Each design
-failure met so far has a short note with its cause and fix in `doc/notes/`.
+The records in doc/ are listed in the table below.
+
+| Record | Contents |
+|---|---|
+| PHALF design review table | each finding's failing case, fix and covering run |
+| PHALF simulation cost | each bench's tolerance and cost, the whole run's CPU and wall time, the supply-rejection floor |
+| PHALF block crossings | the block benches at the crossings of the operating ranges |
+| design-failure notes (doc/notes/) | a short note on each design failure met so far, with its cause and fix, among them the three attempts at the noise row |

@@ -1,0 +1,60 @@
+# Output noise, attempt 2: the reworked OTA
+
+## 1 Design
+
+The second attempt kept the topology of the first cut and widened every stage. The pair was doubled in
+width for a higher gm/Id, the tail and the second stage got more current, and the Miller capacitors and
+nulling resistors grew. The table gives the sizes (all devices at l=1u, currents at tt). Each OTA drew
+about 423 uA, and the whole filter 1.073 mW at tt.
+
+| Device | Size | Operating point at tt |
+|---|---|---|
+| Tail XMT | 32 um | 88 uA |
+| Pair XM1, XM2 | 128 um | gm/Id 16.8, gm 0.73 mS, 0.78 pF of gate |
+| Start-up XMS1, XMS2 | 4 um | 0.5 uA each |
+| Loads XM3, XM4 (cascodes XM5, XM6) | 20 um | gm 0.60 mS |
+| Sense bypass XCB1, XCB2 | 14 um square | 0.3 pF |
+| Drivers XM7, XM8 | 60 um | 165 uA per side, gm 2.11 mS |
+| Sources XM9, XM10 (PB) and XM11, XM12 (CMC) | 20 um and 40 um | 55 and 109 uA per side |
+| Nulling resistor XRZ1, XRZ2 | rppd 2 by 6 um | 810 Ohm |
+| Miller capacitor XCC1, XCC2 | 36.4 um square | 2 pF |
+
+## 2 Figure
+
+The first estimate was 211.5 uV at tt, with every loop row and the power row met. The completed estimate
+(flicker noise included from 10 Hz) gives the figures below.
+
+| Part | First estimate | Completed estimate, 10 Hz to 4 MHz |
+|---|---|---|
+| noise_uvrms | 211.5 uV | 215.1 uV |
+| kT/C of the switched capacitors | 93.0 uV | 93.0 uV |
+| OTA wideband noise, folded | 190.0 uV | 190.0 uV |
+| OTA flicker noise | not counted | 38.9 uV |
+| OTA2 in P2 (hold), wideband | 161.9 uV | 161.9 uV |
+| OTA1 in P2 (transfer), wideband and flicker | 71.8 uV | 71.8 and 35.3 uV |
+| OTA1 in P1 (hold), wideband | 58.4 uV | 58.4 uV |
+| OTA2 in P1 (transfer), wideband | 36.2 uV | 36.2 uV |
+
+At ss_cold the first estimate was 189.7 uV and at ff_hot 235.5 uV.
+
+## 3 Where the noise came from
+
+A .noise run of OTA2 in P2 at tt, integrated per device above 0.3 MHz, splits its 157.5 uV as follows.
+The cascodes and the sense resistors add under 6 uV.
+
+| Source | Output noise |
+|---|---|
+| Pair XM1, XM2 | 94.8 uV |
+| Loads XM3, XM4 | 56.0 uV |
+| Start-up XMS1, XMS2 | 10.4 uV |
+| Drivers XM7, XM8 | 62.6 uV |
+| Sources XM9, XM10 | 39.7 uV |
+| Sources XM11, XM12 | 55.9 uV |
+| Nulling resistors | 62.4 uV |
+
+## 4 Run
+
+The completed figure comes from `signoff sim signoff/phalf.toml noise --corner tt` on the project with
+this OTA (commit 2832c27) and the completed estimate, on the schematic of the OTA. The first-estimate
+figures are those recorded with the rework. The split of section 3 comes from the same noise deck of
+OTA2 in P2 run once more with per-device output.
