@@ -173,8 +173,14 @@ time and 100.3 CPU minutes (5996 s user and 20 s system, read with ``/usr/bin/ti
 ``signoff/phalf_integrator1.toml`` (DRC, LVS, extraction, rule check, settle bench and layout fault) took
 1.4 minutes and 8.0 CPU minutes. Together they cost 108 CPU minutes. The run before the tolerance and
 window changes, with the first drawing of integrator 1 extracted, took 28.4 minutes and 154 CPU minutes.
-The CPU time bounds the wall time on a machine with fewer cores: on 2 cores ``make test`` would take
-about 55 minutes, within the 120 minutes of CI.
+The CPU time bounds the wall time on a machine with fewer cores: on 2 cores ``make test`` would take about
+55 minutes, within the 120 minutes of CI.
+
+``.ci/run`` on a clean clone of commit e7bbfdc with an empty HOME (2026-12-24, eight cores) installed its
+packages, drew integrator 1, passed the 140 unit tests and ran both configurations: ``signoff/phalf.toml``
+ended SIGNOFF OPEN with the noise row as its only open item, and ``signoff/phalf_integrator1.toml`` ended
+SIGNOFF PASS. The lock check is not applicable there, because the clone has no ../shared beside it. The
+whole of ``.ci/run`` took 17.9 minutes of wall time and 108.5 CPU minutes (6487 s user and 25 s system).
 
 The levers taken were these: ``reltol=1e-3`` on every bench after the comparison above, one settle deck on
 integrator 1 alone for both configurations, the startup copy that started with the outputs high replaced

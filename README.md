@@ -108,7 +108,8 @@ The tests draw integrator 1, run the unit tests and then `signoff run` on every 
 `make gds` draws integrator 1 into build/gds/phalf_integrator1.gds, which is not committed. `make sim
 BENCH=loop CORNER=ss_cold` runs one bench at one corner. `make crossings` runs the block benches at the
 crossings of the operating ranges, outside CI, and `make plots` redraws the layout plot. CI runs
-`.ci/run`, which installs the packages that the tests use and calls `make test`.
+`.ci/run`, which installs the packages that the tests use and calls `make test`. On a clean clone with
+an empty HOME it took 17.9 minutes and 108.5 CPU minutes on eight cores (PHALF simulation cost, section 4).
 
 ## 5 Records
 
