@@ -5,7 +5,7 @@ PYTHON  ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: setup response test pytest signoff sim gds plots crossings clean
+.PHONY: setup response test pytest signoff sim gds plots crossings supply-check clean
 
 # Python packages that the benches' scripts and the tests import
 setup:
@@ -53,6 +53,11 @@ crossings: setup gds
 	echo "signoff sim exit $$?" >> build/crossings/tt.log
 	grep -h -E "^(loop|ota_start|clock|settle|power|response|thd)|exit|rror" build/crossings/*.log
 
+# Model supply rejection against the transistors with one capacitor unit
+# widened, outside CI, on the netlists of the last model run at tt
+supply-check: setup
+	$(PYTHON) -m model.supply_check build/signoff/phalf/spec/model/tt --out build/supply_check
+
 # Integrator 1 layout from the kit's PCells, and its plot for the datasheet
 KLAYOUT      ?= klayout
 KIT_KLAYOUT  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
@@ -64,7 +69,10 @@ gds: $(LAYOUT_GDS)
 $(LAYOUT_GDS): layout/phalf_integrator1.py spice/phalf_integrator1.sp
 	KLAYOUT_PATH=$(KIT_KLAYOUT) $(KLAYOUT) -zz -r layout/phalf_integrator1.py
 
+# Layout plot and the datasheet plots of the last run of signoff/phalf.toml
 plots: doc/layout_integrator1.png
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check --root-user-action=ignore -r doc/requirements-plots.txt
+	$(PYTHON) -m model.plots build/signoff/phalf doc
 
 doc/layout_integrator1.png: layout/plot_layout.py $(LAYOUT_GDS)
 	$(PLOT_PYTHON) layout/plot_layout.py $(LAYOUT_GDS) $@

@@ -83,10 +83,12 @@ The clock bench was run at ff_hot and 85 C with a time step of 50 ps and of 0.2 
 3. Bench times
 ==============
 
-The table gives each bench's runs in the whole run of ``signoff run signoff/phalf.toml`` with the
-mirrored drawing of integrator 1 extracted and the present OTA and benches (2026-12-24, eight cores, one
-ngspice thread a run), the wall time of its longest run and of all its runs, and the time limit set in
-``signoff/phalf.toml`` with a margin for a slower machine.
+The table gives each bench's runs in the whole run of ``signoff run signoff/phalf.toml`` that the
+datasheet quotes (2026-12-24 from 08:37 UTC, eight cores, one ngspice thread a run), with the model
+bench's block parameter runs, the wall time of its longest run and of all its runs, read from the times
+of each run's deck and log, and the time limit set in ``signoff/phalf.toml`` with a margin for a slower
+machine. The model bench grew from 430 to 1055 s, most of it the two 10.2 us supply-coupling runs at
+each corner.
 
 .. list-table::
    :header-rows: 1
@@ -100,56 +102,56 @@ ngspice thread a run), the wall time of its longest run and of all its runs, and
    * - psrr
      - 14 us
      - 16 mismatch samples at tt
-     - 148 s
-     - 2216 s
+     - 150 s
+     - 2206 s
      - 30 min
-   * - thd
-     - 28 us
+   * - model
+     - 15 us, twice 10.2 us (supply coupling with and without the tone), AC runs
      - 3 corners
-     - 274 s
-     - 802 s
-     - 35 min
+     - 358 s
+     - 1055 s
+     - 30 min
    * - startup
      - 2 copies of 12 us
      - 3 corners
-     - 262 s
-     - 772 s
+     - 296 s
+     - 870 s
      - 45 min
+   * - thd
+     - 28 us
+     - 3 corners
+     - 281 s
+     - 816 s
+     - 35 min
    * - response
      - 25 us
      - 3 corners
-     - 241 s
-     - 718 s
+     - 245 s
+     - 715 s
      - 35 min
    * - settle
      - 4.7 us of integrator 1 alone
      - 3 corners, 2 temperatures
-     - 78 s
-     - 444 s
+     - 90 s
+     - 517 s
      - 20 min
-   * - model
-     - 15 us and an OTA AC run
-     - 3 corners
-     - 144 s
-     - 430 s
-     - 30 min
    * - clock
      - 0.48 us
      - 3 corners, 2 temperatures
      - 16 s
-     - 86 s
+     - 87 s
      - 10 min
    * - power
      - 7 us
      - tt
-     - 70 s
-     - 70 s
+     - 71 s
+     - 71 s
      - 10 min
    * - loop
      - AC only
      - 3 corners at 3 temperatures
      - 4 s
-     - 29 s
+     - 30 s
      - 5 min
    * - ota_start
      - DC only
@@ -167,16 +169,16 @@ ngspice thread a run), the wall time of its longest run and of all its runs, and
 4. The whole run
 ================
 
-The rows took 731 s of wall time and the five planted faults 234 s. The whole run of
-``signoff/phalf.toml``, with the lock check and the extraction of integrator 1, took 16.1 minutes of wall
-time and 100.3 CPU minutes (5996 s user and 20 s system, read with ``/usr/bin/time``). The run of
-``signoff/phalf_integrator1.toml`` (DRC, LVS, extraction, rule check, settle bench and layout fault) took
-1.4 minutes and 8.0 CPU minutes. Together they cost 108 CPU minutes. The run before the tolerance and
-window changes, with the first drawing of integrator 1 extracted, took 28.4 minutes and 154 CPU minutes.
-The CPU time bounds the wall time on a machine with fewer cores: on 2 cores ``make test`` would take about
-55 minutes, within the 120 minutes of CI.
+The rows took 872 s of wall time and the five planted faults 332 s in the datasheet run, with the
+model bench's block parameter runs. The whole run of ``signoff/phalf.toml``, with the lock check and the
+extraction of integrator 1, took 20.1 minutes of wall time and 117.1 CPU minutes (7000 s user and 25 s
+system, read with ``/usr/bin/time``). The run of ``signoff/phalf_integrator1.toml`` (DRC, LVS, extraction,
+rule check, settle bench and layout fault) took 1.5 minutes and 8.4 CPU minutes. Together they cost 125.5
+CPU minutes. Before the model's block parameter runs the same two runs took 16.1 and 1.4 minutes, and
+100.3 and 8.0 CPU minutes. The CPU time bounds the wall time on a machine with fewer cores: on 2 cores
+``make test`` would take about 65 minutes, within the 120 minutes of CI.
 
-``.ci/run`` on a clean clone of commit e7bbfdc with an empty HOME (2026-12-24, eight cores) installed its
+Before the model's block parameter runs, ``.ci/run`` on a clean clone of commit e7bbfdc with an empty HOME (2026-12-24, eight cores) installed its
 packages, drew integrator 1, passed the 140 unit tests and ran both configurations: ``signoff/phalf.toml``
 ended SIGNOFF OPEN with the noise row as its only open item, and ``signoff/phalf_integrator1.toml`` ended
 SIGNOFF PASS. The lock check is not applicable there, because the clone has no ../shared beside it. The

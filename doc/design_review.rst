@@ -180,9 +180,11 @@ noise benches. The table keeps each finding with the fix taken and the run that 
    * - V7
      - moderate
      - The model's supply coupling is zero, while the psrr figure is set by mismatch.
-     - Not built yet. It belongs to the model's parameters from block runs, and is listed in
-       ``signoff/pending``.
-     - none yet
+     - Each integrator's plate-voltage change per volt of supply is read from a nominal run of the whole
+       circuit with the psrr bench's tone, less the same run without it, and combined with the model's
+       capacitor draws (4000 at each corner). One unit widened on one side agreed with the transistors
+       within about 1 dB for K4, C_A and C_B.
+     - model bench (``mismatch_psrr_*`` figures), ``make supply-check``, tests/test_parameters.py
    * - V8
      - minor
      - The phase lines had no wire loads, a layout fault needs its build step, one-unit groups cannot each

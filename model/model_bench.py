@@ -1,92 +1,25 @@
 #------------------------------------------------------------------------------
-# model_bench.py  model gain at 200 kHz against transistors
+# model_bench.py  block parameters, model figures and agreement
 #------------------------------------------------------------------------------
+import dataclasses
 import math
-import re
 import sys
 from pathlib import Path
 
+import numpy as np
+
 from model import measure
+from model import parameters
 from model import phalf_model as pm
-from model.noise import ROOT, SimulationError, corner_model, printed, run_ngspice, signoff_environment
+from model.parameters import includes
+from model.runner import ROOT, SimulationError, corner_model, run_ngspice, signoff_environment
 
-LEAVES = ["phalf_ota", "phalf_cmfb", "phalf_integrator1", "phalf_integrator2", "phalf_phases", "phalf_bias"]
-
-TONE   = 200e3
-WINDOW = (5e-6, 15e-6)
-
-
-def includes(netlist):
-    """The signoff netlist, then the schematic of every leaf that it does not hold."""
-    text = Path(netlist).read_text()
-    lines = [f".include {netlist}"]
-    for cell in LEAVES:
-        if not re.search(rf"^\s*\.subckt\s+{cell}\b", text, re.M | re.I):
-            lines.append(f".include {ROOT / 'spice' / (cell + '.sp')}")
-    return "\n".join(lines)
-
-
-#------------------------------------------------------------------------------
-# OTA block simulation
-#------------------------------------------------------------------------------
-# Each OTA drives its transfer-phase load open loop: the feedback capacitor
-# to its driven summing node, the CMFB and the wire, and for OTA2 K6 and the
-# 1 pF output load. The inputs sit at VCMI and the outputs reach CMC through
-# 100 MOhm, which stands in for the sampled CMFB at DC.
-OTA_DECK = """PHALF model, open-loop OTA gain and unity-gain bandwidth
-.include {header}
-{includes}
-
-VSUP  vdd   0     {{vdd}}
-IBIAS vdd   ibias 10u
-RBIAS vdd   ibias 1meg
-XBIAS vdd 0 ibias pb vcmo vcmi phalf_bias
-
-VDP   inp   vcmi  dc 0 ac 0.5
-VDN   inn   vcmi  dc 0 ac -0.5
-
-XOTA1 vdd 0 inp inn o1p o1n cmc1 pb phalf_ota
-C1P   o1p   0     {load1}
-C1N   o1n   0     {load1}
-R1P   o1p   cmc1  100meg
-R1N   o1n   cmc1  100meg
-
-XOTA2 vdd 0 inp inn o2p o2n cmc2 pb phalf_ota
-C2P   o2p   0     {load2}
-C2N   o2n   0     {load2}
-R2P   o2p   cmc2  100meg
-R2N   o2n   cmc2  100meg
-
-.control
-op
-let out1_cm = (v(o1p) + v(o1n)) / 2
-let out2_cm = (v(o2p) + v(o2n)) / 2
-print out1_cm out2_cm
-ac dec 40 10 10g
-let gain1 = db(v(o1p) - v(o1n))
-let gain2 = db(v(o2p) - v(o2n))
-meas ac ota1_dc_db find gain1 at=10
-meas ac ota2_dc_db find gain2 at=10
-meas ac ota1_ugbw when gain1=0
-meas ac ota2_ugbw when gain2=0
-.endc
-.end
-"""
-
-
-def ota_parameters(header, netlist, capacitors, folder):
-    c = {name: capacitors.mean(name) for name in ("ca", "cb", "k6")}
-    deck = OTA_DECK.format(header=header, includes=includes(netlist),
-                           load1=f"{c['ca'] + 0.2e-12 + 40e-15:.6e}",
-                           load2=f"{c['cb'] + c['k6'] + 1e-12 + 0.2e-12 + 30e-15:.6e}")
-    log = run_ngspice(deck, folder, "ota")
-    if re.search(r"meas.*fail|failed", log, re.I):
-        raise SimulationError("a measure of the OTA run found no crossing")
-    values = printed(log, ["out1_cm", "out2_cm", "ota1_dc_db", "ota2_dc_db", "ota1_ugbw", "ota2_ugbw"])
-    for name in ("out1_cm", "out2_cm"):
-        if not 0.3 < values[name] < 0.9:
-            raise SimulationError(f"OTA run railed: {name} = {values[name]:.3f} V")
-    return values
+TONE     = 200e3
+WINDOW   = (5e-6, 15e-6)
+DRAWS    = 4000
+SEED     = 1
+GROUP    = 16          # mismatch samples of the psrr bench
+RESPONSE = np.logspace(3, math.log10(4e6), 241)
 
 
 #------------------------------------------------------------------------------
@@ -135,6 +68,60 @@ def transistor_gain(header, netlist, folder):
 
 
 #------------------------------------------------------------------------------
+# Model from the block runs
+#------------------------------------------------------------------------------
+def block_model(header, netlist, capacitors, folder):
+    """The model with every parameter from the block runs, and those runs' own figures."""
+    ota = parameters.ota_parameters(header, netlist, capacitors, folder)
+    summing = {number: parameters.summing_runs(number, header, netlist, folder) for number in (1, 2)}
+    parasitic1, wiring1, plate1 = parameters.summing_parasitics(summing[1], capacitors, 1)
+    parasitic2, wiring2, plate2 = parameters.summing_parasitics(summing[2], capacitors, 2)
+    coupling = parameters.supply_run(header, netlist, folder)
+
+    otas = [pm.Ota(10 ** (ota[f"ota{number}_dc_db"] / 20), ota[f"ota{number}_ugbw"], ota[f"ota{number}_input"],
+                   ota[f"ota{number}_input_fast"]) for number in (1, 2)]
+    model = pm.Model(capacitors=capacitors, ota1=otas[0], ota2=otas[1],
+                     parasitic1=parasitic1, parasitic2=parasitic2, plate1=plate1, plate2=plate2,
+                     wiring1=wiring1, wiring2=wiring2, tau_switch=summing[1].tau)
+    blocks = dict(ota=ota, parasitic1=parasitic1, parasitic2=parasitic2, plate1=plate1, plate2=plate2,
+                  wiring1=wiring1, wiring2=wiring2, tau=summing[1].tau, coupling=coupling)
+    return model, blocks
+
+
+def drawn(model, capacitors, coupling):
+    """MODEL with the capacitors of one mismatch draw and the supply charge that they leave."""
+    return dataclasses.replace(model, capacitors=capacitors,
+                               supply1=parameters.supply_charge(coupling, capacitors, 1),
+                               supply2=parameters.supply_charge(coupling, capacitors, 2))
+
+
+def mismatch_figures(model, units, sigma, coupling, draws=DRAWS, seed=SEED):
+    """Gain at 50 and 200 kHz and supply rejection at 300 kHz over capacitor draws."""
+    generator = np.random.default_rng(seed)
+    gains, rejections = [], []
+    for _ in range(draws):
+        sample = drawn(model, pm.with_mismatch(units, sigma, generator), coupling)
+        gains.append(20 * np.log10(np.abs(sample.response([50e3, TONE]))))
+        rejections.append(sample.supply_rejection_db(parameters.SUPPLY_TONE))
+    gains, rejections = np.array(gains), np.array(rejections)
+    nominal = np.array([model.gain_db(50e3), model.gain_db(TONE)])
+    worst = np.argmax(np.abs(gains - nominal), axis=0)
+    groups = rejections[:len(rejections) // GROUP * GROUP].reshape(-1, GROUP)
+    return dict(gain_50k_sigma_db=float(np.std(gains[:, 0])), gain_200k_sigma_db=float(np.std(gains[:, 1])),
+                gain_50k_worst_db=float(gains[worst[0], 0]), gain_200k_worst_db=float(gains[worst[1], 1]),
+                psrr_worst_db=float(np.min(rejections)), psrr_median_db=float(np.median(rejections)),
+                psrr_worst_of_16_db=float(np.median(np.min(groups, axis=1))))
+
+
+def write_response(model, path, frequencies=RESPONSE):
+    response = model.response(frequencies)
+    with open(path, "w") as handle:
+        handle.write("frequency_hz gain_db phase_deg\n")
+        for frequency, value in zip(frequencies, response):
+            handle.write(f"{frequency:.6e} {20 * np.log10(abs(value)):.6f} {np.degrees(np.angle(value)):.4f}\n")
+
+
+#------------------------------------------------------------------------------
 # Bench
 #------------------------------------------------------------------------------
 def main():
@@ -143,26 +130,43 @@ def main():
     except SimulationError as error:
         print(f"model_bench: error: {error}", file=sys.stderr)
         return 1
-    folder = Path(folder) / "model"
+    run_folder = Path(folder)
+    folder = run_folder / "model"
 
     try:
-        capacitors, _ = corner_model(header, netlist)
-        ota = ota_parameters(header, netlist, capacitors, folder)
-        # summing-node wire loads of the integrators; the OTA's input capacitance is not counted
-        model = pm.Model(capacitors=capacitors,
-                         ota1=pm.Ota(10 ** (ota["ota1_dc_db"] / 20), ota["ota1_ugbw"]),
-                         ota2=pm.Ota(10 ** (ota["ota2_dc_db"] / 20), ota["ota2_ugbw"]),
-                         parasitic1=21e-15, parasitic2=23e-15, tau_switch=2.5e-9)
+        capacitors, temp = corner_model(header, netlist)
+        model, blocks = block_model(header, netlist, capacitors, folder)
+        units = pm.read_units([Path(netlist).read_text()] + [(ROOT / "spice" / f"{cell}.sp").read_text()
+                                                             for cell in ("phalf_integrator1", "phalf_integrator2")],
+                              pm.cmim_model(*pm.corner_of_header(Path(header).read_text())))
+        spread = mismatch_figures(model, units, pm.mismatch_sigma(), blocks["coupling"])
         gain = model.gain_db(TONE)
+        write_response(model, run_folder / "model_response.txt")
         transistors = transistor_gain(header, netlist, folder)
     except (pm.ModelError, SimulationError, measure.MeasureError, OSError) as error:
         print(f"model_bench: error: {error}", file=sys.stderr)
         return 1
 
+    ota, coupling = blocks["ota"], blocks["coupling"]
     lines = [("gain_200k_db", gain), ("gain_200k_error_db", abs(gain - transistors)),
-             ("transistor_gain_200k_db", transistors),
+             ("transistor_gain_200k_db", transistors), ("gain_50k_db", model.gain_db(50e3)),
              ("ota1_dc_gain_db", ota["ota1_dc_db"]), ("ota1_ugbw_mhz", ota["ota1_ugbw"] * 1e-6),
-             ("ota2_dc_gain_db", ota["ota2_dc_db"]), ("ota2_ugbw_mhz", ota["ota2_ugbw"] * 1e-6)]
+             ("ota2_dc_gain_db", ota["ota2_dc_db"]), ("ota2_ugbw_mhz", ota["ota2_ugbw"] * 1e-6),
+             ("ota1_input_ff", ota["ota1_input"] * 1e15), ("ota1_input_fast_ff", ota["ota1_input_fast"] * 1e15),
+             ("ota2_input_ff", ota["ota2_input"] * 1e15), ("ota2_input_fast_ff", ota["ota2_input_fast"] * 1e15),
+             ("int1_parasitic_ff", blocks["parasitic1"] * 1e15), ("int1_plate_ff", blocks["plate1"] * 1e15),
+             ("int1_wiring_ff", blocks["wiring1"] * 1e15),
+             ("int2_parasitic_ff", blocks["parasitic2"] * 1e15), ("int2_plate_ff", blocks["plate2"] * 1e15),
+             ("int2_wiring_ff", blocks["wiring2"] * 1e15),
+             ("switch_tau_ns", blocks["tau"] * 1e9)]
+    for number in (1, 2):
+        lines += [(f"int{number}_side_charge_ff", abs(parameters.side_charge(coupling, capacitors, number)) * 1e15),
+                  (f"int{number}_held_side_gain_db", 20 * math.log10(abs(coupling.held[number])))]
+        for (owner, name), change in sorted(coupling.plates.items()):
+            if owner == number:
+                lines.append((f"int{number}_{name}_plate_mv_per_v", abs(change) * 1e3))
+    lines += [(f"mismatch_{name}", value) for name, value in spread.items()]
+    lines += [("ktc_uvrms", math.sqrt(model.ktc_variance(temp)) * 1e6)]
     for name, value in lines:
         if not math.isfinite(value):
             print(f"model_bench: error: {name} is {value}", file=sys.stderr)

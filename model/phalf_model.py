@@ -247,8 +247,10 @@ def with_mismatch(units, sigma, generator):
 #------------------------------------------------------------------------------
 @dataclass
 class Ota:
-    gain:      float = 1e9      # V/V at DC
-    bandwidth: float = 1e12     # unity-gain frequency, Hz
+    gain:       float = 1e9      # V/V at DC
+    bandwidth:  float = 1e12     # unity-gain frequency, Hz
+    input:      float = 0.0      # input capacitance per side at DC, pair Miller part included, F
+    input_fast: float = 0.0      # the same while it settles, above the dominant pole, F
 
 
 def settling_error(time, tau_loop, tau_switch):
@@ -269,37 +271,48 @@ class Model:
     capacitors:  Capacitors = field(default_factory=Capacitors)
     ota1:        Ota = field(default_factory=Ota)
     ota2:        Ota = field(default_factory=Ota)
-    parasitic1:  float = 0.0       # summing-node capacitance to ground besides the array, F
+    parasitic1:  float = 0.0       # summing-node wiring and switches besides the array, F
     parasitic2:  float = 0.0
+    plate1:      float = 0.0       # bottom plates and switches that join the summing node in transfer, F
+    plate2:      float = 0.0
+    wiring1:     float = 0.0       # wiring between summing node and output, beside C_A, F
+    wiring2:     float = 0.0       # the same beside C_B, F
     clock:       float = CLOCK
     settle_time: float = 57e-9     # half period less the non-overlap gap and advance
     tau_switch:  float = 0.0       # switch and source pole of the input branches, s
-    supply1:     float = 0.0       # charge per transfer and volt of supply, integrator 1, F
-    supply2:     float = 0.0       # the same for integrator 2, F
-    supply_out:  float = 0.0       # direct supply gain to the held output
+    supply1:     complex = 0.0     # differential charge per transfer and volt of supply, integrator 1, F
+    supply2:     complex = 0.0     # the same for integrator 2, F
+    supply_out:  complex = 0.0     # direct supply gain to the held differential output
 
     #--------------------------------------------------------------------------
     # Charge-equation coefficients
     #--------------------------------------------------------------------------
     def coefficients(self):
         c = self.capacitors
-        ca, k1, k4 = c.mean("ca"), c.mean("k1"), c.mean("k4")
-        cb, k5, k6, k2 = c.mean("cb"), c.mean("k5"), c.mean("k6"), c.mean("k2")
+        ca, k1, k4 = c.mean("ca") + self.wiring1, c.mean("k1"), c.mean("k4")
+        cb, k5, k6, k2 = c.mean("cb") + self.wiring2, c.mean("k5"), c.mean("k6"), c.mean("k2")
         a1, a2 = self.ota1.gain, self.ota2.gain
 
+        # The settled error charge sees the OTA's input at DC, where the pair's
+        # Miller part counts; the settling sees it above the dominant pole.
+        node1 = ca + self.parasitic1
+        node2 = cb + self.parasitic2 + k2
+        static1, fast1 = node1 + self.ota1.input, node1 + self.ota1.input_fast
+        static2, fast2 = node2 + self.ota2.input, node2 + self.ota2.input_fast
+
         # integrator 1: hold in P1, transfer in P2 with K1 and K4 on the summing node
-        hold1 = ca + (ca + self.parasitic1) / a1
-        transfer1 = ca + (ca + self.parasitic1 + k1 + k4) / a1
+        hold1 = ca + static1 / a1
+        transfer1 = ca + (static1 + self.plate1 + k1 + k4) / a1
 
         # integrator 2: K2 always on the summing node, K5 and K6 added in P1, K6 as feedback
-        hold2 = cb + (cb + self.parasitic2 + k2) / a2
-        transfer2 = cb + k6 + (cb + self.parasitic2 + k2 + k5 + k6) / a2
+        hold2 = cb + static2 / a2
+        transfer2 = cb + k6 + (static2 + self.plate2 + k5 + k6) / a2
 
         # settled fraction of each transfer; the residual that leaves with the switched plates stays
-        beta_transfer1 = ca / (ca + self.parasitic1 + k1 + k4)
-        beta_hold1 = ca / (ca + self.parasitic1)
-        beta_transfer2 = (cb + k6) / (cb + k6 + self.parasitic2 + k2 + k5)
-        beta_hold2 = cb / (cb + self.parasitic2 + k2)
+        beta_transfer1 = ca / (fast1 + self.plate1 + k1 + k4)
+        beta_hold1 = ca / fast1
+        beta_transfer2 = (cb + k6) / (fast2 + self.plate2 + k5 + k6)
+        beta_hold2 = cb / fast2
         tau1 = 1 / (2 * math.pi * beta_transfer1 * self.ota1.bandwidth)
         tau2 = 1 / (2 * math.pi * beta_transfer2 * self.ota2.bandwidth)
         settled1 = 1 - settling_error(self.settle_time, tau1, self.tau_switch) * (1 - beta_transfer1 / beta_hold1)

@@ -2,7 +2,6 @@
 # test_noise.py  tests of the noise estimate
 #------------------------------------------------------------------------------
 import math
-import os
 import sys
 from pathlib import Path
 
@@ -14,18 +13,11 @@ sys.path.insert(0, str(ROOT))
 
 from model import noise  # noqa: E402
 from model import phalf_model as pm  # noqa: E402
-from model.noise import SimulationError  # noqa: E402
+from model import runner  # noqa: E402
+from model.runner import SimulationError  # noqa: E402
 
-MODELS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
 KT = pm.BOLTZMANN * (27 + 273.15)
 
-
-@pytest.fixture
-def header(tmp_path):
-    path = tmp_path / "header.spice"
-    path.write_text(f".lib {MODELS}/cornerMOSlv.lib mos_tt\n.lib {MODELS}/cornerRES.lib res_typ\n"
-                    f".lib {MODELS}/cornerCAP.lib cap_typ\n.temp 27\n.param vdd=1.2\n")
-    return path
 
 
 #------------------------------------------------------------------------------
@@ -91,16 +83,16 @@ def test_broken_deck_fails(tmp_path, header):
 
 def test_missing_print_fails():
     with pytest.raises(SimulationError):
-        noise.printed("onoise_total = 1e-5\n", ["onoise_total", "other"])
+        runner.printed("onoise_total = 1e-5\n", ["onoise_total", "other"])
     with pytest.raises(SimulationError):
-        noise.printed("onoise_total = nan\n", ["onoise_total"])
+        runner.printed("onoise_total = nan\n", ["onoise_total"])
 
 
 def test_garbled_spectrum_fails(tmp_path):
     path = tmp_path / "spectrum.txt"
     path.write_text("frequency onoise_spectrum\n1e3 1e-9\n2e3 x\n")
     with pytest.raises(SimulationError):
-        noise.read_columns(path, 2)
+        runner.read_columns(path, 2)
 
 
 def test_folding_ignores_flicker():

@@ -1,0 +1,452 @@
+#------------------------------------------------------------------------------
+# parameters.py  model parameters from short block simulations
+#------------------------------------------------------------------------------
+import math
+import re
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from model import measure
+from model.runner import ROOT, SimulationError, printed, run_ngspice
+
+LEAVES = ["phalf_ota", "phalf_cmfb", "phalf_integrator1", "phalf_integrator2", "phalf_phases", "phalf_bias"]
+
+
+def includes(netlist):
+    """The signoff netlist, then the schematic of every leaf that it does not hold."""
+    text = Path(netlist).read_text()
+    lines = [f".include {netlist}"]
+    for cell in LEAVES:
+        if not re.search(rf"^\s*\.subckt\s+{cell}\b", text, re.M | re.I):
+            lines.append(f".include {ROOT / 'spice' / (cell + '.sp')}")
+    return "\n".join(lines)
+
+
+#------------------------------------------------------------------------------
+# Summing node and input branch of each integrator
+#------------------------------------------------------------------------------
+# The integrator alone with its phases held static. Each summing node is driven
+# by a 1 V AC source, +1 on SP and -1 on SN, so that any capacitance between
+# them counts twice as it does in the differential half circuit. Every other
+# port is at AC ground at its operating voltage, and the inputs reach theirs
+# through the 1 kOhm source of the filter's benches. A third run drives the
+# outputs with the summing nodes, which leaves out the integrating capacitor and
+# the wiring in parallel with it.
+SUMMING_DECK = """PHALF model, integrator {number} summing node, {state}
+.include {header}
+{includes}
+
+.param vcmo='vdd/2' vcmi='vdd/4' on={{vdd}} off=0
+VSUP  vdd   0     {{vdd}}
+VCMO  vcmo  0     {{vcmo}}
+VCMI  vcmi  0     {{vcmi}}
+VINP  inps  0     dc 0.6 ac {ac_inp}
+VINN  inns  0     dc 0.6 ac {ac_inn}
+RINP  inps  inp   1k
+RINN  inns  inn   1k
+VSP   sp    vcmi  dc 0 ac {ac_sum}
+VSN   sn    vcmi  dc 0 ac {ac_sum_n}
+VOP   op    vcmo  dc 0 ac {ac_out}
+VON   on    vcmo  dc 0 ac {ac_out_n}
+
+* static phases
+VP1   p1    0     {{{p1}}}
+VP1B  p1b   0     {{{p1b}}}
+VP1D  p1d   0     {{{p1}}}
+VP1DB p1db  0     {{{p1b}}}
+VP2   p2    0     {{{p2}}}
+VP2B  p2b   0     {{{p2b}}}
+VP2D  p2d   0     {{{p2}}}
+VP2DB p2db  0     {{{p2b}}}
+
+XINT vdd 0 inp inn vcmo vcmo sp sn op on vcmo vcmi p1 p1b p1d p1db p2 p2b p2d p2db {cell}
+
+.control
+op
+ac lin 1 {frequency} {frequency}
+let current_real = real(i(vsp))
+let current_imag = imag(i(vsp))
+print current_real current_imag
+.endc
+.end
+"""
+
+FREQUENCY = 1e6
+CELLS     = {1: "phalf_integrator1", 2: "phalf_integrator2"}
+TRANSFER  = {1: "p2", 2: "p1"}
+
+
+def summing_deck(number, state, header, netlist, drive):
+    """Deck of integrator NUMBER in STATE (hold or transfer), AC on 'sum', 'both' or 'input'."""
+    transfer = TRANSFER[number]
+    on = {"p1": state == "transfer" if transfer == "p1" else state == "hold"}
+    on["p2"] = not on["p1"]
+    levels = {"p1": "on" if on["p1"] else "off", "p1b": "off" if on["p1"] else "on",
+              "p2": "on" if on["p2"] else "off", "p2b": "off" if on["p2"] else "on"}
+    ac = dict(ac_inp=0, ac_inn=0, ac_sum=1, ac_sum_n=-1, ac_out=0, ac_out_n=0)
+    if drive == "both":
+        ac.update(ac_out=1, ac_out_n=-1)
+    elif drive == "input":
+        # K1 takes the opposite wire, so INN feeds the P-side branch
+        ac = dict(ac_inp=0, ac_inn=1, ac_sum=0, ac_sum_n=0, ac_out=0, ac_out_n=0)
+    return SUMMING_DECK.format(number=number, state=state, header=header, includes=includes(netlist),
+                               cell=CELLS[number], frequency=f"{FREQUENCY:g}", **levels, **ac)
+
+
+def admittance(log):
+    """Current drawn from the summing-node source, as ngspice printed it (A for 1 V)."""
+    values = printed(log, ["current_real", "current_imag"])
+    return complex(values["current_real"], values["current_imag"])
+
+
+def node_capacitance(current, frequency=FREQUENCY):
+    """Capacitance per side seen by the SP source; i(VSP) flows out of the circuit, hence the sign."""
+    capacitance = -current.imag / (2 * math.pi * frequency)
+    if not capacitance > 0:
+        raise SimulationError(f"summing node reads {capacitance:.3e} F, not a positive capacitance")
+    return capacitance
+
+
+def branch_time_constant(current, frequency=FREQUENCY):
+    """Series resistance times capacitance of a branch from its transfer admittance.
+
+    The branch current reaches the held summing node, so 1/Y = R + 1/(jwC) for a
+    single pole, and R C is its first moment when the plates have parasitics.
+    """
+    if current == 0:
+        raise SimulationError("no current through the input branch")
+    impedance = 1 / current
+    if not (impedance.real > 0 and impedance.imag < 0):
+        raise SimulationError(f"input branch impedance {impedance:.4g} is not a resistor in series with a capacitor")
+    capacitance = -1 / (2 * math.pi * frequency * impedance.imag)
+    return impedance.real * capacitance, impedance.real, capacitance
+
+
+@dataclass
+class Summing:
+    hold:      float    # summing node in the hold phase, all of it, F
+    apart:     float    # the same with the output driven alike, so without C_A or C_B
+    transfer:  float    # the hold phase's node with the switched branches joined
+    tau:       float    # input branch, s (integrator 1 only)
+
+
+def summing_runs(number, header, netlist, folder):
+    def run(state, drive, name):
+        log = run_ngspice(summing_deck(number, state, header, netlist, drive), folder, f"int{number}_{name}")
+        return admittance(log)
+
+    tau = 0.0
+    if number == 1:
+        tau, _, _ = branch_time_constant(run("transfer", "input", "branch"))
+    return Summing(node_capacitance(run("hold", "sum", "hold")), node_capacitance(run("hold", "both", "apart")),
+                   node_capacitance(run("transfer", "sum", "transfer")), tau)
+
+
+def summing_parasitics(summing, capacitors, number):
+    """Summing-node parasitic, wiring beside the integrating capacitor, and plates joined in transfer.
+
+    The coefficient capacitors read from the same netlist are taken off the
+    measured node, so what is left is wiring and switch junctions.
+    """
+    c = capacitors
+    if number == 1:
+        integrating, other, switched = c.mean("ca"), 0.0, c.mean("k1") + c.mean("k4")
+    else:
+        integrating, other, switched = c.mean("cb"), c.mean("k2"), c.mean("k5") + c.mean("k6")
+    parasitic = summing.apart - other
+    feedback = summing.hold - summing.apart - integrating
+    plate = summing.transfer - summing.hold - switched
+    for name, value, low in (("summing-node parasitic", parasitic, 0.0), ("output wiring", feedback, -5e-15),
+                             ("plate parasitic", plate, -0.5e-12)):
+        if not low <= value < 0.5e-12:
+            raise SimulationError(f"integrator {number}: {name} of {value:.3e} F is outside {low:.1e} to 0.5 pF")
+    return parasitic, feedback, plate
+
+
+#------------------------------------------------------------------------------
+# OTA open-loop gain, bandwidth and input capacitance
+#------------------------------------------------------------------------------
+# Each OTA drives its transfer-phase load open loop: the feedback capacitor
+# to its driven summing node, the CMFB and the wire, and for OTA2 K6 and the
+# 1 pF output load. The inputs sit at VCMI and the outputs reach CMC through
+# 100 MOhm, which stands in for the sampled CMFB at DC. The input capacitance
+# is read at 100 Hz, where the first stage has its full gain as it has once the
+# filter's slow signal has settled, so the pair's Miller part counts, and at
+# 3 MHz, above the dominant pole, where the OTA settles each phase.
+OTA_DECK = """PHALF model, open-loop OTA gain and unity-gain bandwidth
+.include {header}
+{includes}
+
+VSUP  vdd   0     {{vdd}}
+IBIAS vdd   ibias 10u
+RBIAS vdd   ibias 1meg
+XBIAS vdd 0 ibias pb vcmo vcmi phalf_bias
+
+VD1P  i1p   vcmi  dc 0 ac 0.5
+VD1N  i1n   vcmi  dc 0 ac -0.5
+XOTA1 vdd 0 i1p i1n o1p o1n cmc1 pb phalf_ota
+C1P   o1p   0     {load1}
+C1N   o1n   0     {load1}
+R1P   o1p   cmc1  100meg
+R1N   o1n   cmc1  100meg
+
+VD2P  i2p   vcmi  dc 0 ac 0.5
+VD2N  i2n   vcmi  dc 0 ac -0.5
+XOTA2 vdd 0 i2p i2n o2p o2n cmc2 pb phalf_ota
+C2P   o2p   0     {load2}
+C2N   o2n   0     {load2}
+R2P   o2p   cmc2  100meg
+R2N   o2n   cmc2  100meg
+
+.control
+op
+let out1_cm = (v(o1p) + v(o1n)) / 2
+let out2_cm = (v(o2p) + v(o2n)) / 2
+print out1_cm out2_cm
+ac dec 40 10 10g
+let gain1 = db(v(o1p) - v(o1n))
+let gain2 = db(v(o2p) - v(o2n))
+let input1 = -imag(i(vd1p)) / (2 * pi * frequency * 0.5)
+let input2 = -imag(i(vd2p)) / (2 * pi * frequency * 0.5)
+meas ac ota1_dc_db find gain1 at=10
+meas ac ota2_dc_db find gain2 at=10
+meas ac ota1_ugbw when gain1=0
+meas ac ota2_ugbw when gain2=0
+meas ac ota1_input find input1 at=100
+meas ac ota2_input find input2 at=100
+meas ac ota1_input_fast find input1 at=3meg
+meas ac ota2_input_fast find input2 at=3meg
+.endc
+.end
+"""
+
+
+def ota_parameters(header, netlist, capacitors, folder):
+    c = {name: capacitors.mean(name) for name in ("ca", "cb", "k6")}
+    deck = OTA_DECK.format(header=header, includes=includes(netlist),
+                           load1=f"{c['ca'] + 0.2e-12 + 40e-15:.6e}",
+                           load2=f"{c['cb'] + c['k6'] + 1e-12 + 0.2e-12 + 30e-15:.6e}")
+    log = run_ngspice(deck, folder, "ota")
+    if re.search(r"meas.*fail|failed", log, re.I):
+        raise SimulationError("a measure of the OTA run found no crossing")
+    values = printed(log, ["out1_cm", "out2_cm", "ota1_dc_db", "ota2_dc_db", "ota1_ugbw", "ota2_ugbw",
+                           "ota1_input", "ota2_input", "ota1_input_fast", "ota2_input_fast"])
+    for name in ("out1_cm", "out2_cm"):
+        if not 0.3 < values[name] < 0.9:
+            raise SimulationError(f"OTA run railed: {name} = {values[name]:.3f} V")
+    for name in ("ota1_input", "ota2_input", "ota1_input_fast", "ota2_input_fast"):
+        if not 1e-15 < values[name] < 10e-12:
+            raise SimulationError(f"{name} capacitance of {values[name]:.3e} F is outside 1 fF to 10 pF")
+    return values
+
+
+#------------------------------------------------------------------------------
+# Supply coupling of each integrator
+#------------------------------------------------------------------------------
+# Each integrator's plates are driven by its neighbours (K4 by the filter
+# output, K5 by V1), so the coupling is read from the whole circuit, nominal,
+# with the psrr bench's tone on the supply and the input held, and once more
+# without the tone.
+HELD_INPUT_DECK = """{title}
+.include {header}
+{includes}
+.include {top}
+
+.param tramp=1u tclk=100n vtone={amplitude} ftone={tone}
+.include {sources}
+
+VINP  inps  0     0.6
+VINN  inns  0     0.6
+RINP  inps  inp   1k
+RINN  inns  inn   1k
+
+XDUT vdd 0 inp inn outp outn clk ibias phalf
+CLP  outp 0 1p
+CLN  outn 0 1p
+
+.save {saves}
+
+.control
+set wr_singlescale
+set wr_vecnames
+tran 1n {stop}
+{lets}
+wrdata {name}.txt {columns}
+.endc
+.end
+"""
+
+SUPPLY_TONE   = 300e3
+SUPPLY_WINDOW = (3e-6, 10e-6)
+
+# Each side's nets of an integrator: summing node, output, bottom plates and
+# the signal plates of every coefficient, as the top level names them.
+NODES = {
+    1: dict(sum=("xdut.s1p", "xdut.s1n"), out=("xdut.v1p", "xdut.v1n"), bottom=("xdut.xint1.bp", "xdut.xint1.bn"),
+            k1=("xdut.xint1.a1p", "xdut.xint1.a1n"), k4=("xdut.xint1.a4p", "xdut.xint1.a4n")),
+    2: dict(sum=("xdut.s2p", "xdut.s2n"), out=("outp", "outn"), bottom=("xdut.xint2.bp", "xdut.xint2.bn"),
+            k5=("xdut.xint2.a5p", "xdut.xint2.a5n"), k6=("xdut.xint2.a6p", "xdut.xint2.a6n"),
+            k2=("inn", "inp")),
+}
+
+
+def column(number, role):
+    return f"i{number}_{role}"
+
+
+def held_input_deck(title, header, netlist, amplitude, stop, saves, lets, name, columns):
+    """Whole circuit with its input held and a supply tone of AMPLITUDE, writing COLUMNS to NAME.txt."""
+    return HELD_INPUT_DECK.format(title=title, header=header, includes=includes(netlist),
+                                  top=ROOT / "spice" / "phalf.sp", sources=ROOT / "bench" / "sources.inc",
+                                  amplitude=amplitude, tone=f"{SUPPLY_TONE:g}", stop=stop,
+                                  saves=" ".join(saves), lets="\n".join(lets), name=name,
+                                  columns=" ".join(columns))
+
+
+def supply_deck(header, netlist, amplitude="20m", name="supply"):
+    saves, lets, columns = ["v(vdd)", "v(xdut.p1)", "v(xdut.p2)"], [], ["vdd", "p1", "p2"]
+    for number, roles in NODES.items():
+        for role, (side_p, side_n) in roles.items():
+            saves += [f"v({side_p})", f"v({side_n})"]
+            lets.append(f"let {column(number, role)} = (v({side_p}) + v({side_n})) / 2")
+            columns.append(column(number, role))
+    lets += ["let vdd = v(vdd)", "let p1 = v(xdut.p1)", "let p2 = v(xdut.p2)"]
+    return held_input_deck("PHALF model, supply coupling of each integrator", header, netlist, amplitude,
+                           f"{SUPPLY_WINDOW[1] + 0.2e-6:g}", sorted(set(saves)), lets, name, columns)
+
+
+def fitted_phasor(instants, values, frequency, name, order=2):
+    """Complex amplitude at FREQUENCY, A cos(wt + phi) giving A exp(j phi), beside a drift."""
+    span = instants[-1] - instants[0]
+    if len(values) < 4 * (order + 3) or not span > 0:
+        raise measure.MeasureError(f"too few samples of {name} for a tone fit")
+    if frequency * span < 1.0:
+        raise measure.MeasureError(f"window holds less than one period of {frequency:g} Hz")
+    scaled = (instants - instants[0]) / span * 2 - 1
+    angle = 2 * np.pi * frequency * instants
+    basis = np.column_stack([scaled ** power for power in range(order + 1)] + [np.cos(angle), np.sin(angle)])
+    solution, _, rank, _ = np.linalg.lstsq(basis, values, rcond=None)
+    if rank < basis.shape[1]:
+        raise measure.MeasureError(f"tone fit of {name} is singular")
+    return complex(solution[-2], -solution[-1])
+
+
+def phase_ends(wave, start, stop):
+    """Ends of P2 in the window (the output samples) and the end of P1 just before each."""
+    end_p2 = measure.sample_times(wave["time"], wave["p2"], start, stop)
+    end_p1 = measure.sample_times(wave["time"], wave["p1"], start - 125e-9, stop)
+    if len(end_p2) < 16 or len(end_p1) < 2:
+        raise measure.MeasureError("too few phase ends in the supply window")
+    index = np.searchsorted(end_p1, end_p2) - 1
+    period = np.median(np.diff(end_p2))
+    if np.any(index < 0) or np.any(np.diff(index) != 1):
+        raise measure.MeasureError("the ends of P1 and P2 do not alternate in the supply window")
+    before = end_p1[index]
+    if np.any(end_p2 - before <= 0) or np.any(end_p2 - before >= period):
+        raise measure.MeasureError("the ends of P1 and P2 do not alternate in the supply window")
+    return end_p2, before
+
+
+def plate_voltage_changes(wave, start, stop):
+    """Change of each capacitor's voltage (summing side less the other) over its charge step.
+
+    Returned per integrator and coefficient as a sequence indexed by the output
+    sample (the end of P2), with those instants. A capacitor that stays on the
+    summing node (C_A, C_B, K2) changes over a whole period, a switched one from
+    the end of its reset phase to the end of its transfer phase.
+    """
+    end_p2, end_p1 = phase_ends(wave, start, stop)
+
+    def across(number, plate, other, instants):
+        return measure.sample(wave["time"], wave[column(number, plate)], instants) \
+            - measure.sample(wave["time"], wave[column(number, other)], instants)
+
+    changes = {}
+    # integrator 1 transfers in P2: step k runs from the end of P1 (or of the
+    # last P2, for C_A) to end_p2[k]
+    changes[(1, "ca")] = np.diff(across(1, "sum", "out", end_p2))
+    for name in ("k1", "k4"):
+        changes[(1, name)] = (across(1, "bottom", name, end_p2) - across(1, "bottom", name, end_p1))[1:]
+
+    # integrator 2 transfers in P1: step k ends at end_p1[k], just before output sample k
+    changes[(2, "cb")] = np.diff(across(2, "sum", "out", end_p1))
+    changes[(2, "k2")] = np.diff(across(2, "sum", "k2", end_p1))
+    for name in ("k5", "k6"):
+        changes[(2, name)] = across(2, "bottom", name, end_p1[1:]) - across(2, "bottom", name, end_p2[:-1])
+    return changes, end_p2[1:], end_p1[1:]
+
+
+@dataclass
+class Coupling:
+    plates:  dict     # (integrator, coefficient): plate-voltage change per volt of supply, complex
+    held:    dict     # integrator: its held output per volt of supply, one side, complex
+
+
+def supply_columns():
+    return ["vdd", "p1", "p2"] + [column(number, role) for number, roles in NODES.items() for role in roles]
+
+
+def sampled(wave, window):
+    """Plate-voltage changes, supply and held outputs at the phase ends of one run."""
+    missing = [name for name in ["time"] + supply_columns() if name not in wave]
+    if missing:
+        raise measure.MeasureError(f"the supply run has no column {missing[0]}")
+    changes, end_p2, end_p1 = plate_voltage_changes(wave, *window)
+    values = {("supply",): measure.sample(wave["time"], wave["vdd"], end_p2)}
+    values.update(changes)
+
+    # integrator 1 holds V1 through P1 and integrator 2 its output through P2
+    for number, instants in ((1, end_p1), (2, end_p2)):
+        values[("held", number)] = measure.sample(wave["time"], wave[column(number, "out")], instants)
+    return values, end_p2
+
+
+def supply_coupling(wave, quiet, frequency=SUPPLY_TONE, window=SUPPLY_WINDOW):
+    """Coupling per volt of supply, from a run with the tone less the same run without it.
+
+    The difference takes out the start-up of the common mode, which a drift fit
+    over a few microseconds does not.
+    """
+    toned, instants = sampled(wave, window)
+    still, still_instants = sampled(quiet, window)
+    if len(instants) != len(still_instants) or np.max(np.abs(instants - still_instants)) > 1e-9:
+        raise measure.MeasureError("the runs with and without the tone are not sampled at the same instants")
+    tone = {key: toned[key] - still[key] for key in toned}
+
+    supply = fitted_phasor(instants, tone[("supply",)], frequency, "vdd")
+    if not abs(supply) > 1e-4:
+        raise SimulationError(f"the supply carries no tone at {frequency:g} Hz")
+    plates = {key: fitted_phasor(instants, values, frequency, f"{key[1]} of integrator {key[0]}") / supply
+              for key, values in tone.items() if len(key) == 2 and key[0] in (1, 2)}
+    held = {number: fitted_phasor(instants, tone[("held", number)], frequency,
+                                  f"output of integrator {number}") / supply for number in (1, 2)}
+    return Coupling(plates, held)
+
+
+def supply_run(header, netlist, folder):
+    waves = []
+    for name, amplitude in (("supply", "20m"), ("quiet", "0")):
+        run_ngspice(supply_deck(header, netlist, amplitude, name), folder, name)
+        waves.append(measure.read_wave(Path(folder) / f"{name}.txt", supply_columns()))
+    return supply_coupling(*waves)
+
+
+def supply_charge(coupling, capacitors, number):
+    """Differential charge per transfer and volt of supply, from the P-N imbalance of each coefficient.
+
+    A charge step on one side moves that side's summing island by C dv; with
+    equal plate voltages on both sides only the imbalance of C is left over.
+    """
+    total = 0j
+    for (owner, name), change in coupling.plates.items():
+        if owner == number:
+            total += capacitors.imbalance(name) * change
+    return total
+
+
+def side_charge(coupling, capacitors, number):
+    """Charge per transfer and volt of supply on one side, from the nominal capacitors."""
+    return sum(capacitors.mean(name) * change for (owner, name), change in coupling.plates.items()
+               if owner == number)

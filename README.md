@@ -21,13 +21,17 @@ the sampled charge does not depend on the signal.
 
 ## 1 Results
 
+The PHALF datasheet (doc/datasheet.rst) gives every row at every corner, the model with its parameters,
+the noise breakdown, the supply rejection, the crossings, the layout and the design review in short. This
+section keeps the short table.
+
 Every row of the specification is simulated at transistor level. Integrator 1 is drawn, and every
 whole-circuit bench simulates its extraction (capacitance only) in place of its schematic. The other
 blocks are schematics with junction areas and estimated wire loads. Rows that are not met stand in
 `signoff/pending` with their figure.
 
-The figures below come from the last whole run of `signoff run signoff/phalf.toml` of 2026-12-24 in the
-working tree of this change (third-attempt OTA, mirrored layout of integrator 1), at tt (1.2 V, 27 C),
+The figures below come from the whole run of `signoff run signoff/phalf.toml` started at 08:37 UTC on
+2026-12-24 in the working tree of this change (the datasheet run), at tt (1.2 V, 27 C),
 ss_cold (ss, 1.14 V, -40 C) and ff_hot (ff, 1.26 V, 85 C). The worst value over the corners is given,
 with the corner where it falls. The source column names what was
 simulated: the whole circuit with integrator 1 extracted, a block's schematic alone, or the Python model.
@@ -44,8 +48,8 @@ simulated: the whole circuit with integrator 1 extracted, a block's schematic al
 | CMFB phase margin, both OTAs and phases | 60 deg at least | 120.0 deg | ff_hot | OTA and CMFB schematics (loop bench) | met |
 | Output common-mode error 10 us after the ramp | 30 mV at most | 12.3 mV | ff_hot | whole circuit, integrator 1 extracted (startup bench) | met |
 | Output noise to 4 MHz, estimate | 150 uV at most | 170.8 uV | tt | OTA schematic .noise and kT/C (noise bench) | not met, pending |
-| Power | 1.5 mW at most | 1.351 mW | tt | whole circuit, integrator 1 extracted (power bench) | met |
-| Model against transistors, gain at 200 kHz | 0.3 dB at most | 0.016 dB | ss_cold | model with the extracted capacitors, against the whole circuit (model bench) | met |
+| Power | 1.5 mW at most | 1.350 mW | tt | whole circuit, integrator 1 extracted (power bench) | met |
+| Model against transistors, gain at 200 kHz | 0.3 dB at most | 0.038 dB | ff_hot | model with every parameter from block runs, against the whole circuit (model bench) | met |
 | Non-overlap gap, -40 and 85 C | 1 ns at least | 1.66 ns | ff_hot, -40 C | whole circuit, integrator 1 extracted (clock bench) | met |
 | Advance of P1 before P1D, -40 and 85 C | 0.5 ns at least | 0.64 ns | ff_hot, -40 C | whole circuit, integrator 1 extracted (clock bench) | met |
 | Input branch settling error, -40 and 85 C | 0.05 % at most | 0.0056 % | ss_cold, 85 C | integrator 1 extracted with its OTA, CMFB, phases and bias (settle bench) | met |
@@ -63,6 +67,12 @@ and stays pending after three recorded attempts. Supply rejection is set by mism
 N wiring of integrator 1 are mirror images. At the bench's tolerance (reltol 1e-3) its worst sample reads
 lower than at 1e-4 (78.8 dB for sample 4), as recorded in PHALF simulation cost, section 5. The runs at
 the crossings of the operating ranges are recorded in PHALF block crossings.
+
+The model takes every parameter from block runs at the corner that it judges (PHALF datasheet, section
+5). Over 4000 capacitor draws its supply rejection at 300 kHz is 76.0 dB for the worst of 16 draws at tt
+(a printed model figure, not a row), 8.4 dB above the transistors' worst of 16 samples, whose mismatch
+also holds the MOS devices. With one capacitor unit widened by 60 fF it agreed with the transistors
+within 1.1 dB (`make supply-check`).
 
 The drawn integrator 1 has its own configuration, `signoff/phalf_integrator1.toml`, which runs DRC, LVS,
 the capacitance-only extraction, the project's own rule check, the layout fault and the settling row on
@@ -84,11 +94,11 @@ the extraction.
 |---|---|
 | spice/ | one leaf subcircuit a file, and the top level phalf.sp that only wires them |
 | bench/ | one ngspice testbench a bench, listed in signoff/phalf.toml, and bench/crossings.toml for the crossings |
-| model/ | the z-domain model, the measurement code, the noise estimate and their tests |
+| model/ | the z-domain model, its block parameter runs, the measurement code, the noise estimate, the datasheet plots and the model's tests |
 | layout/ | the KLayout script that draws integrator 1, the project's own rule check, and the script that plots the layout |
 | signoff/ | the sign-off configurations of the filter and of integrator 1, the copied locked limits, the pending list and the fault patches |
-| tests/ | unit tests of the measurement, noise and rule-check code; the rule-check tests draw their small layouts as they run |
-| doc/ | the design review table, the cost and crossings records, design-failure notes and the layout plot |
+| tests/ | unit tests of the measurement, noise, parameter, plot and rule-check code, with hand-written stand-in circuits in tests/cases; the rule-check tests draw their small layouts as they run |
+| doc/ | the datasheet with its plots, the design review table, the cost and crossings records, and design-failure notes |
 
 ## 4 Use
 
@@ -107,7 +117,10 @@ The tests draw integrator 1, run the unit tests and then `signoff run` on every 
 
 `make gds` draws integrator 1 into build/gds/phalf_integrator1.gds, which is not committed. `make sim
 BENCH=loop CORNER=ss_cold` runs one bench at one corner. `make crossings` runs the block benches at the
-crossings of the operating ranges, outside CI, and `make plots` redraws the layout plot. CI runs
+crossings of the operating ranges, outside CI. `make plots` redraws the layout plot and the datasheet
+plots from the last run in build/signoff/phalf (it installs matplotlib from doc/requirements-plots.txt),
+and `make supply-check` compares the model's supply rejection with the transistors' on planted
+capacitor imbalances, outside CI. CI runs
 `.ci/run`, which installs the packages that the tests use and calls `make test`. On a clean clone with
 an empty HOME it took 17.9 minutes and 108.5 CPU minutes on eight cores (PHALF simulation cost, section 4).
 
@@ -117,6 +130,7 @@ The records in doc/ are listed in the table below.
 
 | Record | Contents |
 |---|---|
+| PHALF datasheet | the design, ports, operating conditions, every result with its source and run, the model, noise, supply rejection, layout, pending items and how to run |
 | PHALF design review table | each finding's failing case, fix and covering run |
 | PHALF simulation cost | each bench's tolerance and cost, the whole run's CPU and wall time, the supply-rejection floor |
 | PHALF block crossings | the block benches at the crossings of the operating ranges |
