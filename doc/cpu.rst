@@ -178,6 +178,14 @@ CPU minutes. Before the model's block parameter runs the same two runs took 16.1
 100.3 and 8.0 CPU minutes. The CPU time bounds the wall time on a machine with fewer cores: on 2 cores
 ``make test`` would take about 65 minutes, within the 120 minutes of CI.
 
+``.ci/run`` on a clean clone of commit 49f3318, which adds the model's block parameter runs, with an
+empty HOME (2026-12-24, eight cores) installed its packages, drew integrator 1, passed the 171 unit tests
+and ran both configurations: ``signoff/phalf.toml`` ended SIGNOFF OPEN with the noise row as its only
+open item, and ``signoff/phalf_integrator1.toml`` ended SIGNOFF PASS, with all six planted faults caught.
+Every figure of its values.csv equals that of the datasheet run. The whole of ``.ci/run`` took 21.4
+minutes of wall time and 123.6 CPU minutes (7386 s user and 30 s system), under the 150 CPU minutes that
+CI allows for.
+
 Before the model's block parameter runs, ``.ci/run`` on a clean clone of commit e7bbfdc with an empty HOME (2026-12-24, eight cores) installed its
 packages, drew integrator 1, passed the 140 unit tests and ran both configurations: ``signoff/phalf.toml``
 ended SIGNOFF OPEN with the noise row as its only open item, and ``signoff/phalf_integrator1.toml`` ended

@@ -665,7 +665,8 @@ noise      AC and .noise only                  tt                           1 s 
 
 The rows took 872 s of wall time and the five faults 332 s. The whole run of ``signoff/phalf.toml`` took
 20.1 minutes and 117.1 CPU minutes, and that of ``signoff/phalf_integrator1.toml`` 1.5 minutes and 8.4
-CPU minutes. The time of the CI job on a clean clone is recorded in PHALF simulation cost, section 4.
+CPU minutes. The CI job (``.ci/run``) on a clean clone of commit 49f3318 took 21.4 minutes and 123.6 CPU
+minutes on eight cores, with the same figures.
 The CPU time bounds the wall time on a machine with two cores, where ``make test`` would take about
 65 minutes, within the 120 minutes of CI.
 

@@ -122,7 +122,7 @@ plots from the last run in build/signoff/phalf (it installs matplotlib from doc/
 and `make supply-check` compares the model's supply rejection with the transistors' on planted
 capacitor imbalances, outside CI. CI runs
 `.ci/run`, which installs the packages that the tests use and calls `make test`. On a clean clone with
-an empty HOME it took 17.9 minutes and 108.5 CPU minutes on eight cores (PHALF simulation cost, section 4).
+an empty HOME it took 21.4 minutes and 123.6 CPU minutes on eight cores (PHALF simulation cost, section 4).
 
 ## 5 Records
 
