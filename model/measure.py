@@ -161,12 +161,13 @@ def natural_pole(corner=200e3, clock=8e6):
     return complex(np.log(roots[np.argmax(roots.imag)]) * clock)
 
 
-def fitted_tone(instants, values, frequency, name, order=2, pole=None):
-    """Amplitude at FREQUENCY from a least-squares fit of a tone beside a drift.
+def fitted_phasor(instants, values, frequency, name, order=2, pole=None):
+    """Complex amplitude at FREQUENCY (A cos(wt + phi) gives A exp(j phi)) from a least-squares fit.
 
-    The drift is a polynomial of ORDER and, given POLE, the filter's own damped
-    response to the offset that settles after start-up. Either would leak into a
-    plain DFT of a short window. Time is centred and scaled for the polynomial.
+    The tone is fitted beside a drift, a polynomial of ORDER and, given POLE,
+    the filter's own damped response to the offset that settles after start-up.
+    Either would leak into a plain DFT of a short window. Time is centred and
+    scaled for the polynomial.
     """
     span = instants[-1] - instants[0]
     columns = order + 3 + (2 if pole is not None else 0)
@@ -185,7 +186,12 @@ def fitted_tone(instants, values, frequency, name, order=2, pole=None):
     solution, _, rank, _ = np.linalg.lstsq(basis, values, rcond=None)
     if rank < basis.shape[1]:
         raise MeasureError(f"tone fit of {name} is singular")
-    value = float(np.hypot(solution[-2], solution[-1]))
+    return complex(solution[-2], -solution[-1])
+
+
+def fitted_tone(instants, values, frequency, name, order=2, pole=None):
+    """Amplitude at FREQUENCY from the fit of fitted_phasor."""
+    value = abs(fitted_phasor(instants, values, frequency, name, order, pole))
     if not value > 0:
         raise MeasureError(f"no tone at {frequency:g} Hz on {name}")
     return value

@@ -12,7 +12,7 @@ from model import measure
 from model import parameters
 from model import phalf_model as pm
 from model.parameters import includes
-from model.runner import ROOT, SimulationError, corner_model, run_ngspice, signoff_environment
+from model.runner import ROOT, SimulationError, corner_units, run_ngspice, signoff_environment
 
 TONE     = 200e3
 WINDOW   = (5e-6, 15e-6)
@@ -71,7 +71,7 @@ def transistor_gain(header, netlist, folder):
 # Model from the block runs
 #------------------------------------------------------------------------------
 def block_model(header, netlist, capacitors, folder):
-    """The model with every parameter from the block runs, and those runs' own figures."""
+    """The model with every parameter from the block runs, the OTA run's figures and the supply coupling."""
     ota = parameters.ota_parameters(header, netlist, capacitors, folder)
     summing = {number: parameters.summing_runs(number, header, netlist, folder) for number in (1, 2)}
     parasitic1, wiring1, plate1 = parameters.summing_parasitics(summing[1], capacitors, 1)
@@ -83,9 +83,7 @@ def block_model(header, netlist, capacitors, folder):
     model = pm.Model(capacitors=capacitors, ota1=otas[0], ota2=otas[1],
                      parasitic1=parasitic1, parasitic2=parasitic2, plate1=plate1, plate2=plate2,
                      wiring1=wiring1, wiring2=wiring2, tau_switch=summing[1].tau)
-    blocks = dict(ota=ota, parasitic1=parasitic1, parasitic2=parasitic2, plate1=plate1, plate2=plate2,
-                  wiring1=wiring1, wiring2=wiring2, tau=summing[1].tau, coupling=coupling)
-    return model, blocks
+    return model, ota, coupling
 
 
 def drawn(model, capacitors, coupling):
@@ -134,12 +132,10 @@ def main():
     folder = run_folder / "model"
 
     try:
-        capacitors, temp = corner_model(header, netlist)
-        model, blocks = block_model(header, netlist, capacitors, folder)
-        units = pm.read_units([Path(netlist).read_text()] + [(ROOT / "spice" / f"{cell}.sp").read_text()
-                                                             for cell in ("phalf_integrator1", "phalf_integrator2")],
-                              pm.cmim_model(*pm.corner_of_header(Path(header).read_text())))
-        spread = mismatch_figures(model, units, pm.mismatch_sigma(), blocks["coupling"])
+        units, temp = corner_units(header, netlist)
+        capacitors = pm.summed(units)
+        model, ota, coupling = block_model(header, netlist, capacitors, folder)
+        spread = mismatch_figures(model, units, pm.mismatch_sigma(), coupling)
         gain = model.gain_db(TONE)
         write_response(model, run_folder / "model_response.txt")
         transistors = transistor_gain(header, netlist, folder)
@@ -147,18 +143,17 @@ def main():
         print(f"model_bench: error: {error}", file=sys.stderr)
         return 1
 
-    ota, coupling = blocks["ota"], blocks["coupling"]
     lines = [("gain_200k_db", gain), ("gain_200k_error_db", abs(gain - transistors)),
              ("transistor_gain_200k_db", transistors), ("gain_50k_db", model.gain_db(50e3)),
              ("ota1_dc_gain_db", ota["ota1_dc_db"]), ("ota1_ugbw_mhz", ota["ota1_ugbw"] * 1e-6),
              ("ota2_dc_gain_db", ota["ota2_dc_db"]), ("ota2_ugbw_mhz", ota["ota2_ugbw"] * 1e-6),
              ("ota1_input_ff", ota["ota1_input"] * 1e15), ("ota1_input_fast_ff", ota["ota1_input_fast"] * 1e15),
              ("ota2_input_ff", ota["ota2_input"] * 1e15), ("ota2_input_fast_ff", ota["ota2_input_fast"] * 1e15),
-             ("int1_parasitic_ff", blocks["parasitic1"] * 1e15), ("int1_plate_ff", blocks["plate1"] * 1e15),
-             ("int1_wiring_ff", blocks["wiring1"] * 1e15),
-             ("int2_parasitic_ff", blocks["parasitic2"] * 1e15), ("int2_plate_ff", blocks["plate2"] * 1e15),
-             ("int2_wiring_ff", blocks["wiring2"] * 1e15),
-             ("switch_tau_ns", blocks["tau"] * 1e9)]
+             ("int1_parasitic_ff", model.parasitic1 * 1e15), ("int1_plate_ff", model.plate1 * 1e15),
+             ("int1_wiring_ff", model.wiring1 * 1e15),
+             ("int2_parasitic_ff", model.parasitic2 * 1e15), ("int2_plate_ff", model.plate2 * 1e15),
+             ("int2_wiring_ff", model.wiring2 * 1e15),
+             ("switch_tau_ns", model.tau_switch * 1e9)]
     for number in (1, 2):
         lines += [(f"int{number}_side_charge_ff", abs(parameters.side_charge(coupling, capacitors, number)) * 1e15),
                   (f"int{number}_held_side_gain_db", 20 * math.log10(abs(coupling.held[number])))]

@@ -80,11 +80,9 @@ TRANSFER  = {1: "p2", 2: "p1"}
 
 def summing_deck(number, state, header, netlist, drive):
     """Deck of integrator NUMBER in STATE (hold or transfer), AC on 'sum', 'both' or 'input'."""
-    transfer = TRANSFER[number]
-    on = {"p1": state == "transfer" if transfer == "p1" else state == "hold"}
-    on["p2"] = not on["p1"]
-    levels = {"p1": "on" if on["p1"] else "off", "p1b": "off" if on["p1"] else "on",
-              "p2": "on" if on["p2"] else "off", "p2b": "off" if on["p2"] else "on"}
+    high = TRANSFER[number] if state == "transfer" else ({"p1", "p2"} - {TRANSFER[number]}).pop()
+    levels = {phase: "on" if phase == high else "off" for phase in ("p1", "p2")}
+    levels.update({phase + "b": "off" if phase == high else "on" for phase in ("p1", "p2")})
     ac = dict(ac_inp=0, ac_inn=0, ac_sum=1, ac_sum_n=-1, ac_out=0, ac_out_n=0)
     if drive == "both":
         ac.update(ac_out=1, ac_out_n=-1)
@@ -317,22 +315,6 @@ def supply_deck(header, netlist, amplitude="20m", name="supply"):
                            f"{SUPPLY_WINDOW[1] + 0.2e-6:g}", sorted(set(saves)), lets, name, columns)
 
 
-def fitted_phasor(instants, values, frequency, name, order=2):
-    """Complex amplitude at FREQUENCY, A cos(wt + phi) giving A exp(j phi), beside a drift."""
-    span = instants[-1] - instants[0]
-    if len(values) < 4 * (order + 3) or not span > 0:
-        raise measure.MeasureError(f"too few samples of {name} for a tone fit")
-    if frequency * span < 1.0:
-        raise measure.MeasureError(f"window holds less than one period of {frequency:g} Hz")
-    scaled = (instants - instants[0]) / span * 2 - 1
-    angle = 2 * np.pi * frequency * instants
-    basis = np.column_stack([scaled ** power for power in range(order + 1)] + [np.cos(angle), np.sin(angle)])
-    solution, _, rank, _ = np.linalg.lstsq(basis, values, rcond=None)
-    if rank < basis.shape[1]:
-        raise measure.MeasureError(f"tone fit of {name} is singular")
-    return complex(solution[-2], -solution[-1])
-
-
 def phase_ends(wave, start, stop):
     """Ends of P2 in the window (the output samples) and the end of P1 just before each."""
     end_p2 = measure.sample_times(wave["time"], wave["p2"], start, stop)
@@ -415,12 +397,12 @@ def supply_coupling(wave, quiet, frequency=SUPPLY_TONE, window=SUPPLY_WINDOW):
         raise measure.MeasureError("the runs with and without the tone are not sampled at the same instants")
     tone = {key: toned[key] - still[key] for key in toned}
 
-    supply = fitted_phasor(instants, tone[("supply",)], frequency, "vdd")
+    supply = measure.fitted_phasor(instants, tone[("supply",)], frequency, "vdd")
     if not abs(supply) > 1e-4:
         raise SimulationError(f"the supply carries no tone at {frequency:g} Hz")
-    plates = {key: fitted_phasor(instants, values, frequency, f"{key[1]} of integrator {key[0]}") / supply
-              for key, values in tone.items() if len(key) == 2 and key[0] in (1, 2)}
-    held = {number: fitted_phasor(instants, tone[("held", number)], frequency,
+    plates = {key: measure.fitted_phasor(instants, values, frequency, f"{key[1]} of integrator {key[0]}")
+              / supply for key, values in tone.items() if len(key) == 2 and key[0] in (1, 2)}
+    held = {number: measure.fitted_phasor(instants, tone[("held", number)], frequency,
                                   f"output of integrator {number}") / supply for number in (1, 2)}
     return Coupling(plates, held)
 

@@ -213,10 +213,14 @@ def read_units(texts, cmim=None):
     return units
 
 
-def read_capacitors(texts, cmim=None):
-    units = read_units(texts, cmim)
+def summed(units):
+    """Capacitors of each coefficient, per side, from its units."""
     return Capacitors(**{name: tuple(sum(value for value, _ in side) for side in sides)
                          for name, sides in units.items()})
+
+
+def read_capacitors(texts, cmim=None):
+    return summed(read_units(texts, cmim))
 
 
 def mismatch_sigma(folder=None):

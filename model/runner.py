@@ -83,13 +83,19 @@ def read_columns(path, count):
 #------------------------------------------------------------------------------
 # Sign-off environment
 #------------------------------------------------------------------------------
-def corner_model(header_path, netlist_path):
+def corner_units(header_path, netlist_path):
+    """Every capacitor unit of both integrators at the header's corner, the netlist ahead of the schematics."""
     header = Path(header_path).read_text()
     section, temp = pm.corner_of_header(header)
     cmim = pm.cmim_model(section, temp)
     texts = [Path(netlist_path).read_text()]
     texts += [(ROOT / "spice" / f"{cell}.sp").read_text() for cell in ("phalf_integrator1", "phalf_integrator2")]
-    return pm.read_capacitors(texts, cmim), temp
+    return pm.read_units(texts, cmim), temp
+
+
+def corner_model(header_path, netlist_path):
+    units, temp = corner_units(header_path, netlist_path)
+    return pm.summed(units), temp
 
 
 def signoff_environment():

@@ -2,7 +2,6 @@
 # supply_check.py  model supply rejection against planted capacitor imbalances
 #------------------------------------------------------------------------------
 import argparse
-import dataclasses
 import math
 import re
 import sys
@@ -56,7 +55,7 @@ def transistor_rejection(case, header, text, folder):
     run_ngspice(deck, folder, "psrr")
     wave = measure.read_wave(folder / "wave.txt", measure.COLUMNS["psrr"])
     start, stop = measure.DEFAULTS["psrr"][1:]
-    return dict(measure.figures("psrr", wave, [300e3], start, stop))["psrr_db"]
+    return dict(measure.figures("psrr", wave, [parameters.SUPPLY_TONE], start, stop))["psrr_db"]
 
 
 def main(arguments=None):
@@ -73,7 +72,7 @@ def main(arguments=None):
     try:
         text = netlist.read_text()
         capacitors, _ = corner_model(header, netlist)
-        model, blocks = model_bench.block_model(header, netlist, capacitors, Path(options.out) / "model")
+        model, _, coupling = model_bench.block_model(header, netlist, capacitors, Path(options.out) / "model")
         texts = {case: widened(text, cell, nets) for case, (cell, nets) in CASES.items()}
         with ThreadPoolExecutor(options.jobs) as pool:
             futures = {case: pool.submit(transistor_rejection, case, header, texts[case], options.out)
@@ -83,11 +82,8 @@ def main(arguments=None):
         predicted = {}
         for case in CASES:
             widened_capacitors, _ = corner_model(header, Path(options.out) / case / "cells.spice")
-            sample = dataclasses.replace(
-                model, capacitors=widened_capacitors,
-                supply1=parameters.supply_charge(blocks["coupling"], widened_capacitors, 1),
-                supply2=parameters.supply_charge(blocks["coupling"], widened_capacitors, 2))
-            predicted[case] = sample.supply_rejection_db(300e3)
+            sample = model_bench.drawn(model, widened_capacitors, coupling)
+            predicted[case] = sample.supply_rejection_db(parameters.SUPPLY_TONE)
     except (pm.ModelError, SimulationError, measure.MeasureError, OSError) as error:
         print(f"supply_check: error: {error}", file=sys.stderr)
         return 1
