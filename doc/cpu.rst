@@ -185,6 +185,8 @@ open item, and ``signoff/phalf_integrator1.toml`` ended SIGNOFF PASS, with all s
 Every figure of its values.csv equals that of the datasheet run. The whole of ``.ci/run`` took 21.4
 minutes of wall time and 123.6 CPU minutes (7386 s user and 30 s system), under the 150 CPU minutes that
 CI allows for.
+The same job on a clean clone of commit 59a3433, which only reorganises the model code, ended the same
+way and took 21.8 minutes and 127.3 CPU minutes (7608 s user and 32 s system).
 
 Before the model's block parameter runs, ``.ci/run`` on a clean clone of commit e7bbfdc with an empty HOME (2026-12-24, eight cores) installed its
 packages, drew integrator 1, passed the 140 unit tests and ran both configurations: ``signoff/phalf.toml``
