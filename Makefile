@@ -58,24 +58,27 @@ crossings: setup gds
 supply-check: setup
 	$(PYTHON) -m model.supply_check build/signoff/phalf/spec/model/tt --out build/supply_check
 
-# Integrator 1 layout from the kit's PCells, and its plot for the datasheet
-KLAYOUT      ?= klayout
-KIT_KLAYOUT  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
-PLOT_PYTHON  ?= $(or $(PYTHON_EXE),$(PYTHON))
-LAYOUT_GDS   := build/gds/phalf_integrator1.gds
+# Drawn blocks from the kit's PCells, one script a block, and their plots
+KLAYOUT        ?= klayout
+KIT_KLAYOUT    := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+PLOT_PYTHON    ?= $(or $(PYTHON_EXE),$(PYTHON))
+LAYOUT_SCRIPTS := $(wildcard layout/phalf_*.py)
+LAYOUT_SHARED  := $(filter-out $(LAYOUT_SCRIPTS) layout/rule_check.py layout/plot_layout.py,$(wildcard layout/*.py))
+LAYOUT_GDS     := $(patsubst layout/%.py,build/gds/%.gds,$(LAYOUT_SCRIPTS))
+LAYOUT_PLOTS   := $(patsubst layout/phalf_%.py,doc/layout_%.png,$(LAYOUT_SCRIPTS))
 
 gds: $(LAYOUT_GDS)
 
-$(LAYOUT_GDS): layout/phalf_integrator1.py spice/phalf_integrator1.sp
-	KLAYOUT_PATH=$(KIT_KLAYOUT) $(KLAYOUT) -zz -r layout/phalf_integrator1.py
+build/gds/%.gds: layout/%.py spice/%.sp $(LAYOUT_SHARED)
+	KLAYOUT_PATH=$(KIT_KLAYOUT) $(KLAYOUT) -zz -r $<
 
-# Layout plot and the datasheet plots of the last run of signoff/phalf.toml
-plots: doc/layout_integrator1.png
+# Layout plots and the datasheet plots of the last run of signoff/phalf.toml
+plots: $(LAYOUT_PLOTS)
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check --root-user-action=ignore -r doc/requirements-plots.txt
 	$(PYTHON) -m model.plots build/signoff/phalf doc
 
-doc/layout_integrator1.png: layout/plot_layout.py $(LAYOUT_GDS)
-	$(PLOT_PYTHON) layout/plot_layout.py $(LAYOUT_GDS) $@
+doc/layout_%.png: build/gds/phalf_%.gds layout/plot_layout.py
+	$(PLOT_PYTHON) layout/plot_layout.py $< $@
 
 clean:
 	rm -rf build

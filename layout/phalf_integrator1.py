@@ -3,8 +3,12 @@
 #------------------------------------------------------------------------------
 import os
 import re
+import sys
 
 import pya
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from layers import LABEL, LAYERS, PIN  # noqa: E402
 
 SCHEMATIC = "spice/phalf_integrator1.sp"
 OUTPUT    = "build/gds/phalf_integrator1.gds"
@@ -124,13 +128,6 @@ layout.technology_name = "sg13g2"
 layout.dbu = 0.001
 top = layout.create_cell(CELL)
 
-LAYERS = {
-    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0),
-    "Metal2": (10, 0), "Via1": (19, 0), "Via2": (29, 0), "Metal3": (30, 0),
-    "NWell": (31, 0), "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0),
-    "Metal5": (67, 0), "TopVia1": (125, 0), "TopMetal1": (126, 0),
-    "TopVia2": (133, 0), "TopMetal2": (134, 0),
-}
 
 # Lower half as drawn, and its image in the centre line
 SAME   = pya.DTrans()
@@ -139,7 +136,7 @@ MIRROR = pya.DTrans(pya.DTrans.M0, 0, 2 * AXIS)
 
 def layer(name, purpose=None):
     number, datatype = LAYERS[name]
-    return layout.layer(number, {None: datatype, "pin": 2, "label": 25}[purpose])
+    return layout.layer(number, {None: datatype, "pin": PIN, "label": LABEL}[purpose])
 
 
 def box(name, left, bottom, right, top_edge, side=SAME):

@@ -11,6 +11,8 @@ from pathlib import Path
 
 import klayout.db as db
 
+from layers import LAYERS
+
 
 class RuleCheckError(Exception):
     pass
@@ -19,20 +21,21 @@ class RuleCheckError(Exception):
 #------------------------------------------------------------------------------
 # Layers (layer, datatype)
 #------------------------------------------------------------------------------
-ACTIV       = (1, 0)
-NSD         = (7, 0)
-NSD_BLOCK   = (7, 21)
-METAL1      = (8, 0)
-METAL2      = (10, 0)
-PSD         = (14, 0)
-IND         = (27, 0)
-METAL3      = (30, 0)
-NWELL       = (31, 0)
-PWELL       = (46, 0)
-PWELL_BLOCK = (46, 21)
-METAL4      = (50, 0)
-METAL5      = (67, 0)
-TOPMETAL2   = (134, 0)
+ACTIV       = LAYERS["Activ"]
+NSD         = LAYERS["nSD"]
+NSD_BLOCK   = LAYERS["nSD.block"]
+METAL1      = LAYERS["Metal1"]
+METAL2      = LAYERS["Metal2"]
+PSD         = LAYERS["pSD"]
+IND         = LAYERS["IND"]
+METAL3      = LAYERS["Metal3"]
+NWELL       = LAYERS["NWell"]
+PWELL       = LAYERS["PWell"]
+PWELL_BLOCK = LAYERS["PWell.block"]
+METAL4      = LAYERS["Metal4"]
+METAL5      = LAYERS["Metal5"]
+TOPMETAL2   = LAYERS["TopMetal2"]
+
 
 #------------------------------------------------------------------------------
 # Rules, in um
