@@ -6,7 +6,7 @@ import argparse
 import math
 import re
 import sys
-from collections import defaultdict, namedtuple
+from collections import Counter, defaultdict, namedtuple
 from pathlib import Path
 
 import klayout.db as db
@@ -22,6 +22,7 @@ class RuleCheckError(Exception):
 # Layers (layer, datatype)
 #------------------------------------------------------------------------------
 ACTIV       = LAYERS["Activ"]
+GATPOLY     = LAYERS["GatPoly"]
 NSD         = LAYERS["nSD"]
 NSD_BLOCK   = LAYERS["nSD.block"]
 METAL1      = LAYERS["Metal1"]
@@ -34,6 +35,7 @@ PWELL       = LAYERS["PWell"]
 PWELL_BLOCK = LAYERS["PWell.block"]
 METAL4      = LAYERS["Metal4"]
 METAL5      = LAYERS["Metal5"]
+MIM         = LAYERS["MIM"]
 TOPMETAL2   = LAYERS["TopMetal2"]
 
 
@@ -275,34 +277,117 @@ def check(path, cell_name=None):
     return {name: len(found[name]) for name in RULE_NAMES}
 
 
-def simulated_cell(netlist, name):
-    """Fail unless NETLIST (the one that the benches simulate) holds a subcircuit NAME."""
+#------------------------------------------------------------------------------
+# Tie to the simulated netlist
+#------------------------------------------------------------------------------
+# A layout extraction lists every drawn MOS finger and MIM plate as a device of
+# its own, dummies included, where a schematic gives fingers as ng and has no
+# dummies. Matching the drawn devices one to one ties the check to the
+# extraction that the benches simulate.
+SPICE_SCALE = {"": 1e6, "m": 1e3, "u": 1.0, "n": 1e-3, "p": 1e-6}
+MOS_MODELS  = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos"}
+
+
+def size(value):
+    return round(value, 3)
+
+
+def drawn_devices(layout, top):
+    """Counter of (kind, w, l) in um of every MOS finger and MIM plate drawn in TOP."""
+    activ = flat(layout, top, ACTIV)
+    nwell = flat(layout, top, NWELL)
+    devices = Counter()
+    for gate in (flat(layout, top, GATPOLY) & activ).merged().each():
+        # The gate's two ends lie on the active edge and are as long as the channel
+        ends = [edge for edge in (db.Edges(gate) & activ.edges()).each()]
+        if len(ends) != 2 or ends[0].length() != ends[1].length():
+            box = gate.bbox().to_dtype(layout.dbu)
+            raise RuleCheckError(f"the gate at ({box.left:.3f}, {box.bottom:.3f}) um is no plain finger")
+        length = ends[0].length() * layout.dbu
+        width = gate.area() * layout.dbu ** 2 / length
+        kind = "pmos" if not (db.Region(gate) & nwell).is_empty() else "nmos"
+        devices[(kind, size(width), size(length))] += 1
+    for plate in flat(layout, top, MIM).each():
+        box = plate.bbox().to_dtype(layout.dbu)
+        devices[("cap_cmim",) + tuple(sorted((size(box.width()), size(box.height()))))] += 1
+    return devices
+
+
+def spice_value(text):
+    match = re.fullmatch(r"([\d.]+(?:e[+-]?\d+)?)([a-z]?)", text.lower())
+    if not match or match.group(2) not in SPICE_SCALE:
+        raise RuleCheckError(f"cannot read the size {text}")
+    return float(match.group(1)) * SPICE_SCALE[match.group(2)]
+
+
+def netlist_devices(netlist, name):
+    """Counter of (kind, w, l) in um of the MOS and MIM devices of subcircuit NAME in NETLIST."""
     try:
         text = Path(netlist).read_text()
     except OSError as error:
         raise RuleCheckError(f"cannot read {netlist}: {error.strerror}")
-    if not re.search(rf"^\s*\.subckt\s+{re.escape(name)}\s", text, re.M | re.I):
+    text = re.sub(r"\n\+", " ", text)
+    body = re.search(rf"^\s*\.subckt\s+{re.escape(name)}\s.*?^\s*\.ends\b", text, re.M | re.I | re.S)
+    if not body:
         raise RuleCheckError(f"{netlist}: no subcircuit {name}, so the layout checked is not the one simulated")
+
+    devices = Counter()
+    for line in body.group(0).splitlines()[1:-1]:
+        words = line.split()
+        if not words or not words[0].lower().startswith("x"):
+            continue
+        models = [word for word in words if "=" not in word]
+        model = models[-1].lower()
+        kind = MOS_MODELS.get(model, model if model == "cap_cmim" else None)
+        if kind is None:
+            continue
+        values = dict(word.lower().split("=", 1) for word in words if "=" in word)
+        if kind != "cap_cmim" and values.get("ng", "1") != "1":
+            raise RuleCheckError(f"{netlist}: {words[0]} in {name} has ng={values['ng']}, so it is no extraction")
+        try:
+            width, length = size(spice_value(values["w"])), size(spice_value(values["l"]))
+        except KeyError:
+            raise RuleCheckError(f"{netlist}: {words[0]} in {name} has no w or l")
+        # A MIM plate turned by 90 degrees is the same device
+        devices[(kind,) + ((width, length) if kind != "cap_cmim" else tuple(sorted((width, length))))] += 1
+    return devices
+
+
+def tie_to_netlist(layout, top, netlist):
+    """Fail unless NETLIST's subcircuit of TOP holds exactly the drawn MOS fingers and MIM plates."""
+    drawn = drawn_devices(layout, top)
+    simulated = netlist_devices(netlist, top.name)
+    if not drawn:
+        raise RuleCheckError(f"{top.name}: no MOS finger or MIM plate drawn to tie to the netlist")
+    if drawn != simulated:
+        missing = sorted((drawn - simulated).items())[:3]
+        extra = sorted((simulated - drawn).items())[:3]
+        raise RuleCheckError(f"{netlist}: {top.name} does not hold the drawn devices "
+                             f"(drawn only: {missing}, netlist only: {extra})")
+    return drawn
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Project check of LU.b and the wide-line spacing rules")
     parser.add_argument("gds")
     parser.add_argument("--cell", help="top cell (default: the only top cell)")
-    parser.add_argument("--netlist", help="simulated netlist that must hold the top cell's extraction")
+    parser.add_argument("--netlist", help="simulated netlist whose top-cell subcircuit must hold the drawn devices")
     parser.add_argument("--places", action="store_true", help="list each offending place after the counts")
     arguments = parser.parse_args(argv)
 
     try:
         found, layout = find_places(arguments.gds, arguments.cell)
         if arguments.netlist:
-            simulated_cell(arguments.netlist, layout.top_cells()[0].name if not arguments.cell else arguments.cell)
+            top = layout.cell(arguments.cell) if arguments.cell else layout.top_cells()[0]
+            devices = tie_to_netlist(layout, top, arguments.netlist)
     except RuleCheckError as error:
         print(f"rule_check: {error}", file=sys.stderr)
         return 1
 
     for name in RULE_NAMES:
         print(f"{name} = {len(found[name])}")
+    if arguments.netlist:
+        print(f"tied_devices = {sum(devices.values())}")
 
     if arguments.places:
         for name in RULE_NAMES:

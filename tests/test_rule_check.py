@@ -28,6 +28,8 @@ PWELL_BLOCK = (46, 21)
 METAL4      = (50, 0)
 METAL5      = (67, 0)
 TOPMETAL2   = (134, 0)
+GATPOLY     = (5, 0)
+MIM         = (36, 0)
 
 CELL  = "phalf_test"
 NAMES = ["lu_b_violations", "metal1_wide_space_violations", "metal2_5_wide_space_violations",
@@ -290,17 +292,44 @@ def test_two_top_cells_need_a_name(tmp_path):
     assert rule_check.check(path, "second") == dict.fromkeys(NAMES, 0)
 
 
-@pytest.mark.parametrize("text, passes", [
-    (f"* extracted\n.subckt {CELL} A B\nR1 A B 1k\n.ends {CELL}\n", True),
-    (".subckt other A B\n.ends other\n", False),
-    (None, False),
-], ids=["holds_cell", "other_cell", "missing"])
-def test_netlist_must_hold_the_cell(tmp_path, capsys, text, passes):
-    path = write_gds(tmp_path / "case.gds", TIE)
-    netlist = tmp_path / "netlist.spice"
-    if text is not None:
-        netlist.write_text(text)
-    result = rule_check.main([str(path), "--netlist", str(netlist)])
+#------------------------------------------------------------------------------
+# Tie to the extracted netlist
+#------------------------------------------------------------------------------
+# Two NMOS fingers of 2 by 0.13 um, one PMOS finger of 3 by 0.5 um in NWell, and
+# one MIM plate of 5 by 6 um, with a substrate tie
+DEVICES = (TIE
+           + [(ACTIV, (10, 0, 11.5, 2)), (GATPOLY, (10.3, -0.2, 10.43, 2.2)), (GATPOLY, (11.0, -0.2, 11.13, 2.2))]
+           + [(NWELL, (19, -1, 25, 5)), (ACTIV, (20, 0, 23, 3)), (PSD, (19.8, -0.2, 23.2, 3.2))]
+           + [(GATPOLY, (19.8, 1.25, 23.2, 1.75))]
+           + [(MIM, (40, 0, 45, 6))])
+
+CASES = ROOT / "tests" / "cases"
+
+
+@pytest.mark.parametrize("case, passes", [
+    ("tie_extracted.spice", True),
+    ("tie_schematic.spice", False),
+    ("tie_missing_finger.spice", False),
+    ("tie_extra_finger.spice", False),
+    ("tie_double_width.spice", False),
+    ("tie_swapped_kind.spice", False),
+    ("tie_other_cell.spice", False),
+    ("tie_garbled_size.spice", False),
+    ("no_such_netlist.spice", False),
+])
+def test_tie_to_netlist(tmp_path, capsys, case, passes):
+    path = write_gds(tmp_path / "case.gds", DEVICES)
+    result = rule_check.main([str(path), "--netlist", str(CASES / case)])
     output = capsys.readouterr()
-    assert (result == 0) == passes
-    assert (output.out != "") == passes
+    assert (result == 0) == passes, output.err
+    if passes:
+        assert output.out.splitlines()[-1] == "tied_devices = 4"
+    else:
+        assert output.out == ""
+        assert "rule_check:" in output.err
+
+
+def test_drawn_devices_are_read_with_their_sizes(tmp_path):
+    layout, top = rule_check.read_top(write_gds(tmp_path / "case.gds", DEVICES))
+    assert rule_check.drawn_devices(layout, top) == {("nmos", 2.0, 0.13): 2, ("pmos", 3.0, 0.5): 1,
+                                                     ("cap_cmim", 5.0, 6.0): 1}
