@@ -2,20 +2,29 @@
 # noise.py  output noise estimate from kT/C and OTA .noise
 #------------------------------------------------------------------------------
 import math
-import re
 import sys
 from pathlib import Path
 
 import numpy as np
 
+from model import parameters
 from model import phalf_model as pm
-from model.runner import (ROOT, SimulationError, corner_model, printed, read_columns, run_ngspice,
-                          signoff_environment)
+from model.runner import SimulationError, corner_model, printed, read_columns, run_ngspice, signoff_environment
 
 
 #------------------------------------------------------------------------------
-# Noise spectrum and its folding
+# Noise spectrum and its integral
 #------------------------------------------------------------------------------
+# The estimate covers 10 Hz to 4 MHz (fs/2). The kit's MOS flicker noise goes
+# as exactly 1/f (efo = 1), so K is fitted where the loop is closed and carried
+# down to 10 Hz as K/f.
+BAND        = (10.0, 4e6)
+FLICKER_FIT = (10e3, 500e3)
+REFERENCE   = 2e6          # Hz, where each part's wideband density is quoted
+TAIL        = 0.02         # largest S^2 f at the end of the sweep, against the variance
+AGREEMENT   = 0.02         # largest relative gap to ngspice's own total
+
+
 NOISE_CONTROL = """
 .control
 noise v({output}) {source} dec 40 1k 100g
@@ -40,45 +49,90 @@ def noise_spectrum(body, output, source, folder, name):
     return frequency, density, printed(log, ["onoise_total"])["onoise_total"]
 
 
-def folded_variance(frequency, density, reference):
-    """Wideband density at REFERENCE times (pi/2) times the -3 dB frequency above it.
+def wideband_power(frequency, density, window=FLICKER_FIT):
+    """The density's wideband part and the part taken off, both in V^2/Hz.
 
-    Flicker noise is taken off first as K/f, with K the smallest S^2 f a decade
-    and more below REFERENCE, so that its slope is not read as the roll-off.
-    Returns the variance (V^2), the wideband density and the bandwidth.
+    The fitted A/f^2 + K/f + W sets the low-frequency share at each frequency.
+    The loop shapes the pair's flicker and white noise alike, so that share is
+    taken off the whole spectrum, not the fitted terms themselves, which would
+    exceed the spectrum far above the loop's crossing.
     """
-    if not frequency[0] * 10 <= reference < frequency[-1]:
-        raise SimulationError(f"reference {reference:g} Hz outside the spectrum or without a decade below it")
-    power = density ** 2
-    flicker = np.min((power * frequency)[frequency <= reference / 10])
-    wideband = power - flicker / frequency
+    frequency = np.asarray(frequency, dtype=float)
+    power = np.asarray(density, dtype=float) ** 2
+    integrated, coefficient, white = low_frequency_fit(frequency, density, window)
+    low = integrated / frequency ** 2 + coefficient / frequency
+    share = low / (low + white)
+    return power * (1 - share), power * share
 
+
+def band_integral(frequency, power):
+    """Integral of POWER over the sweep, trapezoids in log f, V^2."""
+    return float(np.trapezoid(power * frequency, np.log(frequency)))
+
+
+def integrated_variance(frequency, power, tail=TAIL):
+    """Integral of POWER (V^2/Hz) over the whole sweep, which must have fallen by its end."""
+    frequency = np.asarray(frequency, dtype=float)
+    power = np.asarray(power, dtype=float)
+    if frequency.ndim != 1 or frequency.shape != power.shape or len(frequency) < 10 \
+            or np.any(np.diff(frequency) <= 0) or not frequency[0] > 0:
+        raise SimulationError("the spectrum's frequencies are not positive and rising")
+    if not np.all(np.isfinite(power)):
+        raise SimulationError("the spectrum is not finite")
+    variance = band_integral(frequency, power)
+    if not variance > 0:
+        raise SimulationError("no noise in the spectrum")
+
+    # A density that falls at least as 1/f^2 above the sweep adds at most S^2 f
+    if power[-1] * frequency[-1] > tail * variance:
+        raise SimulationError(f"the spectrum has not fallen by {frequency[-1]:g} Hz, the end of the sweep")
+    return variance
+
+
+def wideband_variance(frequency, density, window=FLICKER_FIT, tail=TAIL):
+    """Variance of the flicker-free density over the whole sweep, and the variance taken off.
+
+    Sampling folds the whole spectrum into the band, so the variance is the
+    integral of the density. The spectrum of an OTA in closed loop rises toward
+    its loop crossing before it falls, so a level times a bandwidth misses it.
+    """
+    wideband, removed = wideband_power(frequency, density, window)
+    return integrated_variance(frequency, wideband, tail), band_integral(np.asarray(frequency, dtype=float), removed)
+
+
+def spectrum_part(frequency, density, total, reference=REFERENCE):
+    """Figures of one OTA part: its variance, the terms taken off, ngspice's total, density and peak.
+
+    The terms taken off are integrated over the same sweep, so that with the
+    variance they add up to ngspice's own total.
+    """
+    frequency = np.asarray(frequency, dtype=float)
+    variance, removed = wideband_variance(frequency, density)
+    whole = math.sqrt(variance + removed)
+    if not abs(whole / total - 1) < AGREEMENT:
+        raise SimulationError(f"the integrated spectrum gives {whole:.4e} V and ngspice {total:.4e} V")
+    if not frequency[0] <= reference <= frequency[-1]:
+        raise SimulationError(f"reference {reference:g} Hz outside the spectrum")
+
+    integrated, coefficient, _ = low_frequency_fit(frequency, density)
+    wideband, removed = wideband_power(frequency, density)
+    flicker = coefficient / frequency
+    share = flicker / (flicker + integrated / frequency ** 2)
+    above = np.nonzero(frequency >= FLICKER_FIT[1])[0]
+    peak = int(above[np.argmax(wideband[above])])
     level = np.interp(math.log(reference), np.log(frequency), wideband)
-    if not level > 0:
-        raise SimulationError(f"no wideband noise at {reference:g} Hz")
-    above = np.nonzero((frequency > reference) & (wideband < level / 2))[0]
-    if len(above) == 0:
-        raise SimulationError(f"the noise never falls 3 dB below its level at {reference:g} Hz")
-    upper = above[0]
-    lower = upper - 1
-    fraction = (wideband[lower] - level / 2) / (wideband[lower] - wideband[upper])
-    logf = np.log(frequency)
-    bandwidth = math.exp(logf[lower] + fraction * (logf[upper] - logf[lower]))
-    return level * math.pi / 2 * bandwidth, math.sqrt(level), bandwidth
+    return dict(variance=variance, total=total, flicker=coefficient,
+                flicker_removed=band_integral(frequency, removed * share),
+                gate_removed=band_integral(frequency, removed * (1 - share)),
+                density=math.sqrt(max(level, 0.0)), peak_density=math.sqrt(wideband[peak]),
+                peak_frequency=float(frequency[peak]))
 
 
 #------------------------------------------------------------------------------
 # Flicker noise in the band
 #------------------------------------------------------------------------------
-# The estimate covers 10 Hz to 4 MHz (fs/2). The kit's MOS flicker noise goes
-# as exactly 1/f (efo = 1), so K is fitted where the loop is closed and carried
-# down to 10 Hz as K/f.
-BAND        = (10.0, 4e6)
-FLICKER_FIT = (10e3, 500e3)
-
-
-def flicker_coefficient(frequency, density, window=FLICKER_FIT):
-    """K of a density S(f) = A/f^2 + K/f + W fitted over WINDOW (Hz), in V^2.
+def low_frequency_fit(frequency, density, window=FLICKER_FIT):
+    """Terms A, K and W (V^2 Hz, V^2, V^2/Hz) of a density S(f)^2 = A/f^2 + K/f + W over WINDOW.
 
     The A/f^2 term is the input pair's gate current noise integrated on the
     feedback capacitor of the deck. It is fitted only to keep it out of K. In
@@ -86,6 +140,8 @@ def flicker_coefficient(frequency, density, window=FLICKER_FIT):
     """
     frequency = np.asarray(frequency, dtype=float)
     power = np.asarray(density, dtype=float) ** 2
+    if frequency.shape != power.shape or frequency.ndim != 1:
+        raise SimulationError("the spectrum's columns differ in length")
     if not (np.all(np.isfinite(frequency)) and np.all(np.isfinite(power))):
         raise SimulationError("the spectrum is not finite")
     inside = (frequency >= window[0]) & (frequency <= window[1])
@@ -105,7 +161,12 @@ def flicker_coefficient(frequency, density, window=FLICKER_FIT):
     fitted = integrated / span ** 2 + coefficient / span + white
     if np.max(np.abs(fitted / power[inside] - 1)) > 0.02:
         raise SimulationError("the spectrum is not A/f^2 + K/f + W in the flicker fit window")
-    return float(coefficient)
+    return float(integrated), float(coefficient), float(white)
+
+
+def flicker_coefficient(frequency, density, window=FLICKER_FIT):
+    """K of the fitted density, in V^2."""
+    return low_frequency_fit(frequency, density, window)[1]
 
 
 def flicker_variance(coefficient, gain, band=BAND, points=2000):
@@ -122,10 +183,12 @@ def flicker_variance(coefficient, gain, band=BAND, points=2000):
 #------------------------------------------------------------------------------
 # OTA in each phase
 #------------------------------------------------------------------------------
+# The capacitors around the OTA are those of the model's surroundings runs, so
+# wiring and switches come from the simulated netlist, extracted where a block
+# is drawn.
 OTA_DECK = """PHALF noise, OTA{ota} in P{phase}
 .include {header}
-.include {netlist}
-{bias_include}
+{includes}
 
 VSUP  vdd   0     dc {{vdd}} ac 1
 IBIAS vdd   ibias 10u
@@ -133,53 +196,41 @@ RBIAS vdd   ibias 1meg
 XBIAS vdd 0 ibias pb vcmo vcmi phalf_bias
 XOTA  vdd 0 sn sp outp outn cmc pb phalf_ota
 
-* feedback and summing-node capacitors of the phase, per side
+* feedback, switched plates and parasitic of the summing node, load, per side
 CFP   sp    outp  {feedback}
 CFN   sn    outn  {feedback}
-CIP   sp    vcmo  {input}
-CIN   sn    vcmo  {input}
-* estimated wire loads of the summing node and the output
-CWSP  sp    0     15f
-CWSN  sn    0     15f
+{input_lines}
+CSP   sp    0     {summing}
+CSN   sn    0     {summing}
 CLP   outp  0     {load}
 CLN   outn  0     {load}
 
 * Noiseless 100 MOhm DC paths: the summing nodes to VCMI, and the outputs to
 * CMC, which stands in for the sampled CMFB at DC. They open the loop below
-* about 1 kHz, far under the reference frequency of the estimate.
+* about 1 kHz, far under the flicker fit.
 RDP   sp    vcmi  100meg noisy=0
 RDN   sn    vcmi  100meg noisy=0
 RCP   outp  cmc   100meg noisy=0
 RCN   outn  cmc   100meg noisy=0
 """
 
-CMFB_LOAD = 0.2e-12    # sensing and refresh capacitors and switch, per side
+
+def ota_deck(ota, phase, values, header, netlist):
+    """Noise deck of OTA number OTA in phase PHASE, with the capacitors VALUES (F per side)."""
+    text = {key: f"{value:.6e}" for key, value in values.items()}
+    inputs = "" if values["input"] <= 0 else \
+        f"CIP   sp    vcmo  {text['input']}\nCIN   sn    vcmo  {text['input']}"
+    return OTA_DECK.format(ota=ota, phase=phase, header=header, includes=parameters.includes(netlist),
+                           input_lines=inputs, feedback=text["feedback"], summing=text["summing"], load=text["load"])
 
 
-def configurations(capacitors):
-    """Per-side feedback, input and load capacitance of each OTA in each phase."""
-    c = {name: capacitors.mean(name) for name in ("ca", "k1", "k4", "cb", "k5", "k6", "k2")}
-    return {
-        ("1", "2"): dict(feedback=c["ca"], input=c["k1"] + c["k4"], load=CMFB_LOAD + 40e-15),
-        ("1", "1"): dict(feedback=c["ca"], input=1e-18, load=c["k5"] + CMFB_LOAD + 40e-15),
-        ("2", "1"): dict(feedback=c["cb"] + c["k6"], input=c["k5"] + c["k2"], load=1e-12 + CMFB_LOAD + 30e-15),
-        ("2", "2"): dict(feedback=c["cb"], input=c["k2"], load=1e-12 + c["k4"] + CMFB_LOAD + 30e-15),
-    }
-
-
-def ota_noise(capacitors, header, netlist, folder, reference=2e6):
-    """Sampled output variance of each OTA in each phase, with its density and bandwidth."""
-    netlist_text = Path(netlist).read_text()
-    bias = "" if re.search(r"^\s*\.subckt\s+phalf_bias\b", netlist_text, re.M | re.I) \
-        else f".include {ROOT / 'spice' / 'phalf_bias.sp'}"
+def ota_noise(configurations, header, netlist, folder):
+    """Integrated output noise of each OTA in each phase, with its density, peak and flicker."""
     results = {}
-    for (ota, phase), values in configurations(capacitors).items():
-        body = OTA_DECK.format(ota=ota, phase=phase, header=header, netlist=netlist, bias_include=bias,
-                               **{key: f"{value:.6e}" for key, value in values.items()})
+    for (ota, phase), values in configurations.items():
+        body = ota_deck(ota, phase, values, header, netlist)
         frequency, density, total = noise_spectrum(body, "outp,outn", "vsup", folder, f"ota{ota}_p{phase}")
-        variance, level, bandwidth = folded_variance(frequency, density, reference)
-        results[(ota, phase)] = dict(variance=variance, density=level, bandwidth=bandwidth, total=total,
-                                     flicker=flicker_coefficient(frequency, density))
+        results[(ota, phase)] = spectrum_part(frequency, density, total)
     return results
 
 
@@ -238,8 +289,12 @@ def main():
 
     try:
         capacitors, temp = corner_model(header, netlist)
-        parts = ota_noise(capacitors, header, netlist, Path(folder) / "noise")
-        model = pm.Model(capacitors=capacitors)
+        around = parameters.surroundings(header, netlist, capacitors, Path(folder) / "surroundings")
+        configurations = parameters.configurations(capacitors, around)
+        parts = ota_noise(configurations, header, netlist, Path(folder) / "noise")
+        model = pm.Model(capacitors=capacitors, parasitic1=around.parasitic[1], parasitic2=around.parasitic[2],
+                         plate1=around.plate[1], plate2=around.plate[2], wiring1=around.wiring[1],
+                         wiring2=around.wiring[2])
         ktc = model.ktc_variance(temp)
         weighted = ota_output_variance(model, parts)
         flicker = ota_flicker_variance(model, parts)
@@ -247,20 +302,30 @@ def main():
         print(f"noise: error: {error}", file=sys.stderr)
         return 1
 
-    # Every figure is integrated from 10 Hz to 4 MHz.
+    # Output figures from 10 Hz to 4 MHz
     wideband = sum(weighted.values())
     low = sum(flicker.values())
     ota = wideband + low
     lines = [("noise_uvrms", math.sqrt(ktc + ota) * 1e6), ("ktc_uvrms", math.sqrt(ktc) * 1e6),
              ("ota_uvrms", math.sqrt(ota) * 1e6), ("ota_wideband_uvrms", math.sqrt(wideband) * 1e6),
              ("ota_flicker_10hz_4mhz_uvrms", math.sqrt(low) * 1e6)]
+
+    # Each part at its OTA's output over the swept band, ngspice's total beside
+    # the integral and the two terms taken off it, then its capacitors
     for (number, phase), part in parts.items():
         name = f"ota{number}_p{phase}"
-        lines += [(f"{name}_density_nv", part["density"] * 1e9),
-                  (f"{name}_bandwidth_mhz", part["bandwidth"] * 1e-6),
-                  (f"{name}_weighted_uvrms", math.sqrt(weighted[(number, phase)]) * 1e6),
-                  (f"{name}_flicker_1khz_nv", math.sqrt(part["flicker"] / 1e3) * 1e9),
-                  (f"{name}_flicker_uvrms", math.sqrt(flicker[(number, phase)]) * 1e6)]
+        lines += [(f"{name}_weighted_uvrms", math.sqrt(weighted[(number, phase)]) * 1e6),
+                  (f"{name}_flicker_uvrms", math.sqrt(flicker[(number, phase)]) * 1e6),
+                  (f"{name}_integrated_uvrms", math.sqrt(part["variance"]) * 1e6),
+                  (f"{name}_flicker_removed_uvrms", math.sqrt(part["flicker_removed"]) * 1e6),
+                  (f"{name}_gate_removed_uvrms", math.sqrt(part["gate_removed"]) * 1e6),
+                  (f"{name}_onoise_total_uvrms", part["total"] * 1e6),
+                  (f"{name}_density_nv", part["density"] * 1e9),
+                  (f"{name}_peak_density_nv", part["peak_density"] * 1e9),
+                  (f"{name}_peak_mhz", part["peak_frequency"] * 1e-6),
+                  (f"{name}_flicker_1khz_nv", math.sqrt(part["flicker"] / 1e3) * 1e9)]
+        lines += [(f"{name}_{key}_ff", configurations[(number, phase)][key] * 1e15)
+                  for key in ("feedback", "input", "summing", "wire", "other", "cmfb", "load")]
     for name, value in lines:
         print(f"{name} = {value:.4f}")
     return 0

@@ -9,6 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from model import measure
+from model.phalf_model import CLOCK
 from model.runner import ROOT, SimulationError, printed, run_ngspice
 
 LEAVES = ["phalf_ota", "phalf_cmfb", "phalf_integrator1", "phalf_integrator2", "phalf_phases", "phalf_bias"]
@@ -27,13 +28,14 @@ def includes(netlist):
 #------------------------------------------------------------------------------
 # Summing node and input branch of each integrator
 #------------------------------------------------------------------------------
-# The integrator alone with its phases held static. Each summing node is driven
-# by a 1 V AC source, +1 on SP and -1 on SN, so that any capacitance between
-# them counts twice as it does in the differential half circuit. Every other
-# port is at AC ground at its operating voltage, and the inputs reach theirs
-# through the 1 kOhm source of the filter's benches. A third run drives the
-# outputs with the summing nodes, which leaves out the integrating capacitor and
-# the wiring in parallel with it.
+# The integrator alone with its phases held static. One pair of ports is driven
+# by a 1 V AC source, +1 on the P side and -1 on the N side, so that any
+# capacitance between the sides counts twice as it does in the differential
+# half circuit. Every other port is at AC ground at its operating voltage, and
+# the inputs reach theirs through the 1 kOhm source of the filter's benches.
+# Driving the outputs with the summing nodes leaves out the integrating
+# capacitor and the wiring in parallel with it. The fifth and sixth ports (FB
+# of integrator 1, V1 of integrator 2) carry the plates that the other OTA drives.
 SUMMING_DECK = """PHALF model, integrator {number} summing node, {state}
 .include {header}
 {includes}
@@ -50,6 +52,8 @@ VSP   sp    vcmi  dc 0 ac {ac_sum}
 VSN   sn    vcmi  dc 0 ac {ac_sum_n}
 VOP   op    vcmo  dc 0 ac {ac_out}
 VON   on    vcmo  dc 0 ac {ac_out_n}
+VFP   fp    vcmo  dc 0 ac {ac_port}
+VFN   fn    vcmo  dc 0 ac {ac_port_n}
 
 * static phases
 VP1   p1    0     {{{p1}}}
@@ -61,13 +65,13 @@ VP2B  p2b   0     {{{p2b}}}
 VP2D  p2d   0     {{{p2}}}
 VP2DB p2db  0     {{{p2b}}}
 
-XINT vdd 0 inp inn vcmo vcmo sp sn op on vcmo vcmi p1 p1b p1d p1db p2 p2b p2d p2db {cell}
+XINT vdd 0 inp inn fp fn sp sn op on vcmo vcmi p1 p1b p1d p1db p2 p2b p2d p2db {cell}
 
 .control
 op
 ac lin 1 {frequency} {frequency}
-let current_real = real(i(vsp))
-let current_imag = imag(i(vsp))
+let current_real = real(i({probe}))
+let current_imag = imag(i({probe}))
 print current_real current_imag
 .endc
 .end
@@ -78,19 +82,26 @@ CELLS     = {1: "phalf_integrator1", 2: "phalf_integrator2"}
 TRANSFER  = {1: "p2", 2: "p1"}
 
 
+DRIVES = {
+    "sum":      ("vsp", dict(ac_sum=1, ac_sum_n=-1)),
+    "both":     ("vsp", dict(ac_sum=1, ac_sum_n=-1, ac_out=1, ac_out_n=-1)),
+    # K1 takes the opposite wire, so INN feeds the P-side branch
+    "input":    ("vsp", dict(ac_inn=1)),
+    "output":   ("vop", dict(ac_out=1, ac_out_n=-1)),
+    "port":     ("vfp", dict(ac_port=1, ac_port_n=-1)),
+}
+
+
 def summing_deck(number, state, header, netlist, drive):
-    """Deck of integrator NUMBER in STATE (hold or transfer), AC on 'sum', 'both' or 'input'."""
+    """Deck of integrator NUMBER in STATE (hold or transfer), AC as DRIVES names it."""
     high = TRANSFER[number] if state == "transfer" else ({"p1", "p2"} - {TRANSFER[number]}).pop()
     levels = {phase: "on" if phase == high else "off" for phase in ("p1", "p2")}
     levels.update({phase + "b": "off" if phase == high else "on" for phase in ("p1", "p2")})
-    ac = dict(ac_inp=0, ac_inn=0, ac_sum=1, ac_sum_n=-1, ac_out=0, ac_out_n=0)
-    if drive == "both":
-        ac.update(ac_out=1, ac_out_n=-1)
-    elif drive == "input":
-        # K1 takes the opposite wire, so INN feeds the P-side branch
-        ac = dict(ac_inp=0, ac_inn=1, ac_sum=0, ac_sum_n=0, ac_out=0, ac_out_n=0)
+    probe, driven = DRIVES[drive]
+    ac = dict(ac_inp=0, ac_inn=0, ac_sum=0, ac_sum_n=0, ac_out=0, ac_out_n=0, ac_port=0, ac_port_n=0)
+    ac.update(driven)
     return SUMMING_DECK.format(number=number, state=state, header=header, includes=includes(netlist),
-                               cell=CELLS[number], frequency=f"{FREQUENCY:g}", **levels, **ac)
+                               cell=CELLS[number], frequency=f"{FREQUENCY:g}", probe=probe, **levels, **ac)
 
 
 def admittance(log):
@@ -100,10 +111,10 @@ def admittance(log):
 
 
 def node_capacitance(current, frequency=FREQUENCY):
-    """Capacitance per side seen by the SP source; i(VSP) flows out of the circuit, hence the sign."""
+    """Capacitance per side seen by the driven source; its current flows out of the circuit, hence the sign."""
     capacitance = -current.imag / (2 * math.pi * frequency)
     if not capacitance > 0:
-        raise SimulationError(f"summing node reads {capacitance:.3e} F, not a positive capacitance")
+        raise SimulationError(f"the driven node reads {capacitance:.3e} F, not a positive capacitance")
     return capacitance
 
 
@@ -164,11 +175,255 @@ def summing_parasitics(summing, capacitors, number):
 
 
 #------------------------------------------------------------------------------
+# Output nets and the CMFB load
+#------------------------------------------------------------------------------
+PHASES      = ("1", "2")
+OUTPUT_LOAD = 1e-12        # the filter's load, per side
+
+
+def state_in(number, phase):
+    """Hold or transfer, for integrator NUMBER in phase PHASE ('1' or '2')."""
+    return "transfer" if TRANSFER[number] == f"p{phase}" else "hold"
+
+
+def port_runs(number, header, netlist, folder):
+    """Capacitance per side on the outputs and on the fifth and sixth ports of integrator NUMBER.
+
+    Keyed by ('output' or 'port', phase). The summing nodes are held at AC
+    ground, so a branch switched onto them reads as its capacitor.
+    """
+    result = {}
+    for phase in PHASES:
+        for drive in ("output", "port"):
+            deck = summing_deck(number, state_in(number, phase), header, netlist, drive)
+            result[(drive, phase)] = node_capacitance(admittance(
+                run_ngspice(deck, folder, f"int{number}_{drive}_p{phase}")))
+    return result
+
+
+# The CMFB alone with its phases held static, its outputs driven as in the
+# summing-node runs and CMC held at PB, where the loop sets it at tt.
+CMFB_DECK = """PHALF model, CMFB load on the outputs, {state}
+.include {header}
+{includes}
+
+.param on={{vdd}} off=0
+VSUP  vdd   0     {{vdd}}
+IBIAS vdd   ibias 10u
+RBIAS vdd   ibias 1meg
+XBIAS vdd 0 ibias pb vcmo vcmi phalf_bias
+VOP   outp  vcmo  dc 0 ac 1
+VON   outn  vcmo  dc 0 ac -1
+VCMC  cmc   pb    dc 0
+
+* static refresh and transfer phases
+VR    r     0     {{{r}}}
+VRB   rb    0     {{{rb}}}
+VT    t     0     {{{t}}}
+VTB   tb    0     {{{tb}}}
+
+XCMFB vdd 0 outp outn cmc vcmo pb r rb t tb phalf_cmfb
+
+.control
+op
+ac lin 1 {frequency} {frequency}
+let current_real = real(i(vop))
+let current_imag = imag(i(vop))
+print current_real current_imag
+.endc
+.end
+"""
+
+
+def cmfb_deck(state, header, netlist):
+    levels = dict(r="on", rb="off", t="off", tb="on") if state == "refresh" else \
+        dict(r="off", rb="on", t="on", tb="off")
+    return CMFB_DECK.format(state=state, header=header, includes=includes(netlist),
+                            frequency=f"{FREQUENCY:g}", **levels)
+
+
+def cmfb_runs(header, netlist, folder):
+    """Load per side that a CMFB puts on its OTA's outputs, refreshing and transferring."""
+    return {state: node_capacitance(admittance(run_ngspice(cmfb_deck(state, header, netlist), folder,
+                                                           f"cmfb_{state}")))
+            for state in ("refresh", "transfer")}
+
+
+@dataclass
+class Surroundings:
+    parasitic: dict     # integrator: summing-node parasitic, F
+    wiring:    dict     # integrator: wiring beside C_A or C_B, F
+    plate:     dict     # integrator: bottom plates joined in transfer, F
+    ports:     dict     # (integrator, 'output' or 'port', phase): per side, F
+    cmfb:      dict     # 'refresh' or 'transfer': per side, F
+    tau:       float    # input branch of integrator 1, s
+
+
+def surroundings(header, netlist, capacitors, folder):
+    """Every capacitance around the OTAs that the runs read, at the header's corner."""
+    summing = {number: summing_runs(number, header, netlist, folder) for number in (1, 2)}
+    parasitic, wiring, plate, ports = {}, {}, {}, {}
+    for number in (1, 2):
+        parasitic[number], wiring[number], plate[number] = summing_parasitics(summing[number], capacitors, number)
+        ports.update({(number, *key): value for key, value in port_runs(number, header, netlist, folder).items()})
+    return Surroundings(parasitic, wiring, plate, ports, cmfb_runs(header, netlist, folder), summing[1].tau)
+
+
+def configurations(capacitors, around):
+    """Per-side capacitors around each OTA in each phase, keyed by ('1' or '2', phase).
+
+    feedback joins the output to the summing node, input joins the summing node
+    to AC ground through the switched plates, summing is the node's parasitic,
+    and load is the output's capacitance to AC ground: the integrator's own
+    output net less its feedback (wire), the plates of the other integrator on
+    that net (other) and the CMFB.
+    """
+    c = {name: capacitors.mean(name) for name in ("ca", "k1", "k4", "cb", "k5", "k6", "k2")}
+    result = {}
+    for phase in PHASES:
+        for number, other in ((1, 2), (2, 1)):
+            transfer = state_in(number, phase) == "transfer"
+            if number == 1:
+                feedback = c["ca"] + around.wiring[1]
+                switched = c["k1"] + c["k4"] + around.plate[1] if transfer else 0.0
+                fixed = 0.0
+            else:
+                feedback = c["cb"] + around.wiring[2] + (c["k6"] if transfer else 0.0)
+                switched = c["k2"] + (c["k5"] + around.plate[2] if transfer else 0.0)
+                fixed = OUTPUT_LOAD
+            wire = around.ports[(number, "output", phase)] - feedback
+            if not -5e-15 <= wire < 0.5e-12:
+                raise SimulationError(f"integrator {number}: output wire of {wire:.3e} F in P{phase} is outside "
+                                      f"-5 fF to 0.5 pF")
+            plates = around.ports[(other, "port", phase)]
+            cmfb = around.cmfb["transfer" if transfer else "refresh"]
+            result[(str(number), phase)] = dict(feedback=feedback, input=switched, summing=around.parasitic[number],
+                                                wire=wire, other=plates, cmfb=cmfb,
+                                                load=fixed + wire + plates + cmfb)
+    return result
+
+
+def transfer_loads(configurations):
+    """Each OTA's open-loop load in its transfer phase, feedback capacitor to ground, per side."""
+    return {number: configurations[(str(number), TRANSFER[number][1])]["feedback"]
+            + configurations[(str(number), TRANSFER[number][1])]["load"] for number in (1, 2)}
+
+
+#------------------------------------------------------------------------------
+# Closed time of the transfer phases
+#------------------------------------------------------------------------------
+# The phase generator drives every switch of both integrators and both CMFBs,
+# whose analog ports are held at their operating levels, from the benches'
+# clock source. The pulses from the second clock period on are read.
+PHASES_DECK = """PHALF model, closed time of each transfer phase
+.include {header}
+{includes}
+
+.param tramp=100n tclk=100n vtone=0 ftone=300k
+.include {sources}
+
+XBIAS   vdd 0 ibias pb vcmo vcmi phalf_bias
+XPHASES vdd 0 clk p1 p1b p1d p1db p2 p2b p2d p2db phalf_phases
+
+* every switch on the phases
+VINP   inp   0     0.6
+VINN   inn   0     0.6
+XINT1  vdd 0 inp inn vcmo vcmo vcmi vcmi vcmo vcmo vcmo vcmi p1 p1b p1d p1db p2 p2b p2d p2db phalf_integrator1
+XINT2  vdd 0 inp inn vcmo vcmo vcmi vcmi vcmo vcmo vcmo vcmi p1 p1b p1d p1db p2 p2b p2d p2db phalf_integrator2
+XCMFB1 vdd 0 vcmo vcmo pb vcmo pb p1 p1b p2 p2b phalf_cmfb
+XCMFB2 vdd 0 vcmo vcmo pb vcmo pb p2 p2b p1 p1b phalf_cmfb
+
+.save v(vdd) v(p1) v(p1d) v(p1db) v(p2) v(p2d) v(p2db)
+
+.control
+set wr_singlescale
+set wr_vecnames
+tran 0.2n {stop}
+let vdd = v(vdd)
+let p1 = v(p1)
+let p1d = v(p1d)
+let p1db = v(p1db)
+let p2 = v(p2)
+let p2d = v(p2d)
+let p2db = v(p2db)
+wrdata phases.txt vdd p1 p1d p1db p2 p2d p2db
+.endc
+.end
+"""
+
+PHASE_WINDOW  = (225e-9, 425e-9)
+PHASE_COLUMNS = ["vdd", "p1", "p1d", "p1db", "p2", "p2d", "p2db"]
+
+
+def high_intervals(time, signal, level):
+    """Intervals where SIGNAL is above LEVEL, from a rising to the next falling crossing."""
+    rises = measure.falling_crossings(time, -signal, -level)
+    falls = measure.falling_crossings(time, signal, level)
+    intervals = []
+    for rise in rises:
+        later = falls[falls > rise]
+        if len(later):
+            intervals.append((rise, later[0]))
+    return intervals
+
+
+def closed_times(wave, group, window=PHASE_WINDOW):
+    """Time that the switches of GROUP ('p1' or 'p2') are all closed, each pulse inside WINDOW.
+
+    A transfer needs the summing-side NMOS (P1 or P2) and the signal-side
+    transmission gate (the delayed phase high and its complement low) at once.
+    Levels are read at half the supply.
+    """
+    missing = [name for name in ["time"] + PHASE_COLUMNS if name not in wave]
+    if missing:
+        raise measure.MeasureError(f"the phase run has no column {missing[0]}")
+    time = wave["time"]
+    inside = (time >= window[0]) & (time <= window[1])
+    if not np.any(inside) or time[-1] < window[1]:
+        raise measure.MeasureError(f"the phase run ends at {time[-1]:g} s, before {window[1]:g} s")
+    level = 0.5 * float(np.median(wave["vdd"][inside]))
+
+    closed = [high_intervals(time, wave[group], level), high_intervals(time, wave[group + "d"], level),
+              high_intervals(time, -wave[group + "db"], -level)]
+    widths = []
+    for start, end in closed[0]:
+        for other in closed[1:]:
+            overlap = [(max(start, first), min(end, last)) for first, last in other
+                       if min(end, last) > max(start, first)]
+            if len(overlap) != 1:
+                break
+            start, end = overlap[0]
+        else:
+            if start >= window[0] and end <= window[1]:
+                widths.append(end - start)
+    if not widths:
+        raise measure.MeasureError(f"no whole {group.upper()} pulse with its switches closed in the phase run")
+    return np.array(widths)
+
+
+def phase_widths(header, netlist, folder):
+    """Shortest closed time of the P1 and P2 switches, keyed '1' and '2', s."""
+    deck = PHASES_DECK.format(header=header, includes=includes(netlist), sources=ROOT / "bench" / "sources.inc",
+                              stop=f"{PHASE_WINDOW[1] + 5e-9:g}")
+    run_ngspice(deck, folder, "phases")
+    wave = measure.read_wave(Path(folder) / "phases.txt", PHASE_COLUMNS)
+    widths = {}
+    for phase in PHASES:
+        times = closed_times(wave, f"p{phase}")
+        if not 20e-9 < times.min() <= times.max() < 0.5 / CLOCK:
+            raise SimulationError(f"P{phase} switches are closed for {times.min() * 1e9:.2f} to "
+                                  f"{times.max() * 1e9:.2f} ns, outside 20 ns to half a period")
+        widths[phase] = float(times.min())
+    return widths
+
+
+#------------------------------------------------------------------------------
 # OTA open-loop gain, bandwidth and input capacitance
 #------------------------------------------------------------------------------
-# Each OTA drives its transfer-phase load open loop: the feedback capacitor
-# to its driven summing node, the CMFB and the wire, and for OTA2 K6 and the
-# 1 pF output load. The inputs sit at VCMI and the outputs reach CMC through
+# Each OTA drives its transfer-phase load open loop, as the surroundings runs
+# read it: the feedback capacitor to its driven summing node, the wire, the
+# other integrator's plates and the CMFB, and for OTA2 K6 and the 1 pF output
+# load. The inputs sit at VCMI and the outputs reach CMC through
 # 100 MOhm, which stands in for the sampled CMFB at DC. The input capacitance
 # is read at 100 Hz, where the first stage has its full gain as it has once the
 # filter's slow signal has settled, so the pair's Miller part counts, and at
@@ -221,11 +476,10 @@ meas ac ota2_input_fast find input2 at=3meg
 """
 
 
-def ota_parameters(header, netlist, capacitors, folder):
-    c = {name: capacitors.mean(name) for name in ("ca", "cb", "k6")}
-    deck = OTA_DECK.format(header=header, includes=includes(netlist),
-                           load1=f"{c['ca'] + 0.2e-12 + 40e-15:.6e}",
-                           load2=f"{c['cb'] + c['k6'] + 1e-12 + 0.2e-12 + 30e-15:.6e}")
+def ota_parameters(header, netlist, loads, folder):
+    """Gain, bandwidth and input capacitance of both OTAs, LOADS keyed 1 and 2 (per side, F)."""
+    deck = OTA_DECK.format(header=header, includes=includes(netlist), load1=f"{loads[1]:.6e}",
+                           load2=f"{loads[2]:.6e}")
     log = run_ngspice(deck, folder, "ota")
     if re.search(r"meas.*fail|failed", log, re.I):
         raise SimulationError("a measure of the OTA run found no crossing")

@@ -272,21 +272,22 @@ def settling_error(time, tau_loop, tau_switch):
 #------------------------------------------------------------------------------
 @dataclass
 class Model:
-    capacitors:  Capacitors = field(default_factory=Capacitors)
-    ota1:        Ota = field(default_factory=Ota)
-    ota2:        Ota = field(default_factory=Ota)
-    parasitic1:  float = 0.0       # summing-node wiring and switches besides the array, F
-    parasitic2:  float = 0.0
-    plate1:      float = 0.0       # bottom plates and switches that join the summing node in transfer, F
-    plate2:      float = 0.0
-    wiring1:     float = 0.0       # wiring between summing node and output, beside C_A, F
-    wiring2:     float = 0.0       # the same beside C_B, F
-    clock:       float = CLOCK
-    settle_time: float = 57e-9     # half period less the non-overlap gap and advance
-    tau_switch:  float = 0.0       # switch and source pole of the input branches, s
-    supply1:     complex = 0.0     # differential charge per transfer and volt of supply, integrator 1, F
-    supply2:     complex = 0.0     # the same for integrator 2, F
-    supply_out:  complex = 0.0     # direct supply gain to the held differential output
+    capacitors:   Capacitors = field(default_factory=Capacitors)
+    ota1:         Ota = field(default_factory=Ota)
+    ota2:         Ota = field(default_factory=Ota)
+    parasitic1:   float = 0.0          # summing-node wiring and switches besides the array, F
+    parasitic2:   float = 0.0
+    plate1:       float = 0.0          # bottom plates and switches that join the summing node in transfer, F
+    plate2:       float = 0.0
+    wiring1:      float = 0.0          # wiring between summing node and output, beside C_A, F
+    wiring2:      float = 0.0          # the same beside C_B, F
+    clock:        float = CLOCK
+    settle_time1: float = 57e-9        # closed time of integrator 1's transfer switches (P2), s
+    settle_time2: float = 57e-9        # the same for integrator 2 (P1); the benches take both from a run
+    tau_switch:   float = 0.0          # switch and source pole of the input branches, s
+    supply1:      complex = 0.0        # differential charge per transfer and volt of supply, integrator 1, F
+    supply2:      complex = 0.0        # the same for integrator 2, F
+    supply_out:   complex = 0.0        # direct supply gain to the held differential output
 
     #--------------------------------------------------------------------------
     # Charge-equation coefficients
@@ -319,8 +320,8 @@ class Model:
         beta_hold2 = cb / fast2
         tau1 = 1 / (2 * math.pi * beta_transfer1 * self.ota1.bandwidth)
         tau2 = 1 / (2 * math.pi * beta_transfer2 * self.ota2.bandwidth)
-        settled1 = 1 - settling_error(self.settle_time, tau1, self.tau_switch) * (1 - beta_transfer1 / beta_hold1)
-        settled2 = 1 - settling_error(self.settle_time, tau2, self.tau_switch) * (1 - beta_transfer2 / beta_hold2)
+        settled1 = 1 - settling_error(self.settle_time1, tau1, self.tau_switch) * (1 - beta_transfer1 / beta_hold1)
+        settled2 = 1 - settling_error(self.settle_time2, tau2, self.tau_switch) * (1 - beta_transfer2 / beta_hold2)
 
         return dict(k1=k1, k4=k4, k5=k5, k2=k2, hold1=hold1, transfer1=transfer1, hold2=hold2,
                     transfer2=transfer2, settled1=settled1, settled2=settled2,

@@ -135,7 +135,7 @@ def test_one_damping_half_unit_moves_gain():
 
 def test_matrix_solution_matches_stepped_equations():
     model = pm.Model(capacitors=exact_capacitors(), ota1=pm.Ota(300.0, 40e6), ota2=pm.Ota(500.0, 30e6),
-                     parasitic1=0.2e-12, parasitic2=0.1e-12, settle_time=20e-9, tau_switch=3e-9)
+                     parasitic1=0.2e-12, parasitic2=0.1e-12, settle_time1=20e-9, settle_time2=20e-9, tau_switch=3e-9)
     for frequency in (50e3, 200e3):
         assert model.gain_db(frequency) == pytest.approx(tone_gain(model, frequency), abs=0.002)
 

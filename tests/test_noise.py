@@ -19,7 +19,6 @@ from model.runner import SimulationError  # noqa: E402
 KT = pm.BOLTZMANN * (27 + 273.15)
 
 
-
 #------------------------------------------------------------------------------
 # RC network with a known kT/C
 #------------------------------------------------------------------------------
@@ -31,12 +30,11 @@ XR1 in  out 0 rppd w=0.5u l=10u b=0
 XC1 out 0   cap_cmim w=18.2u l=18.2u
 """
     frequency, density, total = noise.noise_spectrum(body, "out", "vin", tmp_path, "rc")
-    variance, level, bandwidth = noise.folded_variance(frequency, density, 1e6)
+    variance = noise.integrated_variance(frequency, density ** 2)
     capacitance = pm.cmim_model("cap_typ", 27.0).value(18.2, 18.2)
     assert variance == pytest.approx(KT / capacitance, rel=0.03)
     assert total ** 2 == pytest.approx(KT / capacitance, rel=0.03)
-    assert 3e-9 < level < 30e-9          # a few kOhm of rppd makes noise
-    assert 20e6 < bandwidth < 200e6
+    assert 3e-9 < np.interp(1e6, frequency, density) < 30e-9          # a few kOhm of rppd makes noise
 
 
 def test_mos_makes_noise(tmp_path, header):
@@ -54,22 +52,101 @@ CD  d   0   1p
 
 
 #------------------------------------------------------------------------------
-# Known answer of the folding
+# Integral of a peaked spectrum
 #------------------------------------------------------------------------------
-def test_folding_of_single_pole():
-    frequency = np.logspace(3, 11, 801)
-    density = 10e-9 / np.sqrt(1 + (frequency / 30e6) ** 2)
-    variance, level, bandwidth = noise.folded_variance(frequency, density, 1e6)
-    assert bandwidth == pytest.approx(30e6, rel=0.01)
-    assert variance == pytest.approx((10e-9) ** 2 * math.pi / 2 * 30e6, rel=0.02)
+# W (1 + f^2/z^2) / ((1 + f^2/a^2)(1 + f^2/b^2)) rises above W from z on and
+# falls past a and b, as an OTA's closed-loop spectrum does. Its integral from
+# 0 to infinity is W (pi/2) a b / (a + b) (1 + a b / z^2).
+SWEEP = np.logspace(3, 11, 321)
+WHITE, ZERO, POLE_A, POLE_B = (8.4e-9) ** 2, 20e6, 30e6, 300e6
+
+
+def peaked(frequency):
+    f = np.asarray(frequency, dtype=float)
+    return WHITE * (1 + (f / ZERO) ** 2) / ((1 + (f / POLE_A) ** 2) * (1 + (f / POLE_B) ** 2))
+
+
+def peaked_integral():
+    return WHITE * math.pi / 2 * POLE_A * POLE_B / (POLE_A + POLE_B) * (1 + POLE_A * POLE_B / ZERO ** 2)
+
+
+def single_pole_estimate(frequency, power):
+    """Level at 2 MHz times (pi/2) times the frequency where it falls to half."""
+    level = np.interp(2e6, frequency, power)
+    return level * math.pi / 2 * frequency[np.nonzero((frequency > 2e6) & (power < level / 2))[0][0]]
+
+
+def test_peaked_spectrum_is_integrated_whole():
+    variance = noise.integrated_variance(SWEEP, peaked(SWEEP))
+    assert variance == pytest.approx(peaked_integral(), rel=0.01)
+    assert not 0.95 < single_pole_estimate(SWEEP, peaked(SWEEP)) / peaked_integral() < 1.05
+    assert not 0.75 < noise.integrated_variance(SWEEP, 2 * peaked(SWEEP)) / peaked_integral() < 1.5
+
+
+def shaped(gate, flicker):
+    """Gate-current, flicker and white noise, all shaped by the loop as the white noise is."""
+    return (gate / SWEEP ** 2 + flicker / SWEEP + WHITE) * peaked(SWEEP) / WHITE
+
+
+def test_flicker_and_gate_terms_are_taken_off():
+    gate, flicker = 1e-7, 2e-11
+    variance, removed = noise.wideband_variance(SWEEP, np.sqrt(shaped(gate, flicker)))
+    assert variance == pytest.approx(peaked_integral(), rel=0.01)
+    expected = noise.band_integral(SWEEP, (gate / SWEEP ** 2 + flicker / SWEEP) * peaked(SWEEP) / WHITE)
+    assert removed == pytest.approx(expected, rel=0.01)
+
+
+def test_flicker_far_above_the_loop_is_not_taken_off_twice():
+    # Flicker that the loop has shaped falls below its own K/f above the peak,
+    # where taking K/f off would leave a negative density.
+    power = shaped(0.0, 5e-10)
+    assert np.any(5e-10 / SWEEP > power)
+    wideband, removed = noise.wideband_power(SWEEP, np.sqrt(power))
+    assert np.all(wideband > 0) and np.all(removed >= 0)
+    assert wideband + removed == pytest.approx(power, rel=1e-9)
+
+
+def test_part_is_checked_against_the_total():
+    power = shaped(1e-7, 2e-11)
+    total = math.sqrt(noise.band_integral(SWEEP, power))
+    part = noise.spectrum_part(SWEEP, np.sqrt(power), total)
+    assert part["variance"] + part["flicker_removed"] + part["gate_removed"] == pytest.approx(total ** 2, rel=1e-6)
+    assert part["flicker_removed"] == pytest.approx(noise.band_integral(SWEEP, 2e-11 / SWEEP * peaked(SWEEP) / WHITE),
+                                                    rel=0.01)
+    assert part["flicker"] == pytest.approx(2e-11, rel=0.01)
+    assert part["density"] == pytest.approx(math.sqrt(peaked([2e6])[0]), rel=0.01)
+    assert 60e6 < part["peak_frequency"] < 100e6
+    assert part["peak_density"] > 1.3 * part["density"]
+    with pytest.raises(SimulationError):
+        noise.spectrum_part(SWEEP, np.sqrt(power), 1.1 * total)
+    with pytest.raises(SimulationError):
+        noise.spectrum_part(SWEEP, np.sqrt(power), 0.9 * total)
+
+
+def test_spectrum_cut_off_before_it_falls_fails():
+    short = SWEEP[SWEEP <= 100e6]
+    with pytest.raises(SimulationError):
+        noise.integrated_variance(short, peaked(short))
+    with pytest.raises(SimulationError):
+        noise.wideband_variance(short, np.sqrt(2e-11 / short + peaked(short)))
 
 
 def test_flat_spectrum_fails():
-    frequency = np.logspace(3, 11, 801)
     with pytest.raises(SimulationError):
-        noise.folded_variance(frequency, np.full_like(frequency, 1e-9), 1e6)
+        noise.integrated_variance(SWEEP, np.full_like(SWEEP, 1e-18))
+
+
+def test_garbled_sweep_fails():
     with pytest.raises(SimulationError):
-        noise.folded_variance(frequency, np.full_like(frequency, 1e-9), 1e2)
+        noise.integrated_variance(SWEEP[::-1], peaked(SWEEP[::-1]))
+    with pytest.raises(SimulationError):
+        noise.integrated_variance(SWEEP, peaked(SWEEP)[:-1])
+    broken = peaked(SWEEP)
+    broken[50] = np.nan
+    with pytest.raises(SimulationError):
+        noise.integrated_variance(SWEEP, broken)
+    with pytest.raises(SimulationError):
+        noise.integrated_variance(SWEEP, np.zeros_like(SWEEP))
 
 
 #------------------------------------------------------------------------------
@@ -93,14 +170,6 @@ def test_garbled_spectrum_fails(tmp_path):
     path.write_text("frequency onoise_spectrum\n1e3 1e-9\n2e3 x\n")
     with pytest.raises(SimulationError):
         runner.read_columns(path, 2)
-
-
-def test_folding_ignores_flicker():
-    frequency = np.logspace(3, 11, 801)
-    power = (10e-9) ** 2 / (1 + (frequency / 30e6) ** 2) + (200e-9) ** 2 * 1e4 / frequency
-    variance, level, bandwidth = noise.folded_variance(frequency, np.sqrt(power), 2e6)
-    assert level == pytest.approx(10e-9, rel=0.01)
-    assert bandwidth == pytest.approx(30e6, rel=0.02)
 
 
 #------------------------------------------------------------------------------

@@ -94,10 +94,138 @@ def test_missing_integrator_fails(tmp_path, header):
 
 
 #------------------------------------------------------------------------------
+# Output nets and CMFB load on hand-set stand-ins
+#------------------------------------------------------------------------------
+def test_integrator_ports_with_known_loads(tmp_path, header):
+    ports = parameters.port_runs(1, header, CASES / "integrator1_ports.sp", tmp_path)
+
+    # C_A, 7 fF beside it, 20 fF to ground and twice 5 fF to the other output
+    for phase in parameters.PHASES:
+        assert ports[("output", phase)] == pytest.approx(UNIT + 37e-15, abs=0.3e-15)
+
+    # FB joins K4 and its 4 fF plate in P2 alone
+    assert ports[("port", "2")] == pytest.approx(UNIT + 13e-15, abs=0.3e-15)
+    assert ports[("port", "1")] == pytest.approx(9e-15, abs=0.3e-15)
+
+
+def test_cmfb_with_known_capacitors(tmp_path, header):
+    loads = parameters.cmfb_runs(header, CASES / "cmfb_known.sp", tmp_path)
+    assert loads["refresh"] == pytest.approx(103e-15, abs=0.3e-15)
+    assert loads["transfer"] == pytest.approx(163e-15, abs=0.3e-15)
+
+
+def test_cmfb_without_capacitors_fails(tmp_path, header):
+    netlist = tmp_path / "bare.sp"
+    netlist.write_text("\n".join(line for line in (CASES / "cmfb_known.sp").read_text().splitlines()
+                                 if not line.startswith("C")) + "\n")
+    with pytest.raises(SimulationError):
+        parameters.cmfb_runs(header, netlist, tmp_path)
+
+
+def surroundings(**changes):
+    values = dict(parasitic={1: 100e-15, 2: 20e-15}, wiring={1: 10e-15, 2: 2e-15}, plate={1: 13e-15, 2: 21e-15},
+                  ports={(1, "output", "1"): 4.66e-12, (1, "output", "2"): 4.66e-12,
+                         (1, "port", "1"): 20e-15, (1, "port", "2"): 0.6e-12,
+                         (2, "output", "1"): 3.822e-12, (2, "output", "2"): 3.042e-12,
+                         (2, "port", "1"): 0.8e-12, (2, "port", "2"): 12e-15},
+                  cmfb={"refresh": 76e-15, "transfer": 154e-15}, tau=1e-9)
+    values.update(changes)
+    return parameters.Surroundings(**values)
+
+
+def test_configurations_of_each_phase():
+    c = pm.Capacitors()
+    found = parameters.configurations(c, surroundings())
+
+    # OTA1 holds in P1 and drives K5 of integrator 2, and transfers in P2
+    assert found[("1", "1")]["wire"] == pytest.approx(150e-15)
+    assert found[("1", "1")]["load"] == pytest.approx(150e-15 + 0.8e-12 + 76e-15)
+    assert found[("1", "1")]["input"] == 0
+    assert found[("1", "2")]["input"] == pytest.approx(1e-12 + 13e-15)
+    assert found[("1", "2")]["load"] == pytest.approx(150e-15 + 12e-15 + 154e-15)
+    assert found[("1", "2")]["summing"] == pytest.approx(100e-15)
+
+    # OTA2 transfers in P1 with K6 as feedback, and holds in P2 with K4 on its output
+    assert found[("2", "1")]["feedback"] == pytest.approx(3.752e-12)
+    assert found[("2", "1")]["wire"] == pytest.approx(70e-15)
+    assert found[("2", "1")]["input"] == pytest.approx(0.75e-12 + 20.8e-15 + 21e-15)
+    assert found[("2", "1")]["load"] == pytest.approx(1e-12 + 70e-15 + 20e-15 + 154e-15)
+    assert found[("2", "2")]["wire"] == pytest.approx(40e-15)
+    assert found[("2", "2")]["load"] == pytest.approx(1e-12 + 40e-15 + 0.6e-12 + 76e-15)
+    assert found[("2", "2")]["input"] == pytest.approx(20.8e-15)
+
+    loads = parameters.transfer_loads(found)
+    assert loads[1] == pytest.approx(4.51e-12 + 150e-15 + 12e-15 + 154e-15)
+    assert loads[2] == pytest.approx(3.752e-12 + 1e-12 + 70e-15 + 20e-15 + 154e-15)
+
+
+def test_output_below_its_feedback_fails():
+    ports = dict(surroundings().ports)
+    ports[(1, "output", "2")] = 4.5e-12
+    with pytest.raises(SimulationError):
+        parameters.configurations(pm.Capacitors(), surroundings(ports=ports))
+    del ports[(2, "port", "1")]
+    with pytest.raises(KeyError):
+        parameters.configurations(pm.Capacitors(), surroundings(ports=ports))
+
+
+#------------------------------------------------------------------------------
+# Closed time of the transfer phases
+#------------------------------------------------------------------------------
+def test_phase_widths_of_known_generator(tmp_path, header):
+    widths = parameters.phase_widths(header, CASES / "phases_known.sp", tmp_path)
+    assert widths["2"] == pytest.approx(57.5e-9, abs=0.05e-9)
+    assert widths["1"] == pytest.approx(51.0e-9, abs=0.05e-9)
+
+
+def pulse(time, rise, fall, period=125e-9, edge=0.2e-9, high=1.2):
+    """Trapezoid pulses whose half levels fall at RISE and FALL, repeated every PERIOD."""
+    wave = np.zeros_like(time)
+    for start in np.arange(0, time[-1], period):
+        wave += np.clip((time - start - rise) / edge + 0.5, 0, 1) - np.clip((time - start - fall) / edge + 0.5, 0, 1)
+    return high * wave
+
+
+def phase_record(p2=(40e-9, 98e-9), p2d=(40.7e-9, 98.7e-9), p1=(102.5e-9, 160e-9), p1d=(103e-9, 161e-9)):
+    time = np.arange(0, 440e-9, 0.05e-9)
+    wave = {"time": time, "vdd": np.full_like(time, 1.2)}
+    for name, (rise, fall) in (("p1", p1), ("p1d", p1d), ("p2", p2), ("p2d", p2d)):
+        wave[name] = pulse(time, rise, fall)
+    wave["p1db"], wave["p2db"] = 1.2 - wave["p1d"], 1.2 - wave["p2d"]
+    return wave
+
+
+def test_closed_time_ends_with_the_first_switch_to_open():
+    # P2 opens first in one record, P2D in the other
+    first = parameters.closed_times(phase_record(), "p2")
+    second = parameters.closed_times(phase_record(p2=(40e-9, 99e-9), p2d=(40.7e-9, 98.5e-9)), "p2")
+    assert first == pytest.approx(np.full(len(first), 57.3e-9), abs=0.02e-9)
+    assert second == pytest.approx(np.full(len(second), 57.8e-9), abs=0.02e-9)
+    assert parameters.closed_times(phase_record(), "p1") == pytest.approx(57.0e-9, abs=0.02e-9)
+
+
+def test_closed_time_with_a_swapped_complement_fails():
+    wave = phase_record()
+    wave["p2db"] = wave["p2d"].copy()
+    with pytest.raises(measure.MeasureError):
+        parameters.closed_times(wave, "p2")
+
+
+def test_phase_record_without_a_column_or_too_short_fails():
+    wave = phase_record()
+    del wave["p1db"]
+    with pytest.raises(measure.MeasureError):
+        parameters.closed_times(wave, "p1")
+    wave = {name: values[:6000] for name, values in phase_record().items()}
+    with pytest.raises(measure.MeasureError):
+        parameters.closed_times(wave, "p2")
+
+
+#------------------------------------------------------------------------------
 # OTA gain, bandwidth and input capacitance on a hand-set OTA
 #------------------------------------------------------------------------------
 def test_ota_with_known_input(tmp_path, header):
-    values = parameters.ota_parameters(header, CASES / "ota_known.sp", pm.Capacitors(), tmp_path)
+    values = parameters.ota_parameters(header, CASES / "ota_known.sp", {1: 5e-12, 2: 4e-12}, tmp_path)
     assert values["ota1_dc_db"] == pytest.approx(20 * math.log10(2000), abs=0.05)
     assert values["ota1_ugbw"] == pytest.approx(2e-3 / (2 * math.pi * 10e-12), rel=0.02)
     for name in ("ota1_input", "ota1_input_fast", "ota2_input", "ota2_input_fast"):
@@ -235,6 +363,18 @@ def test_mismatch_draws_are_seeded():
     first = model_bench.mismatch_figures(model, units, 0.01, coupling, draws=64, seed=5)
     assert first == model_bench.mismatch_figures(model, units, 0.01, coupling, draws=64, seed=5)
     assert first != model_bench.mismatch_figures(model, units, 0.01, coupling, draws=64, seed=6)
+
+
+def test_gain_spread_without_supply_coupling():
+    text = (ROOT / "spice" / "phalf_integrator1.sp").read_text() + (ROOT / "spice" / "phalf_integrator2.sp").read_text()
+    units = pm.read_units([text], pm.cmim_model())
+    model = pm.Model(capacitors=pm.read_capacitors([text], pm.cmim_model()))
+    coupling = parameters.Coupling(plates={(1, "ca"): 0.02}, held={})
+    with_supply = model_bench.mismatch_figures(model, units, 0.01, coupling, draws=64, seed=5)
+    without = model_bench.mismatch_figures(model, units, 0.01, None, draws=64, seed=5)
+    assert not any(name.startswith("psrr") for name in without)
+    assert without == {name: value for name, value in with_supply.items() if not name.startswith("psrr")}
+    assert model_bench.SUPPLY_CORNERS == ("tt",)
 
 
 def test_model_without_supply_coupling_fails():

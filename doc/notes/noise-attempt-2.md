@@ -22,20 +22,31 @@ about 423 uA, and the whole filter 1.073 mW at tt.
 ## 2 Figure
 
 The first estimate was 211.5 uV at tt, with every loop row and the power row met. The completed estimate
-(flicker noise included from 10 Hz) gives the figures below.
+added flicker noise from 10 Hz. The corrected estimate integrates each OTA part's flicker-free density
+over the whole swept band and takes the capacitors around each OTA from block runs. The table gives the
+three.
 
-| Part | First estimate | Completed estimate, 10 Hz to 4 MHz |
-|---|---|---|
-| noise_uvrms | 211.5 uV | 215.1 uV |
-| kT/C of the switched capacitors | 93.0 uV | 93.0 uV |
-| OTA wideband noise, folded | 190.0 uV | 190.0 uV |
-| OTA flicker noise | not counted | 38.9 uV |
-| OTA2 in P2 (hold), wideband | 161.9 uV | 161.9 uV |
-| OTA1 in P2 (transfer), wideband and flicker | 71.8 uV | 71.8 and 35.3 uV |
-| OTA1 in P1 (hold), wideband | 58.4 uV | 58.4 uV |
-| OTA2 in P1 (transfer), wideband | 36.2 uV | 36.2 uV |
+| Part | First estimate | Completed estimate, 10 Hz to 4 MHz | Corrected estimate |
+|---|---|---|---|
+| noise_uvrms | 211.5 uV | 215.1 uV | 214.8 uV |
+| kT/C of the switched capacitors | 93.0 uV | 93.0 uV | 93.0 uV |
+| OTA wideband noise, folded | 190.0 uV | 190.0 uV | 189.6 uV |
+| OTA flicker noise | not counted | 38.9 uV | 39.1 uV |
+| OTA2 in P2 (hold), wideband | 161.9 uV | 161.9 uV | 162.2 uV |
+| OTA1 in P2 (transfer), wideband and flicker | 71.8 uV | 71.8 and 35.3 uV | 69.8 and 35.4 uV |
+| OTA1 in P1 (hold), wideband | 58.4 uV | 58.4 uV | 59.1 uV |
+| OTA2 in P1 (transfer), wideband | 36.2 uV | 36.2 uV | 35.7 uV |
 
 At ss_cold the first estimate was 189.7 uV and at ff_hot 235.5 uV.
+
+The first and completed estimates took each OTA part as its density at 2 MHz times (pi/2) times its
+-3 dB frequency, which holds for a single pole only, where the variance of a sampled output is the
+integral of its whole density. For this OTA the two nearly agree. On the same spectra, with the old
+capacitors, the formula gives 174.5, 185.5, 164.2 and 157.6 uV at the OTA's output for OTA1 in P1,
+OTA1 in P2, OTA2 in P1 and OTA2 in P2, and the integral 180.7, 188.2, 160.9 and 157.6 uV (215.9 uV in
+all). The capacitors from the block runs (the extracted integrator 1's 100.3 fF summing node and
+151.5 fF output net, and a CMFB load of 75.8 or 153.8 fF in place of 0.2 pF) move the total to
+214.8 uV.
 
 ## 3 Where the noise came from
 
@@ -52,9 +63,16 @@ The cascodes and the sense resistors add under 6 uV.
 | Sources XM11, XM12 | 55.9 uV |
 | Nulling resistors | 62.4 uV |
 
-## 4 Run
+## 4 Runs
 
 The completed figure comes from `signoff sim signoff/phalf.toml noise --corner tt` on the project with
 this OTA (commit 2832c27) and the completed estimate, on the schematic of the OTA. The first-estimate
 figures are those recorded with the rework. The split of section 3 comes from the same noise deck of
 OTA2 in P2 run once more with per-device output.
+
+The corrected figure comes from `signoff sim noise_run.toml noise --corner tt` on a copy of the project
+outside the tree, which holds the whole-band estimate and every cell as it stands now, except
+spice/phalf_ota.sp from commit 2832c27 (the other cells that the noise bench reads are the same at both).
+noise_run.toml is signoff/phalf.toml with the noise bench's cell set to phalf_ota and phalf_integrator1,
+so that its netlist holds the extracted integrator 1. The OTA is the schematic. The 215.9 uV on the old
+capacitors comes from the same decks and integral, run from a script kept outside the project.

@@ -31,23 +31,36 @@ listed below (completed estimate, 10 Hz to 4 MHz). After this attempt the source
 from 20 to 24 um to centre the output common mode (see the design-failure note on the output common-mode
 error), and the whole sign-off run of 2026-12-24 then read 170.8 uV.
 
-| Part | Attempt 3 | Attempt 2 |
-|---|---|---|
-| noise_uvrms | 170.3 uV | 215.1 uV |
-| kT/C of the switched capacitors | 93.0 uV | 93.0 uV |
-| OTA wideband noise, folded | 139.5 uV | 190.0 uV |
-| OTA flicker noise | 30.1 uV | 38.9 uV |
-| OTA2 in P2 (hold), wideband and flicker | 119.2 and 10.8 uV | 161.9 and 13.5 uV |
-| OTA1 in P2 (transfer), wideband and flicker | 53.0 and 27.1 uV | 71.8 and 35.3 uV |
-| OTA1 in P1 (hold), wideband | 41.7 uV | 58.4 uV |
-| OTA2 in P1 (transfer), wideband | 26.6 uV | 36.2 uV |
+The corrected estimate integrates each OTA part's flicker-free density over the whole swept band and
+takes the capacitors around each OTA from block runs. The completed estimate took each part as its
+density at 2 MHz times (pi/2) times its -3 dB frequency, which holds for a single pole only. The spectra
+of this OTA rise toward the loop's crossing before they fall (OTA1 in P1 from 8.6 nV/rtHz at 2 MHz to
+10.8 nV/rtHz at 42 MHz), so that formula read 7 to 15 % low in rms for each part. The capacitors from the
+runs replace typed values: 100.3 fF on integrator 1's summing node and 151.5 fF on its output net from
+the extraction, in place of 15 and 40 fF, and a CMFB load of 75.8 fF while it refreshes and 153.8 fF
+while it transfers, in place of 0.2 pF. The table gives both estimates of this attempt, of the present
+design (PB sources at 24 um) and of attempt 2.
 
-At ss_cold the estimate is 149.5 uV and at ff_hot 191.4 uV. The row is set at tt alone.
+| Part | Attempt 3 | Attempt 3, corrected | Present, corrected | Attempt 2 | Attempt 2, corrected |
+|---|---|---|---|---|---|
+| noise_uvrms | 170.3 uV | 182.3 uV | 182.8 uV | 215.1 uV | 214.8 uV |
+| kT/C of the switched capacitors | 93.0 uV | 93.0 uV | 93.0 uV | 93.0 uV | 93.0 uV |
+| OTA wideband noise, folded | 139.5 uV | 153.9 uV | 154.4 uV | 190.0 uV | 189.6 uV |
+| OTA flicker noise | 30.1 uV | 30.2 uV | 30.2 uV | 38.9 uV | 39.1 uV |
+| OTA2 in P2 (hold), wideband and flicker | 119.2 and 10.8 uV | 131.4 and 10.9 uV | 131.9 and 10.9 uV | 161.9 and 13.5 uV | 162.2 and 13.5 uV |
+| OTA1 in P2 (transfer), wideband and flicker | 53.0 and 27.1 uV | 57.1 and 27.2 uV | 57.3 and 27.2 uV | 71.8 and 35.3 uV | 69.8 and 35.4 uV |
+| OTA1 in P1 (hold), wideband | 41.7 uV | 48.1 uV | 48.3 uV | 58.4 uV | 59.1 uV |
+| OTA2 in P1 (transfer), wideband | 26.6 uV | 28.8 uV | 28.9 uV | 36.2 uV | 35.7 uV |
+
+At ss_cold the completed estimate is 149.5 uV and at ff_hot 191.4 uV. The corrected estimate gives
+154.9 uV at ss_cold and 209.7 uV at ff_hot (210.3 uV for the present design). The row is set at tt
+alone.
 
 ## 3 Steps and rejected trials
 
-Each trial was run on the noise bench at tt. Its outcome names the row or bench that stopped it, from
-the loop, ota_start or settle bench. The steps that were kept are listed first.
+Each trial was run on the noise bench at tt, with the completed estimate. Its outcome names the row or
+bench that stopped it, from the loop, ota_start or settle bench. The steps that were kept are listed
+first. The trials were not run again with the corrected estimate, which reads the design 12.0 uV higher.
 
 | Trial | noise_uvrms | Current per OTA | Outcome |
 |---|---|---|---|
@@ -64,6 +77,7 @@ the loop, ota_start or settle bench. The steps that were kept are listed first.
 ## 4 Where the noise stays
 
 A .noise run of OTA2 in P2 at tt, integrated per device above 0.3 MHz, splits its 127.4 uV as follows.
+That deck had the typed capacitors of the completed estimate.
 The cascodes, the start-up devices and the sense resistors add under 9 uV.
 
 | Source | Attempt 3 | Attempt 2 |
@@ -100,3 +114,10 @@ The figure of section 2 comes from `signoff sim signoff/phalf.toml noise --corne
 this OTA. The noise bench simulates the schematic of phalf_ota and reads the capacitors from the
 schematics of the integrators, so the figure is a schematic figure. The trials of section 3 were run on
 copies of the project outside the tree, with the same noise and loop benches, on the schematic.
+
+The corrected figures come from `signoff sim noise_run.toml noise` at each corner on copies of the
+project outside the tree, which hold the whole-band estimate and every cell as it stands now. For this
+attempt as recorded, XM9 and XM10 are set back to 20 um (10 fingers) in the present OTA; the present
+design is the OTA as it stands. noise_run.toml is signoff/phalf.toml with the noise bench's cell set to
+phalf_ota and phalf_integrator1, so that its netlist holds the extracted integrator 1. The OTA is the
+schematic.
