@@ -280,10 +280,11 @@ def check(path, cell_name=None):
 #------------------------------------------------------------------------------
 # Tie to the simulated netlist
 #------------------------------------------------------------------------------
-# A layout extraction lists every drawn MOS finger and MIM plate as a device of
-# its own, dummies included, where a schematic gives fingers as ng and has no
-# dummies. Matching the drawn devices one to one ties the check to the
-# extraction that the benches simulate.
+# An extraction holds every drawn MOS finger and MIM plate, dummies included,
+# and the wiring capacitors, where a drawn block's schematic has no dummies and
+# no capacitor elements. Matching the drawn devices one to one and requiring
+# wiring ties the check to the extraction that the benches simulate. Merged
+# parallel fingers count as ng fingers of w/ng each.
 SPICE_SCALE = {"": 1e6, "m": 1e3, "u": 1.0, "n": 1e-3, "p": 1e-6}
 MOS_MODELS  = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos"}
 
@@ -321,7 +322,7 @@ def spice_value(text):
 
 
 def netlist_devices(netlist, name):
-    """Counter of (kind, w, l) in um of the MOS and MIM devices of subcircuit NAME in NETLIST."""
+    """Counter of (kind, w, l) in um of the MOS fingers and MIM plates of subcircuit NAME in NETLIST."""
     try:
         text = Path(netlist).read_text()
     except OSError as error:
@@ -331,8 +332,12 @@ def netlist_devices(netlist, name):
     if not body:
         raise RuleCheckError(f"{netlist}: no subcircuit {name}, so the layout checked is not the one simulated")
 
+    lines = body.group(0).splitlines()[1:-1]
+    if not any(line.split() and line.split()[0].lower().startswith("c") for line in lines):
+        raise RuleCheckError(f"{netlist}: {name} has no wiring capacitors, so it is no extraction")
+
     devices = Counter()
-    for line in body.group(0).splitlines()[1:-1]:
+    for line in lines:
         words = line.split()
         if not words or not words[0].lower().startswith("x"):
             continue
@@ -342,14 +347,17 @@ def netlist_devices(netlist, name):
         if kind is None:
             continue
         values = dict(word.lower().split("=", 1) for word in words if "=" in word)
-        if kind != "cap_cmim" and values.get("ng", "1") != "1":
-            raise RuleCheckError(f"{netlist}: {words[0]} in {name} has ng={values['ng']}, so it is no extraction")
+        fingers = 1 if kind == "cap_cmim" else values.get("ng", "1")
         try:
-            width, length = size(spice_value(values["w"])), size(spice_value(values["l"]))
+            fingers = int(fingers)
+            width, length = spice_value(values["w"]) / fingers, size(spice_value(values["l"]))
         except KeyError:
             raise RuleCheckError(f"{netlist}: {words[0]} in {name} has no w or l")
+        except ValueError:
+            raise RuleCheckError(f"{netlist}: {words[0]} in {name} has ng={fingers}")
         # A MIM plate turned by 90 degrees is the same device
-        devices[(kind,) + ((width, length) if kind != "cap_cmim" else tuple(sorted((width, length))))] += 1
+        width = size(width)
+        devices[(kind,) + ((width, length) if kind != "cap_cmim" else tuple(sorted((width, length))))] += fingers
     return devices
 
 

@@ -308,7 +308,9 @@ CASES = ROOT / "tests" / "cases"
 
 @pytest.mark.parametrize("case, passes", [
     ("tie_extracted.spice", True),
+    ("tie_merged.spice", True),
     ("tie_schematic.spice", False),
+    ("tie_garbled_fingers.spice", False),
     ("tie_missing_finger.spice", False),
     ("tie_extra_finger.spice", False),
     ("tie_double_width.spice", False),
