@@ -45,7 +45,7 @@ XCB1  CM1   XP    cap_cmim w=20u l=20u
 XCB2  CM1   XN    cap_cmim w=20u l=20u
 
 * Cascode bias, 5 uA into a long diode
-XMB1  CASC  PB    VDD   VDD  sg13_lv_pmos w=2u l=1u ng=1
+XMB1  CASC  PB    VDD   VDD  sg13_lv_pmos w=2u l=1u ng=2
 XMB2  CASC  CASC  VSS   VSS  sg13_lv_nmos w=0.5u l=1.25u ng=1
 
 *------------------------------------------------------------------------------
