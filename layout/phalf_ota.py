@@ -127,7 +127,7 @@ def net_on(net, side):
 #------------------------------------------------------------------------------
 # Vertical Metal3 lines on each side of the core, inner first. The N side's
 # channel is the image of the P side's, so its lines carry the partner nets.
-LINES = ["VSS", "CM1", "LP", "LN", "XP", "XN", "INP", "INN", "TAIL", "OUTP", "CMC", "PB", "VDD"]
+LINES = ["VSS", "CM1", "CASC", "LP", "LN", "XP", "XN", "INP", "INN", "TAIL", "OUTP", "CMC", "PB", "VDD"]
 LINE_PITCH = 0.8
 LINE_WIDTH = 0.3
 CHANNEL    = 49.0
@@ -143,9 +143,11 @@ def via1(x, y, side=SAME):
     square("Via1", x, y, 0.19, side)
 
 
-def track(net, y, x):
+def track(net, y, x=None):
     # A Via1 at x on the P side's track of net at height y
-    tracks.setdefault((round(y, 3), net), []).append(x)
+    vias = tracks.setdefault((round(y, 3), net), [])
+    if x is not None:
+        vias.append(x)
 
 
 def draw_tracks():
@@ -236,14 +238,28 @@ def ptap(y, length, net="VSS"):
         track(net, y, x)
 
 
-def bus(net, y):
-    # Metal4 from the P side's line of a split net to its line on the N side
-    left, right = line_x[net], -line_x[partner(net)]
-    box("Metal4", left - 0.25, y - 0.15, right + 0.25, y + 0.15)
-    square("Via3", left, y, 0.19)
-    square("Via3", right, y, 0.19)
-    reach[net].append(y)
-    reach[partner(net)].append(y)
+def crossing(net, y_net, y_image):
+    """Metal4 buses that join a split net's two lines, and its partner's, twisted on the axis.
+
+    Each net runs at one height on the P side and at the other on the N
+    side, so both see the same wiring but for the bridge: the net itself
+    turns on the axis in Metal4, and its partner steps over it in Metal5."""
+    image = partner(net)
+    box("Metal4", line_x[net] - 0.25, y_net - 0.15, 0.15, y_net + 0.15)
+    box("Metal4", -0.15, min(y_net, y_image) - 0.15, 0.15, max(y_net, y_image) + 0.15)
+    box("Metal4", -0.15, y_image - 0.15, -line_x[image] + 0.25, y_image + 0.15)
+    box("Metal4", line_x[image] - 0.25, y_image - 0.15, -0.75, y_image + 0.15)
+    box("Metal4", 0.75, y_net - 0.15, -line_x[net] + 0.25, y_net + 0.15)
+    for x, y_step in ((-1.0, y_image), (1.0, y_net)):
+        square("Metal4", x, y_step, 0.5)
+        square("Via4", x, y_step, 0.19)
+    box("Metal5", -1.25, min(y_net, y_image) - 0.25, -0.75, max(y_net, y_image) + 0.25)
+    box("Metal5", -1.25, y_net - 0.25, 1.25, y_net + 0.25)
+    for x, y_end in ((line_x[net], y_net), (-line_x[image], y_image),
+                     (line_x[image], y_image), (-line_x[net], y_net)):
+        square("Via3", x, y_end, 0.19)
+    reach[net].append(y_net)
+    reach[image].append(y_image)
 
 
 #------------------------------------------------------------------------------
@@ -317,7 +333,13 @@ centre = gate_bar(gates, row_y, True)
 for left, right in gates:
     if (left + right) / 2 < 0:
         track("PB", centre, (left + right) / 2)
-y = row_y - 1.2
+
+# XMB1's drain reaches a CASC track under the tail on the axis
+casc_y = row_y - 1.3
+track("CASC", casc_y)
+box("Metal3", -0.15, casc_y - 0.25, 0.15, casc_top + 0.25)
+square("Via2", 0.0, casc_y, 0.19)
+y = row_y - 1.8
 well_bottom = y
 box("NWell", -48.5, well_bottom, 48.5, well_top)
 
@@ -330,8 +352,7 @@ box("NWell", -48.5, well_bottom, 48.5, well_top)
 # and the mirror image of an XM1 unit is an XM2 unit.
 y -= 3.0
 tail_top = y
-bus("INP", y + 1.0)
-bus("INN", y + 2.0)
+crossing("INP", y + 1.0, y + 1.8)
 length, finger, fingers = pair_size("XM1", "XM2")
 ROWS = 4
 per_row = fingers // ROWS
@@ -391,8 +412,7 @@ for track_y, net in list(tracks):
         track("TAIL", track_y, -tap_x)
 box("NWell", -tap_x - 1.2, tail_bottom, tap_x + 1.2, tail_top)
 
-bus("XP", y - 0.6)
-bus("XN", y - 1.4)
+crossing("XP", y - 0.6, y - 1.4)
 
 #------------------------------------------------------------------------------
 # NMOS loads, cascodes, drivers and cascode bias
@@ -426,8 +446,7 @@ for side in SIDES:
     gate_bar(gates[1:1 + 2 * units], row_y, True, side)
 for left, right in gates[1:1 + 2 * units]:
     track("CM1", row_y - 0.62, (left + right) / 2)
-bus("LP", row_y + 1.0)
-bus("LN", row_y + 1.65)
+crossing("LP", row_y + 1.0, row_y + 1.65)
 loads_y = row_y
 
 # Cascodes: one-finger units in their own diffusions, ABAB, dummies at the
@@ -456,7 +475,8 @@ for side in SIDES:
     gate_bar(cascode_gates, row_y + finger, False, side)
 for left, right in cascode_gates:
     track("CASC", row_y + finger + 0.62, (left + right) / 2)
-square("Via2", 0.0, row_y + finger + 0.62, 0.19)
+casc_low = row_y + finger + 0.62
+square("Via2", 0.0, casc_low, 0.19)
 tap_middle = row_y - 1.6
 for side in SIDES:
     centre = tie_strips(dummy_strips, dummy_gates, row_y, True, side)
@@ -479,16 +499,24 @@ for index, x in enumerate(strips):
 for left, right in gates[::2]:
     track("XP", row_y - 0.62, (left + right) / 2)
 
-# XMB2 on the axis, a diode with its drain on the axis strip
+# XMB2 turned to lie along the axis, source below and drain above, its
+# gate contacted on both sides so that it stays symmetric
 length, finger, xmb2_fingers = mos_size("XMB2")
-xmb2_y = row_y + 0.25
-strips, gates = mos("nmos", finger, length, xmb2_fingers, -(length + 0.53), xmb2_y)
-via1(strips[0], row_y + 0.5)
-centre = gate_bar(gates, xmb2_y + finger, False)
-box("Metal1", (gates[0][0] + gates[0][1]) / 2 - 0.13, centre - 0.15, 0.13, centre + 0.15)
-box("Metal1", -0.08, xmb2_y + finger, 0.08, centre)
-stack(0.0, centre, "Metal1", "Metal3")
-box("Metal3", -0.15, centre - 0.25, 0.15, casc_top + 0.25)
+if xmb2_fingers != 1:
+    raise ValueError("XMB2 is drawn as one finger along the axis")
+source_y = row_y + 0.5
+xmb2 = device("nmos", w="%gu" % finger, l="%gu" % length, ng=1)
+place(xmb2, finger / 2, source_y - 0.15, turn=pya.DTrans.R90)
+drain_y = source_y + length + 0.38
+gate_y = source_y + 0.19 + length / 2
+via1(0.0, source_y)
+for side in SIDES:
+    box("GatPoly", finger / 2 + 0.1, gate_y - 0.2, finger / 2 + 0.55, gate_y + 0.2, side)
+    square("Cont", finger / 2 + 0.35, gate_y, 0.16, side)
+    box("Metal1", finger / 2 + 0.22, gate_y - 0.13, finger / 2 + 0.48, drain_y + 0.08, side)
+box("Metal1", -finger / 2 - 0.48, drain_y - 0.08, finger / 2 + 0.48, drain_y + 0.08)
+stack(0.0, drain_y, "Metal1", "Metal3")
+box("Metal3", -0.15, drain_y - 0.25, 0.15, casc_low + 0.25)
 tap_bottom = row_y - 1.5
 ptap(tap_bottom, tap_length)
 core_bottom = tap_bottom - 0.4
