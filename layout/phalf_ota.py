@@ -524,20 +524,19 @@ core_bottom = tap_bottom - 0.4
 #------------------------------------------------------------------------------
 # Sense resistors, their bypass capacitors, nulling resistors
 #------------------------------------------------------------------------------
-# XRC1 is folded into equal series segments that the PCell joins in Metal1.
-# With an even count both ends lie on one side: XP outside, CM1 next to the
-# axis, where it meets its image.
+# XRC1 is one PCell folded into stripes by its bends, as the schematic's b
+# and ps give. With an even stripe count both ends lie on one side: XP
+# outside, CM1 next to the axis, where it meets its image.
 line = instances["XRC1"]
-if instances["XRC2"].split()[-4:] != line.split()[-4:]:
+if instances["XRC2"].split()[-5:] != line.split()[-5:]:
     raise ValueError("%s: XRC1 and XRC2 differ in size" % SCHEMATIC)
-SEGMENTS = 16
-resistor_width, resistor_length = parameter(line, "w"), parameter(line, "l")
-segment = resistor_length / SEGMENTS
-segment_pitch = resistor_width + 0.9
-sense = device("rhigh", w="%gu" % resistor_width, l="%gu" % round(segment, 3), b=0,
-               NumberOfSegments=SEGMENTS, SegmentConnection="Serial", SegmentSpacing="%gu" % segment_pitch)
+resistor_width, stripe = parameter(line, "w"), parameter(line, "l")
+bends, stripe_space = int(parameter(line, "b")), parameter(line, "ps")
+if bends % 2 == 0:
+    raise ValueError("XRC1 needs an even number of stripes, so an odd b")
+sense = device("rhigh", w="%gu" % resistor_width, l="%gu" % stripe, b=bends, ps="%gu" % stripe_space)
 ends_y = core_bottom - 3.0
-sense_left = -1.5 - resistor_width - (SEGMENTS - 1) * segment_pitch
+sense_left = -1.5 - resistor_width - bends * (resistor_width + stripe_space)
 for side in SIDES:
     place(sense, sense_left, ends_y - 0.28, side, turn=pya.DTrans.M0)
 outer_end = sense_left + resistor_width / 2
@@ -547,7 +546,7 @@ for side in SIDES:
     stub(inner_end, ends_y, ends_y + 1.0, side)
 track("XP", ends_y + 1.7, outer_end)
 track("CM1", ends_y + 1.0, inner_end)
-sense_bottom = ends_y - segment - 1.0
+sense_bottom = ends_y - stripe - resistor_width - 1.5
 
 # XCB1 left of the sense resistor: Metal4 under its XP plate out to the XP
 # line, TopMetal2 over its CM1 plate to a stack on the CM1 line

@@ -39,12 +39,17 @@ XM6   XN    CASC  LN    VSS  sg13_lv_nmos w=20u l=1u ng=5
 * 2 MOhm per side keeps the sense from loading the stage output. The
 * capacitors (0.6 pF) bypass the pole of the sense node. With 0.3 pF the
 * CMFB loop kept only 50 degrees at ff, -40 C and 1.26 V.
-XRC1  XP    CM1   VSS  rhigh w=0.5u l=680u b=0
-XRC2  XN    CM1   VSS  rhigh w=0.5u l=680u b=0
+* Each sense resistor is one PCell folded into 16 stripes of 41.19 um (15
+* bends at 0.9 um poly space), whose effective length is the 680 um of the
+* straight bar. Drawn as 16 series segments, the inner nodes of the
+* extraction stalled the loop bench's operating point at ff, 27 C.
+XRC1  XP    CM1   VSS  rhigh w=0.5u l=41.19u b=15 ps=0.9u
+XRC2  XN    CM1   VSS  rhigh w=0.5u l=41.19u b=15 ps=0.9u
 XCB1  CM1   XP    cap_cmim w=20u l=20u
 XCB2  CM1   XN    cap_cmim w=20u l=20u
 
-* Cascode bias, 5 uA into a long diode
+* Cascode bias, 5 uA into a long diode. XMB1 has two fingers so that its
+* drain strip lies on the OTA's axis.
 XMB1  CASC  PB    VDD   VDD  sg13_lv_pmos w=2u l=1u ng=2
 XMB2  CASC  CASC  VSS   VSS  sg13_lv_nmos w=0.5u l=1.25u ng=1
 
