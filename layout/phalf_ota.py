@@ -92,12 +92,6 @@ def square(name, x, y, size, side=SAME):
     box(name, x - size / 2, y - size / 2, x + size / 2, y + size / 2, side)
 
 
-def both(function, *arguments, **keywords):
-    # Draw on the P side, then its image with the partner nets
-    for side in SIDES:
-        function(*arguments, side=side, **keywords)
-
-
 def label(name, net, x, y):
     size = 0.1
     top.shapes(layer(name, "pin")).insert(pya.DBox(x - size, y - size, x + size, y + size))
@@ -113,13 +107,9 @@ def place(cell, x, y, side=SAME, turn=pya.DTrans.R0):
     top.insert(pya.DCellInstArray(cell.cell_index(), side * pya.DTrans(turn, x, y)))
 
 
-def centres(cell, name):
+def boxes_of(cell, name):
     shapes = pya.Region(cell.begin_shapes_rec(layer(name))).merged().each()
     return sorted(polygon.bbox().to_dtype(layout.dbu) for polygon in shapes)
-
-
-def net_on(net, side):
-    return net if side is SAME else partner(net)
 
 
 #------------------------------------------------------------------------------
@@ -174,8 +164,8 @@ def mos(model, finger_width, length, fingers, x, y, side=SAME):
     """A PCell with its active area's lower left corner at (x, y); strip and gate x."""
     cell = device(model, w="%gu" % round(finger_width * fingers, 3), l="%gu" % length, ng=fingers)
     place(cell, x, y, side)
-    strips = [box.center().x + x for box in centres(cell, "Metal1")]
-    gates = [(box.left + x, box.right + x) for box in centres(cell, "GatPoly")]
+    strips = [shape.center().x + x for shape in boxes_of(cell, "Metal1")]
+    gates = [(shape.left + x, shape.right + x) for shape in boxes_of(cell, "GatPoly")]
     return strips, gates
 
 
@@ -231,11 +221,11 @@ def stack(x, y, low, high, side=SAME):
         square(name, x, y, SIZE[name], side)
 
 
-def ptap(y, length, net="VSS"):
+def ptap(y, length):
     # Horizontal substrate tie across the core, its Metal1 centred on y
     place(device("ptap1", w="0.78u", l="%gu" % length), length / 2, y - 0.39, turn=pya.DTrans.R90)
     for x in [-length / 2 + 1.0 + 2.0 * k for k in range(int(length / 4))]:
-        track(net, y, x)
+        track("VSS", y, x)
 
 
 def crossing(net, y_net, y_image):
@@ -604,7 +594,6 @@ for side in SIDES:
     box("TopMetal2", zp_x - 1.0, strap_y, zp_x + 1.0, zp_y + 1.0, side)
     stack(zp_x, zp_y, "Metal1", "TopMetal2", side)
 reach["OUTP"].append(cc_top - 1.5)
-bottom_edge = cc_top - side_cc - 0.6
 
 #------------------------------------------------------------------------------
 # Tracks, lines and port labels
