@@ -293,17 +293,21 @@ for group, net, drop in ((gates[:cmc_fingers], "CMC", 1.3), (gates[cmc_fingers:]
     for left, right in group[::2]:
         track(net, row_y - drop, (left + right) / 2)
 
-# XMB1 on the axis, two fingers so that its drain strip is the axis
+# XMB1 turned to lie along the axis, source below and drain above, its
+# gate contacted on both sides so that it stays symmetric
 length, finger, xmb1_fingers = mos_size("XMB1")
-if xmb1_fingers != 2:
-    raise ValueError("XMB1 is drawn with two fingers, its drain on the axis")
-xmb1_y = row_y + 0.5
-strips, gates = mos("pmos", finger, length, 2, -(length + 0.38) - 0.15, xmb1_y)
-track("VDD", row_y + 0.5, strips[0])
-centre = gate_bar(gates, xmb1_y, True)
-stub(0.0, centre, row_y - 1.9)
-square("Via1", 0.0, row_y - 1.9, 0.19)
-casc_top = xmb1_y + finger
+if xmb1_fingers != 1:
+    raise ValueError("XMB1 is drawn as one finger along the axis")
+source_y = row_y + 0.5
+place(device("pmos", w="%gu" % finger, l="%gu" % length, ng=1), finger / 2, source_y - 0.15, turn=pya.DTrans.R90)
+casc_top = source_y + length + 0.38
+gate_y = source_y + 0.19 + length / 2
+via1(0.0, source_y)
+for side in SIDES:
+    box("GatPoly", finger / 2 + 0.1, gate_y - 0.2, finger / 2 + 0.55, gate_y + 0.2, side)
+    square("Cont", finger / 2 + 0.35, gate_y, 0.16, side)
+    stub(finger / 2 + 0.35, gate_y, row_y - 1.9, side)
+    square("Via1", finger / 2 + 0.35, row_y - 1.9, 0.19, side)
 stack(0.0, casc_top, "Metal1", "Metal3")
 y = row_y - 2.4
 

@@ -48,9 +48,8 @@ XRC2  XN    CM1   VSS  rhigh w=0.5u l=41.19u b=15 ps=0.9u
 XCB1  CM1   XP    cap_cmim w=20u l=20u
 XCB2  CM1   XN    cap_cmim w=20u l=20u
 
-* Cascode bias, 5 uA into a long diode. XMB1 has two fingers so that its
-* drain strip lies on the OTA's axis.
-XMB1  CASC  PB    VDD   VDD  sg13_lv_pmos w=2u l=1u ng=2
+* Cascode bias, 5 uA into a long diode
+XMB1  CASC  PB    VDD   VDD  sg13_lv_pmos w=2u l=1u ng=1
 XMB2  CASC  CASC  VSS   VSS  sg13_lv_nmos w=0.5u l=1.25u ng=1
 
 *------------------------------------------------------------------------------
