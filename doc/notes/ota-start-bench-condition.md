@@ -31,10 +31,12 @@ holds the pair's gate-source voltage at 0 V or more.
 
 The table below gives the figures of the extracted OTA from `signoff sim signoff/phalf.toml
 ota_start --corner tt,ss_cold,ff_hot -j 2`, with the layout key of phalf_ota set, with and without
-the no_startup patch.
+the no_startup patch. The patched copy passed LVS, so its extraction lacks the start-up devices.
+Without them the first-stage common mode falls to 6 to 47 mV and both outputs sit at VDD, at every
+corner. The pair's current at ss_cold is a leakage of about half a picoampere, printed with its sign.
 
 | Corner | Output stage, clean | Output stage, no start-up | Pair current, clean | Pair gate-source, clean |
 |---|---|---|---|---|
-| tt | NEW_TT uA | NEW_TT_FAULT uA | NEW_TT_PAIR nA | NEW_TT_VGS V |
-| ss_cold | NEW_SS uA | NEW_SS_FAULT uA | NEW_SS_PAIR nA | NEW_SS_VGS V |
-| ff_hot | NEW_FF uA | NEW_FF_FAULT uA | NEW_FF_PAIR nA | NEW_FF_VGS V |
+| tt | 194.61 uA | 0.024 uA | 0.083 nA | 0.068 V |
+| ss_cold | 120.84 uA | 0.0004 uA | -0.0005 nA | 0.032 V |
+| ff_hot | 269.51 uA | 0.905 uA | 4.40 nA | 0.118 V |
