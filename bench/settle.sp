@@ -5,15 +5,17 @@ PHALF settle bench, integrator 1 input branch from the 1 kOhm source
 .include spice/phalf_bias.sp
 .include spice/phalf_phases.sp
 .include spice/phalf_integrator1.sp
+.include spice/phalf_integrator2.sp
 .include spice/phalf_ota.sp
 .include spice/phalf_cmfb.sp
 
 *------------------------------------------------------------------------------
 * Integrator 1 with its OTA, CMFB, phases and bias
 *------------------------------------------------------------------------------
-* K5 of integrator 2 is its next stage: three half units per side that sample
-* V1 in P1 and reset to VCMO in P2. Their summing plates go to VCMI, which
-* stands in for OTA2's virtual ground.
+* Integrator 2 is its next stage: its K5 samples V1 in P1 and resets to VCMO
+* in P2, so in integrator 1's transfer phase it takes nothing from V1. Its
+* summing nodes go to VCMI, near which OTA2 holds them, and its outputs to
+* VCMO, which keeps OTA2 and CMFB2 out of the bench.
 .subckt settle_integrator1 VDD VSS INP INN FBP FBN CLK IBIAS V1P V1N
 XBIAS   VDD VSS IBIAS PB VCMO VCMI phalf_bias
 XPHASES VDD VSS CLK P1 P1B P1D P1DB P2 P2B P2D P2DB phalf_phases
@@ -22,25 +24,9 @@ XINT1   VDD VSS INP INN FBP FBN S1P S1N V1P V1N VCMO VCMI
 XOTA1   VDD VSS S1N S1P V1P V1N CMC1 PB phalf_ota
 XCMFB1  VDD VSS V1P V1N CMC1 VCMO PB P1 P1B P2 P2B phalf_cmfb
 
-* K5 load
-XK5P1 BLP A5P cap_cmim w=12.86u l=12.86u
-XK5P2 BLP A5P cap_cmim w=12.86u l=12.86u
-XK5P3 BLP A5P cap_cmim w=12.86u l=12.86u
-XK5N1 BLN A5N cap_cmim w=12.86u l=12.86u
-XK5N2 BLN A5N cap_cmim w=12.86u l=12.86u
-XK5N3 BLN A5N cap_cmim w=12.86u l=12.86u
-XMSP  BLP P1   VCMI VSS sg13_lv_nmos w=6u  l=0.13u ng=2
-XMSN  BLN P1   VCMI VSS sg13_lv_nmos w=6u  l=0.13u ng=2
-XMCP  BLP P2   VCMI VSS sg13_lv_nmos w=6u  l=0.13u ng=2
-XMCN  BLN P2   VCMI VSS sg13_lv_nmos w=6u  l=0.13u ng=2
-XN5P  A5P P1D  V1N  VSS sg13_lv_nmos w=6u  l=0.13u ng=2
-XP5P  A5P P1DB V1N  VDD sg13_lv_pmos w=12u l=0.13u ng=4
-XN5N  A5N P1D  V1P  VSS sg13_lv_nmos w=6u  l=0.13u ng=2
-XP5N  A5N P1DB V1P  VDD sg13_lv_pmos w=12u l=0.13u ng=4
-XN5RP A5P P2D  VCMO VSS sg13_lv_nmos w=4u  l=0.13u ng=2
-XP5RP A5P P2DB VCMO VDD sg13_lv_pmos w=8u  l=0.13u ng=2
-XN5RN A5N P2D  VCMO VSS sg13_lv_nmos w=4u  l=0.13u ng=2
-XP5RN A5N P2DB VCMO VDD sg13_lv_pmos w=8u  l=0.13u ng=2
+* Next stage
+XINT2   VDD VSS INP INN V1P V1N VCMI VCMI VCMO VCMO VCMO VCMI
++       P1 P1B P1D P1DB P2 P2B P2D P2DB phalf_integrator2
 .ends settle_integrator1
 
 *------------------------------------------------------------------------------

@@ -8,6 +8,7 @@ import sys
 import pya
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import capacitor_array as array  # noqa: E402
 from layers import LABEL, LAYERS, PIN  # noqa: E402
 
 SCHEMATIC = "spice/phalf_integrator1.sp"
@@ -15,53 +16,12 @@ OUTPUT    = "build/gds/phalf_integrator1.gds"
 CELL      = "phalf_integrator1"
 
 #------------------------------------------------------------------------------
-# Capacitor array
+# Switches and lines of the P side
 #------------------------------------------------------------------------------
-# Top row first. The P rows lie below the horizontal centre line and the N
-# rows are their mirror images, so P and N see the same wiring. K1 and K4
-# sit in the middle column, which keeps every centroid at the centre. D is a
-# dummy with both plates on VSS.
-ARRAY = """
-    D  D    D    D    D    D    D    D    D
-    D  CN   CN   CN   K1N  CN   CN   CN   D
-    D  CN   D    D    K4N  CN   CN   D    D
-    D  CP   D    D    K4P  CP   CP   D    D
-    D  CP   CP   CP   K1P  CP   CP   CP   D
-    D  D    D    D    D    D    D    D    D
-"""
-
-# Unit kind: top plate (TopMetal1) net, bottom plate (Metal5) net
-PLATES = {
-    "CP":  ("SP",  "OUTP"),
-    "CN":  ("SN",  "OUTN"),
-    "K1P": ("BP",  "A1P"),
-    "K1N": ("BN",  "A1N"),
-    "K4P": ("BP",  "A4P"),
-    "K4N": ("BN",  "A4N"),
-    "D":   ("VSS", "VSS"),
-}
-
-# Every net has its own track in each row: TopMetal2 over the top plates,
-# Metal4 under the bottom plates. Offsets are from the unit's MIM edge on the
-# far side of the centre line.
-TOP_TRACK    = {"SP": 4.1, "SN": 4.1, "BP": 9.1, "BN": 9.1, "VSS": 14.1}
-BOTTOM_TRACK = {"OUTP": 1.6, "OUTN": 1.6, "A1P": 6.6, "A1N": 6.6,
-                "A4P": 11.6, "A4N": 11.6, "VSS": 16.6}
-
-PARTNERS = {"SP": "SN", "BP": "BN", "OUTP": "OUTN", "A1P": "A1N", "A4P": "A4N",
-            "INN": "INP", "FBP": "FBN"}
-PARTNERS.update({image: net for net, image in list(PARTNERS.items())})
-
-
-def partner(net):
-    return PARTNERS.get(net, net)
-
-
-#------------------------------------------------------------------------------
-# Switches
-#------------------------------------------------------------------------------
-# P side only, from the centre line down. The N side is its mirror image.
-# Drains land on the odd fingers' strips, sources on the even.
+# The P side lies right of the array. The N side left of it is its image
+# under a half turn about the array centre, with partner nets, so that every
+# P net and its partner see the same wiring. Drains land on the odd fingers'
+# strips, sources on the even.
 SWITCHES = [
     # name    drain   gate    source
     ("XP1P",  "A1P",  "P2DB", "INN"),
@@ -74,15 +34,25 @@ SWITCHES = [
     ("XMSP",  "BP",   "P2",   "SP"),
 ]
 
-# The reset switches join A1P to A1N and lie across the centre line
+# The reset switches join A1P to A1N and have no partner. Each side gets one
+# half of each, in parallel, which the A1N line on this side reaches.
 RESETS = ["XN1S", "XP1S"]
 
-# Vertical Metal3 lines between the array and the switches, left to right. A
-# P line runs below the centre line and its N partner above it, in line.
-LINES = ["VSS", "SP", "BP", "OUTP", "A1P", "A4P", "VCMI", "VCMO", "INN", "FBP",
-         "P1", "P1D", "P1DB", "P2", "P2D", "P2DB", "P1B", "P2B"]
-LINE_PITCH = 0.8
-LINE_WIDTH = 0.3
+# Vertical Metal3 lines between the array and the switch column, left to
+# right. Lines met by Metal4 tracks come first, then VSS, then the TopMetal2
+# nets, with a free place between groups for the stacks' Metal4. The nets
+# that both sides share follow at a wider pitch, because they run the whole
+# height and join under the dummy rows.
+LINES  = ["OUTP", "A4P", "A1P", "A1N", None, "VSS", None, "SP", "BP", "INN", "FBP"]
+SHARED = ["VCMI", "VCMO", "VDD", "P1", "P1D", "P1DB", "P2", "P2D", "P2DB"]
+LINE_PITCH   = 0.8
+SHARED_PITCH = 1.2
+STRAP_PITCH  = 1.6
+LINE_WIDTH   = 0.3
+
+# P1B and P2B reach no device. Each is a labelled pad at the array centre,
+# the one place that is its own image.
+UNUSED = {"P1B": "Metal2", "P2B": "Metal3"}
 
 #------------------------------------------------------------------------------
 # Sizes from the schematic
@@ -99,15 +69,8 @@ def parameter(text, name):
 with open(SCHEMATIC) as schematic:
     text = schematic.read()
 instances = dict(re.findall(r"^(X\w+)\s+(.*)$", text, re.M))
-unit_line = next(line for line in instances.values() if " cap_cmim " in line)
-UNIT_W = parameter(unit_line, "w")
-UNIT_L = parameter(unit_line, "l")
-for name, line in instances.items():
-    if " cap_cmim " in line and (parameter(line, "w"), parameter(line, "l")) != (UNIT_W, UNIT_L):
-        raise ValueError("%s: %s is no unit capacitor" % (SCHEMATIC, name))
 
-# Metal5 plates 0.6 um apart, the least that M5.f allows between wide plates
-PITCH = max(UNIT_W, UNIT_L) + 1.8
+piece_sizes = array.piece_sizes(CELL, text)
 
 sizes = {}
 for name in [row[0] for row in SWITCHES] + RESETS:
@@ -115,10 +78,7 @@ for name in [row[0] for row in SWITCHES] + RESETS:
     model = re.search(r"sg13_lv_(nmos|pmos)", line).group(1)
     sizes[name] = (model, parameter(line, "w"), parameter(line, "l"), int(parameter(line, "ng")))
 
-rows = [row.split() for row in ARRAY.strip().splitlines()][::-1]
-if len(rows) % 2:
-    raise ValueError("the array needs an even number of rows")
-AXIS = ((len(rows) - 1) * PITCH + UNIT_L) / 2
+CENTRE_X, CENTRE_Y = array.centre(CELL)
 
 #------------------------------------------------------------------------------
 # Layout and layers
@@ -128,10 +88,11 @@ layout.technology_name = "sg13g2"
 layout.dbu = 0.001
 top = layout.create_cell(CELL)
 
-
-# Lower half as drawn, and its image in the centre line
-SAME   = pya.DTrans()
-MIRROR = pya.DTrans(pya.DTrans.M0, 0, 2 * AXIS)
+# P side as drawn, and its image under the half turn. FLIP mirrors about the
+# horizontal centre line, inside one side's reset switches.
+SAME = pya.DTrans()
+TURN = pya.DTrans(pya.DTrans.R180, 2 * CENTRE_X, 2 * CENTRE_Y)
+FLIP = pya.DTrans(pya.DTrans.M0, 0, 2 * CENTRE_Y)
 
 
 def layer(name, purpose=None):
@@ -147,10 +108,10 @@ def square(name, x, y, size, side=SAME):
     box(name, x - size / 2, y - size / 2, x + size / 2, y + size / 2, side)
 
 
-def label(name, net, x, y):
-    square_size = 0.1
-    top.shapes(layer(name, "pin")).insert(pya.DBox(x - square_size, y - square_size, x + square_size, y + square_size))
-    top.shapes(layer(name, "label")).insert(pya.DText(net, x, y))
+def label(name, net, x, y, side=SAME):
+    point = side * pya.DPoint(x, y)
+    top.shapes(layer(name, "pin")).insert(pya.DBox(point.x - 0.1, point.y - 0.1, point.x + 0.1, point.y + 0.1))
+    top.shapes(layer(name, "label")).insert(pya.DText(net, point.x, point.y))
 
 
 def device(kind, **parameters):
@@ -166,81 +127,16 @@ def shapes_of(cell, name):
     return sorted(pya.Region(cell.begin_shapes_rec(layer(name))).merged().each(), key=lambda polygon: polygon.bbox().left)
 
 
-def flipped(y, side):
-    return (side * pya.DPoint(0, y)).y
-
-
 #------------------------------------------------------------------------------
-# Units and their vias
-#------------------------------------------------------------------------------
-unit = device("cmim", w="%gu" % UNIT_W, l="%gu" % UNIT_L)
-tracks = {}  # (layer, y): net
-
-
-def claim(track, net):
-    if tracks.setdefault(track, net) != net:
-        raise ValueError("%s and %s share the track %s" % (tracks[track], net, track))
-
-
-for row_index, row in enumerate(rows):
-    upper = row_index >= len(rows) // 2
-    for column, kind in enumerate(row):
-        x, y = column * PITCH, row_index * PITCH
-        place(unit, x, y)
-        top_net, bottom_net = PLATES[kind]
-
-        # Four TopVia2 from the top plate to its track
-        offset = TOP_TRACK[top_net]
-        track_y = y + (UNIT_L - offset if upper else offset)
-        for step in range(4):
-            square("TopVia2", x + 3.1 + 4.0 * step, track_y, 0.9)
-        claim(("TopMetal2", track_y), top_net)
-
-        # Eight Via4 from the bottom plate to its track
-        offset = BOTTOM_TRACK[bottom_net]
-        track_y = y + (UNIT_L - offset if upper else offset)
-        for step in range(8):
-            square("Via4", x + 1.5 + 2.2 * step, track_y, 0.19)
-        claim(("Metal4", track_y), bottom_net)
-
-#------------------------------------------------------------------------------
-# Channel lines and their reach
+# Capacitor array
 #------------------------------------------------------------------------------
 # The channel starts 6 um right of the array, which leaves room for XN1S
-array_right = len(rows[0]) * PITCH
-line_x = {}
-for index, net in enumerate(LINES):
-    line_x[net] = line_x[partner(net)] = array_right + 6.0 + LINE_PITCH * index
+array_right = 2 * CENTRE_X
+line_x = {net: array_right + 6.0 + LINE_PITCH * index for index, net in enumerate(LINES) if net}
+line_x.update({net: array_right + 6.0 + LINE_PITCH * len(LINES) + SHARED_PITCH * index
+               for index, net in enumerate(SHARED)})
 reach = {net: [] for net in line_x}
-
-
-def stack_to_line(net, y):
-    # TopMetal2 track down to the Metal3 line
-    x = line_x[net]
-    square("TopVia2", x, y, 0.9)
-    square("TopMetal1", x, y, 2.0)
-    square("TopVia1", x, y, 0.42)
-    square("Metal5", x, y, 1.0)
-    for dx in (-0.205, 0.205):
-        for dy in (-0.205, 0.205):
-            square("Via4", x + dx, y + dy, 0.19)
-    square("Metal4", x, y, 1.0)
-    for dy in (-0.205, 0.205):
-        square("Via3", x, y + dy, 0.19)
-    reach[net].append(y)
-
-
-# Tracks run the whole row, so that every unit of a row has the same wires
-# over and under it.
-for (name, y), net in tracks.items():
-    x = line_x[net]
-    if name == "TopMetal2":
-        box("TopMetal2", -0.6, y - 1.0, x + 1.0, y + 1.0)
-        stack_to_line(net, y)
-    else:
-        box("Metal4", -0.6, y - 0.3, x + 0.25, y + 0.3)
-        square("Via3", x, y, 0.19)
-        reach[net].append(y)
+array.draw(CELL, layout, top, layer, piece_sizes, line_x, reach)
 
 
 def stub(net, y, end, side=SAME):
@@ -248,13 +144,13 @@ def stub(net, y, end, side=SAME):
     x = line_x[net]
     box("Metal2", min(x - 0.25, end), y - 0.15, max(x + 0.25, end), y + 0.15, side)
     square("Via2", x, y, 0.19, side)
-    reach[net].append(flipped(y, side))
+    reach[net].append(y)
 
 
 #------------------------------------------------------------------------------
 # Switch column
 #------------------------------------------------------------------------------
-column_right = line_x[LINES[-1]] + 6.0
+column_right = line_x[SHARED[-1]] + 6.0
 tap_left = column_right + 0.6
 
 
@@ -288,95 +184,127 @@ def switch(name, drain, gate, source, y, side):
     return x
 
 
-# From 2 um below the centre line down: the PMOS group, then the NMOS group
+# The PMOS group upward from 2 um above the centre line, the NMOS group
+# downward from 3.5 um below it, which keeps the ptap clear of the NWell
 groups = {"pmos": [], "nmos": []}
 for switch_row in SWITCHES:
     groups[sizes[switch_row[0]][0]].append(switch_row)
 
 group_edges = {}
-y = AXIS - 2.0
-for model in ("pmos", "nmos"):
-    upper, left_edges = y + 0.8, []
+for model, start, step in (("pmos", CENTRE_Y + 2.0, 1), ("nmos", CENTRE_Y - 3.5, -1)):
+    y, left_edges = start, []
     for name, drain, gate, source in groups[model]:
-        y -= sizes[name][1] / sizes[name][3]
-        for side in (SAME, MIRROR):
-            nets = [net if side is SAME else partner(net) for net in (drain, gate, source)]
-            left = switch(name, *nets, y, side)
+        height = sizes[name][1] / sizes[name][3]
+        bottom = y + 1.0 if step > 0 else y - height
+        for side in (SAME, TURN):
+            left = switch(name, drain, gate, source, bottom, side)
         left_edges.append(left)
-        y -= 1.8
-    group_edges[model] = (y + 0.2, upper, min(left_edges))
-    y -= 3.0
+        y = bottom + height + 0.8 if step > 0 else bottom - 1.8
+    group_edges[model] = (min(start, y) + (0.2 if step < 0 else 0.0), max(start, y) + (0.8 if step < 0 else 0.0),
+                          min(left_edges))
+
 
 #------------------------------------------------------------------------------
-# Reset switches on the centre line
+# Reset switch halves on the centre line
 #------------------------------------------------------------------------------
-# Each is one finger of the schematic's whole width, turned to lie along the
-# centre line with its A1P strip below and its A1N strip above. XN1S sits
-# left of the channel beside its own ptap, XP1S in the column's NWell. The
-# gates leave along the centre line on Metal1, the strips by mirrored jogs.
-def reset_switch(name, left, toward):
+# Each half is one finger of half the schematic's width, turned to lie along
+# the centre line with its A1P strip below and its A1N strip above. LVS
+# merges each half with its image on the N side. The XN1S half sits left of
+# the channel beside its own ptap, the XP1S half in the column's NWell. The
+# gates leave along the centre line on Metal1, the strips by jogs.
+def reset_switch(name, left, toward, side):
     model, width, length, _ = sizes[name]
+    width /= 2
     cell = device(model, w="%gu" % width, l="%gu" % length, ng=1)
     activ = cell.dbbox_per_layer(layer("Activ"))
-    place(cell, left + activ.top, AXIS - activ.center().x, turn=pya.DTrans.R90)
+    place(cell, left + activ.top, CENTRE_Y - activ.center().x, side, pya.DTrans.R90)
     near = left + width if toward > 0 else left
     gate = "P1D" if model == "nmos" else "P1DB"
+    axis = CENTRE_Y
 
     # Gate contact past the channel end of the finger, Metal1 to its line
-    box("GatPoly", min(near, near + 0.25 * toward), AXIS - 0.065, max(near, near + 0.25 * toward), AXIS + 0.065)
-    square("GatPoly", near + 0.4 * toward, AXIS, 0.3)
-    square("Cont", near + 0.4 * toward, AXIS, 0.16)
+    box("GatPoly", min(near, near + 0.25 * toward), axis - 0.065, max(near, near + 0.25 * toward), axis + 0.065, side)
+    square("GatPoly", near + 0.4 * toward, axis, 0.3, side)
+    square("Cont", near + 0.4 * toward, axis, 0.16, side)
     x = line_x[gate]
-    box("Metal1", min(near + 0.27 * toward, x - 0.145), AXIS - 0.13, max(near + 0.27 * toward, x + 0.145), AXIS + 0.13)
-    square("Via1", x, AXIS, 0.19)
-    box("Metal2", x - 0.15, AXIS - 0.25, x + 0.15, AXIS + 0.25)
-    square("Via2", x, AXIS, 0.19)
-    reach[gate].append(AXIS)
+    box("Metal1", min(near + 0.27 * toward, x - 0.145), axis - 0.13, max(near + 0.27 * toward, x + 0.145), axis + 0.13,
+        side)
+    square("Via1", x, axis, 0.19, side)
+    box("Metal2", x - 0.15, axis - 0.25, x + 0.15, axis + 0.25, side)
+    square("Via2", x, axis, 0.19, side)
+    reach[gate].append(axis)
 
-    # Strip to the A1 line, jogging out to 1 um from the centre line
+    # Strips to the A1P and A1N lines, jogging out to 1 um from the centre line
     strip_x = near - 0.15 * toward
-    for side in (SAME, MIRROR):
-        box("Metal1", strip_x - 0.15, AXIS - 0.385, strip_x + 0.15, AXIS - 0.125, side)
-        square("Via1", strip_x, AXIS - 0.255, 0.19, side)
-        box("Metal2", strip_x - 0.15, AXIS - 1.15, strip_x + 0.15, AXIS - 0.105, side)
-        stub("A1P" if side is SAME else "A1N", AXIS - 1.0, strip_x, side)
+    for inner, net in ((SAME, "A1P"), (FLIP, "A1N")):
+        box("Metal1", strip_x - 0.15, axis - 0.385, strip_x + 0.15, axis - 0.125, side * inner)
+        square("Via1", strip_x, axis - 0.255, 0.19, side * inner)
+        box("Metal2", strip_x - 0.15, axis - 1.15, strip_x + 0.15, axis - 0.105, side * inner)
+        stub(net, (inner * pya.DPoint(0, axis - 1.0)).y, strip_x, side)
 
 
-reset_left = array_right + 1.3
-reset_switch("XN1S", reset_left, 1)
-reset_switch("XP1S", column_right - sizes["XP1S"][1], -1)
+array_edge = array_right + 0.6
+for side in (SAME, TURN):
+    reset_switch("XN1S", array_right + 1.3, 1, side)
+    reset_switch("XP1S", column_right - sizes["XP1S"][1] / 2, -1, side)
 
-# XN1S's ptap, tied to the VSS line at both ends
-tap_length = 3.8
-place(device("ptap1", w="0.78u", l="%gu" % tap_length), array_right, AXIS - tap_length / 2)
-for side in (SAME, MIRROR):
-    square("Via1", array_right + 0.39, AXIS - 1.6, 0.19, side)
-    stub("VSS", AXIS - 1.6, array_right + 0.24, side)
+    # XN1S's ptap, tied to the VSS line at both ends
+    tap_length = 3.8
+    place(device("ptap1", w="0.78u", l="%gu" % tap_length), array_right, CENTRE_Y - tap_length / 2, side)
+    for inner in (SAME, FLIP):
+        square("Via1", array_right + 0.39, CENTRE_Y - 1.6, 0.19, side * inner)
+        stub("VSS", (inner * pya.DPoint(0, CENTRE_Y - 1.6)).y, array_right + 0.24, side)
 
 #------------------------------------------------------------------------------
 # Substrate ties
 #------------------------------------------------------------------------------
-# A ptap strip along each NMOS group, one ntap strip in the shared NWell
+# A ptap strip along the NMOS group, an ntap strip along the PMOS group and
+# the XP1S half, tied to the VSS and VDD lines beyond the groups' ends
 bottom, upper, _ = group_edges["nmos"]
-for side in (SAME, MIRROR):
+well_bottom = CENTRE_Y - 1.6
+_, well_top, left = group_edges["pmos"]
+left = min(left, column_right - sizes["XP1S"][1] / 2)
+for side in (SAME, TURN):
     place(device("ptap1", w="0.78u", l="%gu" % round(upper - bottom, 2)), tap_left, bottom, side)
     stub("VSS", bottom - 0.8, tap_left + 0.6, side)
     box("Metal1", tap_left + 0.14, bottom - 0.95, tap_left + 0.64, bottom + 0.5, side)
     square("Via1", tap_left + 0.39, bottom - 0.8, 0.19, side)
 
-bottom, _, left = group_edges["pmos"]
-left = min(left, column_right - sizes["XP1S"][1])
-place(device("ntap1", w="1u", l="%gu" % round(2 * (AXIS - bottom), 2)), tap_left + 0.3, bottom)
-box("NWell", left - 0.6, bottom - 0.6, tap_left + 1.6, 2 * AXIS - bottom + 0.6)
-label("Metal1", "VDD", tap_left + 0.8, AXIS)
+    place(device("ntap1", w="1u", l="%gu" % round(well_top - well_bottom - 0.6, 2)), tap_left + 0.3,
+          well_bottom + 0.6, side)
+    box("NWell", left - 0.6, well_bottom, tap_left + 1.6, well_top + 0.6, side)
+    stub("VDD", well_top + 0.8, tap_left + 1.1, side)
+    box("Metal1", tap_left + 0.55, well_top - 0.5, tap_left + 1.05, well_top + 0.95, side)
+    square("Via1", tap_left + 0.8, well_top + 0.8, 0.19, side)
+
+#------------------------------------------------------------------------------
+# Shared nets across the bottom dummy row
+#------------------------------------------------------------------------------
+# Each net shared by both sides joins its two lines by a Metal2 strap under
+# the bottom row of dummies, and by its image under the top row.
+strap_y = {net: 2.7 + STRAP_PITCH * index for index, net in enumerate(SHARED)}
+for net, y in strap_y.items():
+    x = line_x[net]
+    for side in (SAME, TURN):
+        box("Metal2", 2 * CENTRE_X - x - 0.25, y - 0.15, x + 0.25, y + 0.15, side)
+        for end in (x, 2 * CENTRE_X - x):
+            square("Via2", end, y, 0.19, side)
+    reach[net] += [y, 2 * CENTRE_Y - y]
 
 #------------------------------------------------------------------------------
 # Lines and port labels
 #------------------------------------------------------------------------------
 for net, x in line_x.items():
-    low, high = (min(reach[net]), max(reach[net])) if reach[net] else (AXIS - 2.0, AXIS + 2.0)
-    box("Metal3", x - LINE_WIDTH / 2, low - 0.5, x + LINE_WIDTH / 2, high + 0.5)
+    low, high = min(reach[net]), max(reach[net])
+    for side in (SAME, TURN):
+        box("Metal3", x - LINE_WIDTH / 2, low - 0.5, x + LINE_WIDTH / 2, high + 0.5, side)
     label("Metal3", net, x, high + 0.3)
+    if array.partner(net) != net:
+        label("Metal3", array.partner(net), x, high + 0.3, TURN)
+
+for net, name in UNUSED.items():
+    square(name, CENTRE_X, CENTRE_Y, 0.6)
+    label(name, net, CENTRE_X, CENTRE_Y)
 
 os.makedirs(os.path.dirname(OUTPUT), exist_ok=True)
 layout.write(OUTPUT)

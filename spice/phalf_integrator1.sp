@@ -33,13 +33,25 @@ XCAN8 SN OUTN cap_cmim w=18.2u l=18.2u
 XCAN9 SN OUTN cap_cmim w=18.2u l=18.2u
 
 *------------------------------------------------------------------------------
-* K1 input and K4 feedback, one unit each per side
+* K1 input and K4 feedback, one unit each per side, in thirds
 *------------------------------------------------------------------------------
+* Each unit is drawn as three pieces of 10.49 um (166.7 fF) so that its P and
+* N pieces share one centroid in the array, which two halves cannot do under
+* the half turn that maps P onto N. Together 0.1 % above one 18.2 um unit.
 * K1 takes the opposite input wire, which makes the filter non-inverting.
-XK1P BP A1P cap_cmim w=18.2u l=18.2u
-XK1N BN A1N cap_cmim w=18.2u l=18.2u
-XK4P BP A4P cap_cmim w=18.2u l=18.2u
-XK4N BN A4N cap_cmim w=18.2u l=18.2u
+XK1P1 BP A1P cap_cmim w=10.49u l=10.49u
+XK1P2 BP A1P cap_cmim w=10.49u l=10.49u
+XK1P3 BP A1P cap_cmim w=10.49u l=10.49u
+XK1N1 BN A1N cap_cmim w=10.49u l=10.49u
+XK1N2 BN A1N cap_cmim w=10.49u l=10.49u
+XK1N3 BN A1N cap_cmim w=10.49u l=10.49u
+
+XK4P1 BP A4P cap_cmim w=10.49u l=10.49u
+XK4P2 BP A4P cap_cmim w=10.49u l=10.49u
+XK4P3 BP A4P cap_cmim w=10.49u l=10.49u
+XK4N1 BN A4N cap_cmim w=10.49u l=10.49u
+XK4N2 BN A4N cap_cmim w=10.49u l=10.49u
+XK4N3 BN A4N cap_cmim w=10.49u l=10.49u
 
 *------------------------------------------------------------------------------
 * Summing-side switches, shared by K1 and K4

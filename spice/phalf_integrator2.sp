@@ -46,12 +46,18 @@ XK6N2 BN A6N cap_cmim w=12.86u l=12.86u
 XK6N3 BN A6N cap_cmim w=12.86u l=12.86u
 
 *------------------------------------------------------------------------------
-* K2, unswitched input path
+* K2, unswitched input path, in thirds
 *------------------------------------------------------------------------------
-* 3.67 um square gives 20.8 fF with its edge. It takes the opposite input
-* wire, as K1 does.
-XK2P SP INN cap_cmim w=3.67u l=3.67u
-XK2N SN INP cap_cmim w=3.67u l=3.67u
+* 20.8 fF per side, drawn as three 2.1 um squares (6.95 fF each with their
+* edge) so that its P and N pieces share one centroid in the array, which one
+* piece or two halves cannot do under the half turn that maps P onto N. It
+* takes the opposite input wire, as K1 does.
+XK2P1 SP INN cap_cmim w=2.1u l=2.1u
+XK2P2 SP INN cap_cmim w=2.1u l=2.1u
+XK2P3 SP INN cap_cmim w=2.1u l=2.1u
+XK2N1 SN INP cap_cmim w=2.1u l=2.1u
+XK2N2 SN INP cap_cmim w=2.1u l=2.1u
+XK2N3 SN INP cap_cmim w=2.1u l=2.1u
 
 *------------------------------------------------------------------------------
 * Summing-side switches, shared by K5 and K6
@@ -88,21 +94,5 @@ XN6RP A6P P2D VCMO VSS sg13_lv_nmos w=4u l=0.13u ng=2
 XP6RP A6P P2DB VCMO VDD sg13_lv_pmos w=8u l=0.13u ng=2
 XN6RN A6N P2D VCMO VSS sg13_lv_nmos w=4u l=0.13u ng=2
 XP6RN A6N P2DB VCMO VDD sg13_lv_pmos w=8u l=0.13u ng=2
-
-*------------------------------------------------------------------------------
-* Estimated wire loads
-*------------------------------------------------------------------------------
-* Bottom plates (Metal5) to substrate about 4 fF per unit, summing nodes and
-* outputs about 15 fF of routing across the array.
-CWA5P A5P VSS 6f
-CWA5N A5N VSS 6f
-CWA6P A6P VSS 6f
-CWA6N A6N VSS 6f
-CWBP  BP  VSS 8f
-CWBN  BN  VSS 8f
-CWSP  SP  VSS 15f
-CWSN  SN  VSS 15f
-CWOP  OUTP VSS 30f
-CWON  OUTN VSS 30f
 
 .ends phalf_integrator2

@@ -1,0 +1,254 @@
+#------------------------------------------------------------------------------
+# phalf_integrator2.py  integrator 2 layout, capacitor array and switches
+#------------------------------------------------------------------------------
+import os
+import re
+import sys
+
+import pya
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import capacitor_array as array  # noqa: E402
+from layers import LABEL, LAYERS, PIN  # noqa: E402
+
+SCHEMATIC = "spice/phalf_integrator2.sp"
+OUTPUT    = "build/gds/phalf_integrator2.gds"
+CELL      = "phalf_integrator2"
+
+#------------------------------------------------------------------------------
+# Switches and lines of the P side
+#------------------------------------------------------------------------------
+# The P side lies right of the array. The N side left of it is its image
+# under a half turn about the array centre, with partner nets, so that every
+# P net and its partner see the same wiring. Drains land on the odd fingers'
+# strips, sources on the even.
+SWITCHES = [
+    # name    drain   gate    source
+    ("XP5P",  "A5P",  "P1DB", "V1N"),
+    ("XP5RP", "A5P",  "P2DB", "VCMO"),
+    ("XP6P",  "A6P",  "P1DB", "OUTP"),
+    ("XP6RP", "A6P",  "P2DB", "VCMO"),
+    ("XN5P",  "A5P",  "P1D",  "V1N"),
+    ("XN5RP", "A5P",  "P2D",  "VCMO"),
+    ("XN6P",  "A6P",  "P1D",  "OUTP"),
+    ("XN6RP", "A6P",  "P2D",  "VCMO"),
+    ("XMCP",  "BP",   "P2",   "VCMI"),
+    ("XMSP",  "BP",   "P1",   "SP"),
+]
+
+# Vertical Metal3 lines between the array and the switch column, left to
+# right. Lines met by Metal4 tracks come first, then VSS, then the TopMetal2
+# nets, with a free place between groups for the stacks' Metal4. The nets
+# that both sides share follow at a wider pitch, because they run the whole
+# height and join under the dummy rows.
+LINES  = ["OUTP", "A6P", "A5P", "INN", None, "VSS", None, "SP", "BP", "V1N"]
+SHARED = ["VCMI", "VCMO", "VDD", "P1", "P1D", "P1DB", "P2", "P2D", "P2DB"]
+LINE_PITCH   = 0.8
+SHARED_PITCH = 1.2
+STRAP_PITCH  = 1.6
+LINE_WIDTH   = 0.3
+
+# P1B and P2B reach no device. Each is a labelled pad at the array centre,
+# the one place that is its own image.
+UNUSED = {"P1B": "Metal2", "P2B": "Metal3"}
+
+#------------------------------------------------------------------------------
+# Sizes from the schematic
+#------------------------------------------------------------------------------
+SCALE = {"": 1e6, "m": 1e3, "u": 1.0, "n": 1e-3}
+
+
+def parameter(text, name):
+    # In um; ng comes out as a plain count
+    number, suffix = re.search(r"\b%s=([\d.eE+-]+)([a-z]?)" % name, text).groups()
+    return float(number) * (1.0 if name == "ng" else SCALE[suffix])
+
+
+with open(SCHEMATIC) as schematic:
+    text = schematic.read()
+instances = dict(re.findall(r"^(X\w+)\s+(.*)$", text, re.M))
+
+piece_sizes = array.piece_sizes(CELL, text)
+
+sizes = {}
+for name in [row[0] for row in SWITCHES]:
+    line = instances[name]
+    model = re.search(r"sg13_lv_(nmos|pmos)", line).group(1)
+    sizes[name] = (model, parameter(line, "w"), parameter(line, "l"), int(parameter(line, "ng")))
+
+CENTRE_X, CENTRE_Y = array.centre(CELL)
+
+#------------------------------------------------------------------------------
+# Layout and layers
+#------------------------------------------------------------------------------
+layout = pya.Layout()
+layout.technology_name = "sg13g2"
+layout.dbu = 0.001
+top = layout.create_cell(CELL)
+
+# P side as drawn, and its image under the half turn
+SAME = pya.DTrans()
+TURN = pya.DTrans(pya.DTrans.R180, 2 * CENTRE_X, 2 * CENTRE_Y)
+
+
+def layer(name, purpose=None):
+    number, datatype = LAYERS[name]
+    return layout.layer(number, {None: datatype, "pin": PIN, "label": LABEL}[purpose])
+
+
+def box(name, left, bottom, right, top_edge, side=SAME):
+    top.shapes(layer(name)).insert(pya.DBox(left, bottom, right, top_edge).transformed(side))
+
+
+def square(name, x, y, size, side=SAME):
+    box(name, x - size / 2, y - size / 2, x + size / 2, y + size / 2, side)
+
+
+def label(name, net, x, y, side=SAME):
+    point = side * pya.DPoint(x, y)
+    top.shapes(layer(name, "pin")).insert(pya.DBox(point.x - 0.1, point.y - 0.1, point.x + 0.1, point.y + 0.1))
+    top.shapes(layer(name, "label")).insert(pya.DText(net, point.x, point.y))
+
+
+def device(kind, **parameters):
+    values = {key: str(value) for key, value in parameters.items()}
+    return layout.create_cell(kind, "SG13_dev", values)
+
+
+def place(cell, x, y, side=SAME, turn=pya.DTrans.R0):
+    top.insert(pya.DCellInstArray(cell.cell_index(), side * pya.DTrans(turn, x, y)))
+
+
+def shapes_of(cell, name):
+    return sorted(pya.Region(cell.begin_shapes_rec(layer(name))).merged().each(), key=lambda polygon: polygon.bbox().left)
+
+
+#------------------------------------------------------------------------------
+# Capacitor array
+#------------------------------------------------------------------------------
+# The channel starts 6 um right of the array, as in integrator 1
+array_right = 2 * CENTRE_X
+line_x = {net: array_right + 6.0 + LINE_PITCH * index for index, net in enumerate(LINES) if net}
+line_x.update({net: array_right + 6.0 + LINE_PITCH * len(LINES) + SHARED_PITCH * index
+               for index, net in enumerate(SHARED)})
+reach = {net: [] for net in line_x}
+array.draw(CELL, layout, top, layer, piece_sizes, line_x, reach)
+
+
+def stub(net, y, end, side=SAME):
+    # Metal2 from a terminal at (end, y) to its line, on either side of it
+    x = line_x[net]
+    box("Metal2", min(x - 0.25, end), y - 0.15, max(x + 0.25, end), y + 0.15, side)
+    square("Via2", x, y, 0.19, side)
+    reach[net].append(y)
+
+
+#------------------------------------------------------------------------------
+# Switch column
+#------------------------------------------------------------------------------
+column_right = line_x[SHARED[-1]] + 6.0
+tap_left = column_right + 0.6
+
+
+def switch(name, drain, gate, source, y, side):
+    model, width, length, fingers = sizes[name]
+    cell = device(model, w="%gu" % width, l="%gu" % length, ng=fingers)
+    finger_height = width / fingers
+    activ = cell.dbbox_per_layer(layer("Activ"))
+    x = column_right - activ.right
+    place(cell, x, y, side)
+
+    # Strips: even ones are sources, odd ones drains
+    strips = [polygon.bbox().center().x * layout.dbu + x for polygon in shapes_of(cell, "Metal1")]
+    for net, strip_y, own in ((drain, y + 0.4, strips[1::2]), (source, y + finger_height - 0.4, strips[0::2])):
+        for strip in own:
+            box("Metal1", strip - 0.13, strip_y - 0.15, strip + 0.13, strip_y + 0.15, side)
+            square("Via1", strip, strip_y, 0.19, side)
+        stub(net, strip_y, own[-1] + 0.2, side)
+
+    # Gates joined by a poly bar below the active area
+    gates = [polygon.bbox() for polygon in shapes_of(cell, "GatPoly")]
+    first, last = gates[0].left * layout.dbu + x, gates[-1].right * layout.dbu + x
+    bar_y = y - 0.62
+    box("GatPoly", first - 0.1, y - 0.80, last + 0.1, y - 0.44, side)
+    for gate_box in gates:
+        box("GatPoly", gate_box.left * layout.dbu + x, y - 0.5, gate_box.right * layout.dbu + x, y - 0.1, side)
+        square("Cont", gate_box.center().x * layout.dbu + x, bar_y, 0.16, side)
+    box("Metal1", first - 0.7, bar_y - 0.15, last + 0.15, bar_y + 0.15, side)
+    square("Via1", first - 0.45, bar_y, 0.19, side)
+    stub(gate, bar_y, first - 0.3, side)
+    return x
+
+
+# The PMOS group upward from 2 um above the centre line, the NMOS group
+# downward from 2 um below it
+groups = {"pmos": [], "nmos": []}
+for switch_row in SWITCHES:
+    groups[sizes[switch_row[0]][0]].append(switch_row)
+
+group_edges = {}
+for model, start, step in (("pmos", CENTRE_Y + 2.0, 1), ("nmos", CENTRE_Y - 2.0, -1)):
+    y, left_edges = start, []
+    for name, drain, gate, source in groups[model]:
+        height = sizes[name][1] / sizes[name][3]
+        bottom = y + 1.0 if step > 0 else y - height
+        for side in (SAME, TURN):
+            left = switch(name, drain, gate, source, bottom, side)
+        left_edges.append(left)
+        y = bottom + height + 0.8 if step > 0 else bottom - 1.8
+    group_edges[model] = (min(start, y) + (0.2 if step < 0 else 0.0), max(start, y) + (0.8 if step < 0 else 0.0),
+                          min(left_edges))
+
+
+#------------------------------------------------------------------------------
+# Substrate ties
+#------------------------------------------------------------------------------
+# A ptap strip along the NMOS group and an ntap strip along the PMOS group,
+# tied to the VSS and VDD lines beyond the groups' ends
+bottom, upper, _ = group_edges["nmos"]
+well_bottom, well_top, left = group_edges["pmos"]
+well_bottom -= 0.6
+for side in (SAME, TURN):
+    place(device("ptap1", w="0.78u", l="%gu" % round(upper - bottom, 2)), tap_left, bottom, side)
+    stub("VSS", bottom - 0.8, tap_left + 0.6, side)
+    box("Metal1", tap_left + 0.14, bottom - 0.95, tap_left + 0.64, bottom + 0.5, side)
+    square("Via1", tap_left + 0.39, bottom - 0.8, 0.19, side)
+
+    place(device("ntap1", w="1u", l="%gu" % round(well_top - well_bottom - 0.6, 2)), tap_left + 0.3,
+          well_bottom + 0.6, side)
+    box("NWell", left - 0.6, well_bottom, tap_left + 1.6, well_top + 0.6, side)
+    stub("VDD", well_top + 0.8, tap_left + 1.1, side)
+    box("Metal1", tap_left + 0.55, well_top - 0.5, tap_left + 1.05, well_top + 0.95, side)
+    square("Via1", tap_left + 0.8, well_top + 0.8, 0.19, side)
+
+#------------------------------------------------------------------------------
+# Shared nets across the bottom dummy row
+#------------------------------------------------------------------------------
+# Each net shared by both sides joins its two lines by a Metal2 strap under
+# the bottom row of dummies, and by its image under the top row.
+strap_y = {net: 2.7 + STRAP_PITCH * index for index, net in enumerate(SHARED)}
+for net, y in strap_y.items():
+    x = line_x[net]
+    for side in (SAME, TURN):
+        box("Metal2", 2 * CENTRE_X - x - 0.25, y - 0.15, x + 0.25, y + 0.15, side)
+        for end in (x, 2 * CENTRE_X - x):
+            square("Via2", end, y, 0.19, side)
+    reach[net] += [y, 2 * CENTRE_Y - y]
+
+#------------------------------------------------------------------------------
+# Lines and port labels
+#------------------------------------------------------------------------------
+for net, x in line_x.items():
+    low, high = min(reach[net]), max(reach[net])
+    for side in (SAME, TURN):
+        box("Metal3", x - LINE_WIDTH / 2, low - 0.5, x + LINE_WIDTH / 2, high + 0.5, side)
+    label("Metal3", net, x, high + 0.3)
+    if array.partner(net) != net:
+        label("Metal3", array.partner(net), x, high + 0.3, TURN)
+
+for net, name in UNUSED.items():
+    square(name, CENTRE_X, CENTRE_Y, 0.6)
+    label(name, net, CENTRE_X, CENTRE_Y)
+
+os.makedirs(os.path.dirname(OUTPUT), exist_ok=True)
+layout.write(OUTPUT)
