@@ -1,5 +1,5 @@
 #------------------------------------------------------------------------------
-# capacitor_array.py  cross-quad capacitor arrays of both integrators
+# capacitor_array.py  common-centroid capacitor arrays of both integrators
 #------------------------------------------------------------------------------
 import re
 import sys
@@ -22,9 +22,9 @@ UNIT  = 18.2
 #
 # C_A (C_B and K2) keeps one side to a row: its P pieces fill the row above
 # the middle one and three places of the lowest inner row, so that no track
-# of a P plate runs under or over an N piece of the same kind. The small coefficients take the
-# rest of the outer rows and the middle row. D is a dummy with both plates on
-# VSS.
+# of a P plate runs under or over an N piece of the same kind. The small
+# coefficients take the rest of the outer rows and the middle row. D is a
+# dummy with both plates on VSS.
 MAPS = {
     "phalf_integrator1": """
         D   D    D    D    D    D    D    D    D
@@ -72,8 +72,8 @@ def partner(net):
 # bottom plates.
 TOP_TRACK    = {"VSS": 9.1, "BP": 5.1, "SP": 1.1}
 BOTTOM_TRACK = {"VSS": 9.1, "INN": 8.1, "A1P": 7.1, "A5P": 6.1, "A4P": 5.1, "A6P": 4.1, "OUTP": 2.1}
-SIDE_P = {net for net, _ in PLATES.values()} | {net for _, net in PLATES.values()}
-SIDE_P.discard("VSS")
+P_NETS = {net for net, _ in PLATES.values()} | {net for _, net in PLATES.values()}
+P_NETS.discard("VSS")
 for _table in (TOP_TRACK, BOTTOM_TRACK):
     _table.update({partner(net): UNIT - offset for net, offset in list(_table.items())})
 
@@ -227,11 +227,11 @@ def draw(cell, layout, top, layer, sizes, line_x, reach):
         y = row_index * PITCH + offset
         middle = 2 * row_index == len(rows) - 1
         low, high, ends = min(places) - PITCH / 2, max(places) + PITCH / 2, []
-        if net in line_x and (net in SIDE_P or partner(net) == net or middle):
+        if net in line_x and (net in P_NETS or partner(net) == net or middle):
             high = line_x[net] + (1.0 if name == "TopMetal2" else 0.25)
             ends.append(line_x[net])
             reach[net].append(y)
-        if partner(net) in line_x and (partner(net) in SIDE_P or partner(net) == net or middle):
+        if partner(net) in line_x and (partner(net) in P_NETS or partner(net) == net or middle):
             low = 2 * centre_x - line_x[partner(net)] - (1.0 if name == "TopMetal2" else 0.25)
             ends.append(2 * centre_x - line_x[partner(net)])
             reach[partner(net)].append(2 * centre_y - y)
