@@ -5,18 +5,18 @@ PYTHON  ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: setup response test pytest signoff sim gds plots crossings supply-check clean
+.PHONY: setup response test pytest signoff release sim gds layout plots crossings supply-check gradient clean
 
 # Python packages that the benches' scripts and the tests import
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check --root-user-action=ignore -r requirements.txt
 
 # Main job: the whole filter at the typical corner, printing its gains
-response: setup gds
+response: setup layout
 	$(SIGNOFF) sim signoff/phalf.toml response --corner tt
 
 # Tests: unit tests, then every sign-off configuration, whole
-test: setup gds pytest signoff
+test: setup layout pytest signoff
 
 pytest:
 	$(PYTHON) -m pytest -q
@@ -27,15 +27,23 @@ signoff:
 	  $(SIGNOFF) run $$config || exit 1; \
 	done
 
+# Release bars on every configuration, outside CI; each keeps its own report
+release: setup layout
+	@status=0; for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  echo "== signoff run --release $$config"; \
+	  $(SIGNOFF) run --release --out build/release/$$name $$config || status=1; \
+	done; exit $$status
+
 # One bench at one corner while designing: make sim BENCH=loop CORNER=ss_cold
 BENCH  ?= response
 CORNER ?= tt
-sim: gds
+sim: layout
 	$(SIGNOFF) sim signoff/phalf.toml $(BENCH) --corner $(CORNER)
 
 # Crossings of the operating ranges, outside CI; figures go to doc/crossings.rst
 CROSSINGS := ss_cold_high ff_cold_high ff_hot_low ss_fast_passives ff_slow_passives sf fs
-crossings: setup gds
+crossings: setup layout
 	mkdir -p build/crossings
 	for kind in response thd; do \
 	  sed 's/^\.param vincm=0\.6$$/.param vincm=0.5/' bench/$$kind.sp > build/crossings/$${kind}_cm05.sp; \
@@ -58,6 +66,11 @@ crossings: setup gds
 supply-check: setup
 	$(PYTHON) -m model.supply_check build/signoff/phalf/spec/model/tt --out build/supply_check
 
+# Model supply rejection with a linear capacitor gradient across each array,
+# outside CI, on the netlists of the last model run at tt
+gradient: setup
+	$(PYTHON) -m model.gradient build/signoff/phalf/spec/model/tt --out build/gradient
+
 # Drawn blocks from the kit's PCells, one script a block, and their plots
 KLAYOUT        ?= klayout
 KIT_KLAYOUT    := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
@@ -66,11 +79,20 @@ LAYOUT_SCRIPTS := $(wildcard layout/phalf_*.py)
 LAYOUT_SHARED  := $(filter-out $(LAYOUT_SCRIPTS) layout/rule_check.py layout/plot_layout.py,$(wildcard layout/*.py))
 LAYOUT_GDS     := $(patsubst layout/%.py,build/gds/%.gds,$(LAYOUT_SCRIPTS))
 LAYOUT_PLOTS   := $(patsubst layout/phalf_%.py,doc/layout_%.png,$(LAYOUT_SCRIPTS))
+EXTRACTED      := $(patsubst layout/%.py,build/extracted/%.merged.spice,$(LAYOUT_SCRIPTS))
 
 gds: $(LAYOUT_GDS)
 
 build/gds/%.gds: layout/%.py spice/%.sp $(LAYOUT_SHARED)
 	KLAYOUT_PATH=$(KIT_KLAYOUT) $(KLAYOUT) -zz -r $<
+
+# Each drawn block's extraction as Magic gives it (its configuration's
+# extracted entry set empty), then with its parallel MOS fingers merged
+layout: gds $(EXTRACTED)
+
+build/extracted/%.merged.spice: build/gds/%.gds signoff/%.toml layout/merge_fingers.py
+	$(SIGNOFF) extract -D extracted= --out build/extracted/log/$* --to build/extracted/magic signoff/$*.toml $*
+	$(PYTHON) layout/merge_fingers.py build/extracted/magic/$*.spice $@ --cell $*
 
 # Layout plots and the datasheet plots of the last run of signoff/phalf.toml
 plots: $(LAYOUT_PLOTS)
