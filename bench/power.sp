@@ -32,7 +32,8 @@ CLN outn 0 1p
 .save v(vsup) i(vsup)
 
 .control
-tran 1n 7u
+* Steps up to 4 ns between the clock edges, where the circuit is quiet
+tran 1n 7u 0 4n
 let psup = -v(vsup) * i(vsup)
 meas tran pavg avg psup from=5u to=7u
 if pavg > 0

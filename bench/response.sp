@@ -36,7 +36,8 @@ CLN outn 0 1p
 .control
 set wr_singlescale
 set wr_vecnames
-tran 1n 25u
+* Steps up to 4 ns between the clock edges, where the circuit is quiet
+tran 1n 25u 0 4n
 let p2 = v(xdut.p2)
 let outd = v(outp) - v(outn)
 let ind = v(inps) - v(inns)

@@ -57,7 +57,7 @@ CLN  outn 0 1p
 .control
 set wr_singlescale
 set wr_vecnames
-tran 1n {stop}
+tran 1n {stop} 0 4n
 let p2 = v(xdut.p2)
 let outd = v(outp) - v(outn)
 let ind = v(inps) - v(inns)

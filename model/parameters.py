@@ -523,7 +523,7 @@ CLN  outn 0 1p
 .control
 set wr_singlescale
 set wr_vecnames
-tran 1n {stop}
+tran 1n {stop} 0 4n
 {lets}
 wrdata {name}.txt {columns}
 .endc
