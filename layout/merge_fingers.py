@@ -25,8 +25,8 @@ def number(text):
 def merged_lines(lines):
     """LINES of one subcircuit body with every group of parallel MOS fingers written as one device.
 
-    Fingers are parallel when they share model, gate, bulk and length and join
-    the same two nets, in either order. Each merged device has ng fingers, the
+    Fingers are parallel when they share model, gate, bulk, width and length
+    and join the same two nets, in either order. Each merged device has ng fingers, the
     summed width, and the summed junction areas and perimeters of each net's
     side, which the kit's model takes as given once as is set.
     """
@@ -55,7 +55,7 @@ def merged_lines(lines):
         areas = {drain: (number(values["ad"]), number(values["pd"])), source: (number(values["as"]), number(values["ps"]))}
         if drain == source:
             areas = {drain: (areas[drain][0] + number(values["as"]), areas[drain][1] + number(values["ps"]))}
-        key = (model, gate, bulk, low, high, values["l"])
+        key = (model, gate, bulk, low, high, values["w"], values["l"])
         if key not in groups:
             order.append(key)
             groups[key] = dict(name=name, width=0.0, count=0, area={low: 0.0, high: 0.0},
@@ -71,7 +71,7 @@ def merged_lines(lines):
 
     devices = []
     for key in order:
-        model, gate, bulk, low, high, length = key
+        model, gate, bulk, low, high, _, length = key
         group = groups[key]
         if low == high:
             drain_area, source_area = group["area"][low] / 2, group["area"][low] / 2

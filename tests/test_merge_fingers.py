@@ -33,7 +33,7 @@ def merged():
 
 def test_counts(merged):
     _, before, after = merged
-    assert (before, after) == (7, 5)
+    assert (before, after) == (8, 6)
 
 
 def test_parallel_fingers_in_both_orientations(merged):
@@ -58,6 +58,12 @@ def test_shorted_dummies_merge_with_their_areas(merged):
     assert (values["w"], values["ng"], values["ad"], values["as"]) == ("2u", "2", "0.2p", "0.2p")
 
 
+def test_fingers_of_another_width_stay_apart(merged):
+    nets, values = devices(merged[0])["X8"]
+    assert nets == ["VSS"] * 4
+    assert (values["w"], values["ng"]) == ("2u", "1")
+
+
 def test_capacitors_stay(merged):
     text = merged[0]
     assert "X7 A B cap_cmim l=6u w=5u" in text
@@ -79,6 +85,6 @@ def test_missing_cell_fails():
 def test_command_line(tmp_path, capsys):
     output = tmp_path / "merged.spice"
     assert merge_fingers.main([str(CASES / "merge_fingers.spice"), str(output), "--cell", "phalf_test"]) == 0
-    assert output.read_text().startswith("* phalf_test: 7 MOS fingers")
+    assert output.read_text().startswith("* phalf_test: 8 MOS fingers")
     assert merge_fingers.main([str(tmp_path / "none.spice"), str(output), "--cell", "phalf_test"]) != 0
     assert "merge_fingers:" in capsys.readouterr().err

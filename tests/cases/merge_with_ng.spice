@@ -8,6 +8,7 @@ X3 A G VSS VSS sg13_lv_nmos ng=2 ad=0.6p pd=4.6u as=0.3p ps=2.3u w=2u l=0.5u pre
 X4 B G VDD VDD sg13_lv_pmos ad=0.4p pd=3u as=0.4p ps=3u w=3u l=1u pre_layout=0
 X5 VSS VSS VSS VSS sg13_lv_nmos ad=0.1p pd=1u as=0.1p ps=1u w=1u l=1u pre_layout=0
 X6 VSS VSS VSS VSS sg13_lv_nmos ad=0.1p pd=1u as=0.1p ps=1u w=1u l=1u pre_layout=0
+X8 VSS VSS VSS VSS sg13_lv_nmos ad=0.2p pd=2u as=0.2p ps=2u w=2u l=1u pre_layout=0
 X7 A B cap_cmim l=6u w=5u
 C0 A VSS 1.25f
 .ends phalf_test
