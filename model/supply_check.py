@@ -14,8 +14,8 @@ from model import parameters
 from model import phalf_model as pm
 from model.runner import ROOT, SimulationError, corner_model, run_ngspice
 
-# One unit of one side widened from 18.2 to 19.26 um square, about 60 fF
-WIDE = "19.26u"
+# One piece of one side grown by 40 um2, about 60 fF whatever its size
+ADDED_AREA = 40.0
 CASES = {
     "k4_p":  ("phalf_integrator1", ("BP", "A4P")),
     "ca_p":  ("phalf_integrator1", ("SP", "OUTP")),
@@ -23,7 +23,7 @@ CASES = {
 }
 
 def widened(text, cell, nets):
-    """TEXT with the first unit of CELL between NETS (either order) widened to WIDE."""
+    """TEXT with the first square piece of CELL between NETS (either order) grown by ADDED_AREA."""
     block = re.search(rf"^\.subckt\s+{cell}\b.*?^\.ends", text, re.M | re.S | re.I)
     if not block:
         schematic = ROOT / "spice" / f"{cell}.sp"
@@ -37,7 +37,11 @@ def widened(text, cell, nets):
     for index, line in enumerate(lines):
         fields = line.split()
         if len(fields) > 3 and fields[3].lower() == "cap_cmim" and {fields[1].upper(), fields[2].upper()} == set(nets):
-            lines[index] = re.sub(r"\b([wl])=\S+", rf"\1={WIDE}", line)
+            side = re.search(r"\bw=([\d.]+)u\b", line)
+            if not side or not re.search(rf"\bl={side.group(1)}u\b", line):
+                raise SimulationError(f"{cell}: {fields[0]} is no square piece in um")
+            grown = math.sqrt(float(side.group(1)) ** 2 + ADDED_AREA)
+            lines[index] = re.sub(r"\b([wl])=\S+", rf"\1={grown:.4f}u", line)
             return text[:block.start()] + "\n".join(lines) + text[block.end():]
     raise SimulationError(f"{cell}: no cap_cmim between {nets[0]} and {nets[1]}")
 
