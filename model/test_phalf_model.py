@@ -106,17 +106,17 @@ def test_exact_coefficients_give_butterworth():
 
 def test_kit_unit_value():
     model = pm.cmim_model("cap_typ", 27.0)
-    assert model.value(18.2, 18.2) == pytest.approx(499.772e-15, rel=1e-5)
-    assert model.value(3.67, 3.67) == pytest.approx(20.7906e-15, rel=1e-4)
-    assert pm.cmim_model("cap_wcs", 27.0).value(18.2, 18.2) == pytest.approx(549.458e-15, rel=1e-5)
-    assert pm.cmim_model("cap_bcs", 27.0).value(18.2, 18.2) == pytest.approx(450.086e-15, rel=1e-5)
+    assert model.value(18.2, 18.2) == pytest.approx(499.772e-15, rel=1e-5, abs=0)
+    assert model.value(3.67, 3.67) == pytest.approx(20.7906e-15, rel=1e-4, abs=0)
+    assert pm.cmim_model("cap_wcs", 27.0).value(18.2, 18.2) == pytest.approx(549.458e-15, rel=1e-5, abs=0)
+    assert pm.cmim_model("cap_bcs", 27.0).value(18.2, 18.2) == pytest.approx(450.086e-15, rel=1e-5, abs=0)
 
 
 def test_netlist_capacitors():
     capacitors = pm.read_capacitors([netlist()], pm.cmim_model())
-    assert capacitors.ca[0] == pytest.approx(9 * 499.772e-15, rel=1e-5)
-    assert capacitors.k6 == pytest.approx((750.381e-15, 750.381e-15), rel=1e-5)
-    assert capacitors.k2[1] == pytest.approx(20.7906e-15, rel=1e-4)
+    assert capacitors.ca[0] == pytest.approx(9 * 499.772e-15, rel=1e-5, abs=0)
+    assert capacitors.k6 == pytest.approx((750.381e-15, 750.381e-15), rel=1e-5, abs=0)
+    assert capacitors.k2[1] == pytest.approx(20.7906e-15, rel=1e-4, abs=0)
     model = pm.Model(capacitors=capacitors)
     assert model.gain_db(50e3) == pytest.approx(-0.021, abs=0.005)
     assert model.gain_db(200e3) == pytest.approx(-3.03, abs=0.02)
@@ -148,12 +148,12 @@ def test_finite_gain_lowers_passband():
 
 
 def test_settling_error():
-    assert pm.settling_error(0.0, 5e-9, 2e-9) == pytest.approx(1.0)
-    assert pm.settling_error(0.0, 5e-9, 5e-9) == pytest.approx(1.0)
-    assert pm.settling_error(10e-9, 5e-9, 0.0) == pytest.approx(math.exp(-2))
+    assert pm.settling_error(0.0, 5e-9, 2e-9) == pytest.approx(1.0, rel=1e-6, abs=0)
+    assert pm.settling_error(0.0, 5e-9, 5e-9) == pytest.approx(1.0, rel=1e-6, abs=0)
+    assert pm.settling_error(10e-9, 5e-9, 0.0) == pytest.approx(math.exp(-2), rel=1e-6, abs=0)
     slow_first = pm.settling_error(50e-9, 6e-9, 2e-9)
     slow_second = pm.settling_error(50e-9, 2e-9, 6e-9)
-    assert slow_first == pytest.approx(slow_second)
+    assert slow_first == pytest.approx(slow_second, rel=1e-6, abs=0)
     assert math.exp(-50 / 6) < slow_first < 2 * math.exp(-50 / 6)
 
 
@@ -167,13 +167,13 @@ def test_noise_gain_is_impulse_energy():
         vout = vout + (vout * (k["hold2"] - k["transfer2"]) + k["k5"] * v1) / k["transfer2"]
         v1 = v1 + (v1 * (k["hold1"] - k["transfer1"]) - k["k4"] * vout + charge) / k["transfer1"]
         energy += vout ** 2
-    assert model.noise_gain("q1") == pytest.approx(energy, rel=1e-3)
+    assert model.noise_gain("q1") == pytest.approx(energy, rel=1e-3, abs=0)
 
 
 def test_ktc_scales_with_temperature():
     model = pm.Model(capacitors=exact_capacitors())
     cold, hot = model.ktc_variance(-40.0), model.ktc_variance(85.0)
-    assert hot / cold == pytest.approx((85 + 273.15) / (-40 + 273.15))
+    assert hot / cold == pytest.approx((85 + 273.15) / (-40 + 273.15), rel=1e-6, abs=0)
     assert 80e-6 < math.sqrt(model.ktc_variance(27.0)) < 110e-6
 
 
@@ -191,10 +191,10 @@ def test_mismatch_draw_is_small_and_seeded():
 # Bad input
 #------------------------------------------------------------------------------
 def test_spice_numbers():
-    assert pm.spice_number("18.2u") == pytest.approx(18.2e-6)
-    assert pm.spice_number("1meg") == pytest.approx(1e6)
-    assert pm.spice_number("2.5e-6") == pytest.approx(2.5e-6)
-    assert pm.spice_number("0.5pF") == pytest.approx(0.5e-12)
+    assert pm.spice_number("18.2u") == pytest.approx(18.2e-6, rel=1e-6, abs=0)
+    assert pm.spice_number("1meg") == pytest.approx(1e6, rel=1e-6, abs=0)
+    assert pm.spice_number("2.5e-6") == pytest.approx(2.5e-6, rel=1e-6, abs=0)
+    assert pm.spice_number("0.5pF") == pytest.approx(0.5e-12, rel=1e-6, abs=0)
     for text in ("{wunit}", "abc", ""):
         with pytest.raises(ModelError):
             pm.spice_number(text)
@@ -247,8 +247,8 @@ def test_unit_on_wrong_nets_fails():
     # one C_A unit joined to K1's nets, as a wrongly wired array would be
     moved = netlist().replace("XCAP9 SP OUTP", "XCAP9 BP A1P")
     capacitors = pm.read_capacitors([moved], pm.cmim_model())
-    assert capacitors.k1[0] == pytest.approx(2 * capacitors.k1[1])
-    assert capacitors.ca[0] == pytest.approx(capacitors.ca[1] * 8 / 9)
+    assert capacitors.k1[0] == pytest.approx(2 * capacitors.k1[1], rel=1e-6, abs=0)
+    assert capacitors.ca[0] == pytest.approx(capacitors.ca[1] * 8 / 9, rel=1e-6, abs=0)
     stray = netlist().replace("XCAP9 SP OUTP", "XCAP9 SP OUTN")
     with pytest.raises(ModelError):
         pm.read_capacitors([stray])

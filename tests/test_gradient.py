@@ -39,20 +39,20 @@ def test_first_drawing_leaves_two_femtofarads(monkeypatch):
     # C_A's P centroid lies 23.3 um below the centre and N's as far above, so
     # 0.1 % per 100 um takes 4.5 pF x 1e-5 / um x 46.7 um = 2.1 fF from P to N
     graded = gradient.graded(capacitors, "y")
-    assert graded.imbalance("ca") == pytest.approx(-4.5e-12 * 1e-5 * 140 / 3, rel=1e-6)
-    assert graded.imbalance("k1") == pytest.approx(-0.5e-12 * 1e-5 * 60, rel=1e-6)
-    assert graded.imbalance("k4") == pytest.approx(-0.5e-12 * 1e-5 * 20, rel=1e-6)
+    assert graded.imbalance("ca") == pytest.approx(-4.5e-12 * 1e-5 * 140 / 3, rel=1e-6, abs=0)
+    assert graded.imbalance("k1") == pytest.approx(-0.5e-12 * 1e-5 * 60, rel=1e-6, abs=0)
+    assert graded.imbalance("k4") == pytest.approx(-0.5e-12 * 1e-5 * 20, rel=1e-6, abs=0)
     assert gradient.graded(capacitors, "x").imbalance("ca") == pytest.approx(0, abs=1e-20)
 
     # Sides add up: the mean moves with the array's centroid only
-    assert sum(graded.ca) == pytest.approx(9e-12, rel=1e-9)
+    assert sum(graded.ca) == pytest.approx(9e-12, rel=1e-9, abs=0)
 
 
 def test_other_direction_and_sign(monkeypatch):
     flipped = "\n".join(FIRST_DRAWING.strip().splitlines()[::-1])
     monkeypatch.setitem(capacitor_array.MAPS, "phalf_integrator1", flipped)
     graded = gradient.graded(pm.Capacitors(), "y")
-    assert graded.imbalance("ca") == pytest.approx(4.5e-12 * 1e-5 * 140 / 3, rel=1e-6)
+    assert graded.imbalance("ca") == pytest.approx(4.5e-12 * 1e-5 * 140 / 3, rel=1e-6, abs=0)
 
 
 def test_missing_side_fails(monkeypatch):

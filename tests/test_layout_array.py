@@ -30,7 +30,7 @@ def image(cell, piece):
 def test_corner_piece_and_centre():
     first = array.pieces("phalf_integrator1")[0]
     assert (first.group, first.side, first.x, first.y) == ("dummy", None, 9.1, 9.1)
-    assert array.centre("phalf_integrator1") == pytest.approx((89.1, 69.1))
+    assert array.centre("phalf_integrator1") == pytest.approx((89.1, 69.1), rel=1e-6, abs=0)
 
 
 def test_bottom_row_is_read_first(monkeypatch):
@@ -111,8 +111,8 @@ def test_every_coefficient_centred(cell):
 def test_centroid_of_an_off_centre_group(monkeypatch):
     monkeypatch.setitem(array.MAPS, "test", "\n CAP  D   D\n D    D   CAN\n")
     centroids = array.centroids("test")
-    assert centroids[("ca", "P")] == pytest.approx((9.1, 29.1))
-    assert centroids[("ca", "N")] == pytest.approx((49.1, 9.1))
+    assert centroids[("ca", "P")] == pytest.approx((9.1, 29.1), rel=1e-6, abs=0)
+    assert centroids[("ca", "N")] == pytest.approx((49.1, 9.1), rel=1e-6, abs=0)
 
 
 @pytest.mark.parametrize("cell", CELLS)
@@ -156,9 +156,9 @@ def test_piece_sizes_refuse_odd_pieces(text):
 
 def test_tracks_mirror_about_the_row_centre():
     for table in (array.TOP_TRACK, array.BOTTOM_TRACK):
-        assert table["VSS"] == pytest.approx(array.UNIT / 2)
+        assert table["VSS"] == pytest.approx(array.UNIT / 2, rel=1e-6, abs=0)
         for net, offset in table.items():
-            assert table[array.partner(net)] == pytest.approx(array.UNIT - offset)
+            assert table[array.partner(net)] == pytest.approx(array.UNIT - offset, rel=1e-6, abs=0)
 
 
 #------------------------------------------------------------------------------

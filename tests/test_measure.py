@@ -127,8 +127,8 @@ def settling(time):
 
 def test_natural_pole_is_the_butterworth_pair():
     pole = measure.natural_pole()
-    assert abs(pole) / (2 * np.pi) == pytest.approx(200e3, rel=0.01)
-    assert pole.real == pytest.approx(-pole.imag, rel=0.01)
+    assert abs(pole) / (2 * np.pi) == pytest.approx(200e3, rel=0.01, abs=0)
+    assert pole.real == pytest.approx(-pole.imag, rel=0.01, abs=0)
     assert pole.imag > 0
 
 
@@ -169,7 +169,7 @@ def test_tone_fit_needs_a_period():
 
 @pytest.mark.parametrize("values", [[0.1, 0.5, -0.2, 0.0], [0.0, -0.2, 0.5, 0.1]])
 def test_peak_to_peak_either_order(values):
-    assert measure.peak_to_peak(np.array(values)) == pytest.approx(0.7)
+    assert measure.peak_to_peak(np.array(values)) == pytest.approx(0.7, rel=1e-6, abs=0)
 
 
 def test_harmonic_on_shared_bin_is_refused():

@@ -32,8 +32,8 @@ XC1 out 0   cap_cmim w=18.2u l=18.2u
     frequency, density, total = noise.noise_spectrum(body, "out", "vin", tmp_path, "rc")
     variance = noise.integrated_variance(frequency, density ** 2)
     capacitance = pm.cmim_model("cap_typ", 27.0).value(18.2, 18.2)
-    assert variance == pytest.approx(KT / capacitance, rel=0.03)
-    assert total ** 2 == pytest.approx(KT / capacitance, rel=0.03)
+    assert variance == pytest.approx(KT / capacitance, rel=0.03, abs=0)
+    assert total ** 2 == pytest.approx(KT / capacitance, rel=0.03, abs=0)
     assert 3e-9 < np.interp(1e6, frequency, density) < 30e-9          # a few kOhm of rppd makes noise
 
 
@@ -78,7 +78,7 @@ def single_pole_estimate(frequency, power):
 
 def test_peaked_spectrum_is_integrated_whole():
     variance = noise.integrated_variance(SWEEP, peaked(SWEEP))
-    assert variance == pytest.approx(peaked_integral(), rel=0.01)
+    assert variance == pytest.approx(peaked_integral(), rel=0.01, abs=0)
     assert not 0.95 < single_pole_estimate(SWEEP, peaked(SWEEP)) / peaked_integral() < 1.05
     assert not 0.75 < noise.integrated_variance(SWEEP, 2 * peaked(SWEEP)) / peaked_integral() < 1.5
 
@@ -91,9 +91,9 @@ def shaped(gate, flicker):
 def test_flicker_and_gate_terms_are_taken_off():
     gate, flicker = 1e-7, 2e-11
     variance, removed = noise.wideband_variance(SWEEP, np.sqrt(shaped(gate, flicker)))
-    assert variance == pytest.approx(peaked_integral(), rel=0.01)
+    assert variance == pytest.approx(peaked_integral(), rel=0.01, abs=0)
     expected = noise.band_integral(SWEEP, (gate / SWEEP ** 2 + flicker / SWEEP) * peaked(SWEEP) / WHITE)
-    assert removed == pytest.approx(expected, rel=0.01)
+    assert removed == pytest.approx(expected, rel=0.01, abs=0)
 
 
 def test_flicker_far_above_the_loop_is_not_taken_off_twice():
@@ -103,18 +103,18 @@ def test_flicker_far_above_the_loop_is_not_taken_off_twice():
     assert np.any(5e-10 / SWEEP > power)
     wideband, removed = noise.wideband_power(SWEEP, np.sqrt(power))
     assert np.all(wideband > 0) and np.all(removed >= 0)
-    assert wideband + removed == pytest.approx(power, rel=1e-9)
+    assert wideband + removed == pytest.approx(power, rel=1e-9, abs=0)
 
 
 def test_part_is_checked_against_the_total():
     power = shaped(1e-7, 2e-11)
     total = math.sqrt(noise.band_integral(SWEEP, power))
     part = noise.spectrum_part(SWEEP, np.sqrt(power), total)
-    assert part["variance"] + part["flicker_removed"] + part["gate_removed"] == pytest.approx(total ** 2, rel=1e-6)
+    assert part["variance"] + part["flicker_removed"] + part["gate_removed"] == pytest.approx(total ** 2, rel=1e-6, abs=0)
     assert part["flicker_removed"] == pytest.approx(noise.band_integral(SWEEP, 2e-11 / SWEEP * peaked(SWEEP) / WHITE),
-                                                    rel=0.01)
-    assert part["flicker"] == pytest.approx(2e-11, rel=0.01)
-    assert part["density"] == pytest.approx(math.sqrt(peaked([2e6])[0]), rel=0.01)
+                                                    rel=0.01, abs=0)
+    assert part["flicker"] == pytest.approx(2e-11, rel=0.01, abs=0)
+    assert part["density"] == pytest.approx(math.sqrt(peaked([2e6])[0]), rel=0.01, abs=0)
     assert 60e6 < part["peak_frequency"] < 100e6
     assert part["peak_density"] > 1.3 * part["density"]
     with pytest.raises(SimulationError):
@@ -178,7 +178,7 @@ def test_garbled_spectrum_fails(tmp_path):
 def test_flicker_of_pure_one_over_f():
     coefficient = 4e-11
     variance = noise.flicker_variance(coefficient, np.ones_like, (10.0, 4e6))
-    assert variance == pytest.approx(coefficient * math.log(4e5), rel=1e-4)
+    assert variance == pytest.approx(coefficient * math.log(4e5), rel=1e-4, abs=0)
 
 
 def test_flicker_through_high_pass():
@@ -186,7 +186,7 @@ def test_flicker_through_high_pass():
     coefficient, corner = 4e-11, 200e3
     variance = noise.flicker_variance(coefficient, lambda f: f ** 2 / (f ** 2 + corner ** 2), (10.0, 4e6))
     expected = coefficient / 2 * math.log((4e6 ** 2 + corner ** 2) / (10.0 ** 2 + corner ** 2))
-    assert variance == pytest.approx(expected, rel=1e-3)
+    assert variance == pytest.approx(expected, rel=1e-3, abs=0)
     assert not 0.75 * expected < noise.flicker_variance(2 * coefficient, lambda f: f ** 2 / (f ** 2 + corner ** 2),
                                                           (10.0, 4e6)) < 1.5 * expected
 
@@ -194,20 +194,20 @@ def test_flicker_through_high_pass():
 def test_flicker_band_starts_at_10_hz():
     assert noise.BAND == (10.0, 4e6)
     full = noise.flicker_variance(1e-11, np.ones_like)
-    assert full / noise.flicker_variance(1e-11, np.ones_like, (1e3, 4e6)) == pytest.approx(math.log(4e5) / math.log(4e3))
+    assert full / noise.flicker_variance(1e-11, np.ones_like, (1e3, 4e6)) == pytest.approx(math.log(4e5) / math.log(4e3), rel=1e-6, abs=0)
 
 
 def test_flicker_coefficient_is_fitted():
     frequency = np.logspace(3, 11, 321)
     power = 5e-11 / frequency + (12e-9) ** 2 / (1 + (frequency / 100e6) ** 2)
-    assert noise.flicker_coefficient(frequency, np.sqrt(power)) == pytest.approx(5e-11, rel=0.01)
+    assert noise.flicker_coefficient(frequency, np.sqrt(power)) == pytest.approx(5e-11, rel=0.01, abs=0)
     assert not 0.75 < noise.flicker_coefficient(frequency, np.sqrt(2 * power)) / 5e-11 < 1.5
 
 
 def test_flicker_fit_leaves_out_integrated_gate_current():
     frequency = np.logspace(3, 11, 321)
     power = 1e-7 / frequency ** 2 + 3e-11 / frequency + (10e-9) ** 2 / (1 + (frequency / 100e6) ** 2)
-    assert noise.flicker_coefficient(frequency, np.sqrt(power)) == pytest.approx(3e-11, rel=0.01)
+    assert noise.flicker_coefficient(frequency, np.sqrt(power)) == pytest.approx(3e-11, rel=0.01, abs=0)
 
 
 def test_flicker_fit_without_flicker_fails():
@@ -251,7 +251,7 @@ def test_flicker_reaches_output_of_model():
     # and its output noise is that error over beta_transfer = C_A/(C_A + K1 + K4)
     scale = noise.source_scale(model)[("1", "2")]
     low = math.sqrt(scale) * abs(model.transfer(10.0, q1=1.0)[0])
-    assert low == pytest.approx(2.0 * 4.5 / 5.5, rel=0.01)
+    assert low == pytest.approx(2.0 * 4.5 / 5.5, rel=0.01, abs=0)
     with pytest.raises(SimulationError):
         noise.ota_flicker_variance(model, {**parts, ("2", "2"): dict(flicker=-1.0)})
     with pytest.raises(SimulationError):

@@ -35,13 +35,13 @@ def test_integrator_with_known_parasitics(tmp_path, header):
     parasitic, wiring, plate = parameters.summing_parasitics(summing, one_unit_capacitors(), 1)
 
     # 30 fF to ground and 5 fF to the other side, which the differential drive counts twice
-    assert parasitic == pytest.approx(40e-15, rel=0.01)
-    assert wiring == pytest.approx(7e-15, rel=0.01)
-    assert plate == pytest.approx(12e-15, rel=0.02)
+    assert parasitic == pytest.approx(40e-15, rel=0.01, abs=0)
+    assert wiring == pytest.approx(7e-15, rel=0.01, abs=0)
+    assert plate == pytest.approx(12e-15, rel=0.02, abs=0)
 
     # 1.5 kOhm (source, 300 Ohm, switch) charges K1, and the 200 Ohm summing switch
     # the whole bottom-plate node, K4 and its 12 fF included
-    assert summing.tau == pytest.approx(1500 * UNIT + 200 * (2 * UNIT + 12e-15), rel=0.01)
+    assert summing.tau == pytest.approx(1500 * UNIT + 200 * (2 * UNIT + 12e-15), rel=0.01, abs=0)
 
 
 def test_branch_time_constant_of_series_rc():
@@ -49,18 +49,18 @@ def test_branch_time_constant_of_series_rc():
     omega = 2 * math.pi * parameters.FREQUENCY
     current = 1 / (resistance + 1 / (1j * omega * capacitance))
     tau, fitted_r, fitted_c = parameters.branch_time_constant(current)
-    assert tau == pytest.approx(resistance * capacitance, rel=1e-9)
-    assert fitted_r == pytest.approx(resistance, rel=1e-9)
-    assert fitted_c == pytest.approx(capacitance, rel=1e-9)
+    assert tau == pytest.approx(resistance * capacitance, rel=1e-9, abs=0)
+    assert fitted_r == pytest.approx(resistance, rel=1e-9, abs=0)
+    assert fitted_c == pytest.approx(capacitance, rel=1e-9, abs=0)
 
 
 def test_summing_arithmetic_of_integrator_2():
     c = pm.Capacitors(cb=(3e-12, 3e-12), k2=(20e-15, 20e-15), k5=(0.75e-12, 0.75e-12), k6=(0.75e-12, 0.75e-12))
     summing = parameters.Summing(hold=3.045e-12, apart=45e-15, transfer=4.565e-12, tau=0.0)
     parasitic, wiring, plate = parameters.summing_parasitics(summing, c, 2)
-    assert parasitic == pytest.approx(25e-15)
+    assert parasitic == pytest.approx(25e-15, rel=1e-6, abs=0)
     assert wiring == pytest.approx(0.0, abs=1e-20)
-    assert plate == pytest.approx(20e-15)
+    assert plate == pytest.approx(20e-15, rel=1e-6, abs=0)
 
 
 def test_summing_node_with_wrong_sign_fails():
@@ -138,25 +138,25 @@ def test_configurations_of_each_phase():
     found = parameters.configurations(c, surroundings())
 
     # OTA1 holds in P1 and drives K5 of integrator 2, and transfers in P2
-    assert found[("1", "1")]["wire"] == pytest.approx(150e-15)
-    assert found[("1", "1")]["load"] == pytest.approx(150e-15 + 0.8e-12 + 76e-15)
+    assert found[("1", "1")]["wire"] == pytest.approx(150e-15, rel=1e-6, abs=0)
+    assert found[("1", "1")]["load"] == pytest.approx(150e-15 + 0.8e-12 + 76e-15, rel=1e-6, abs=0)
     assert found[("1", "1")]["input"] == 0
-    assert found[("1", "2")]["input"] == pytest.approx(1e-12 + 13e-15)
-    assert found[("1", "2")]["load"] == pytest.approx(150e-15 + 12e-15 + 154e-15)
-    assert found[("1", "2")]["summing"] == pytest.approx(100e-15)
+    assert found[("1", "2")]["input"] == pytest.approx(1e-12 + 13e-15, rel=1e-6, abs=0)
+    assert found[("1", "2")]["load"] == pytest.approx(150e-15 + 12e-15 + 154e-15, rel=1e-6, abs=0)
+    assert found[("1", "2")]["summing"] == pytest.approx(100e-15, rel=1e-6, abs=0)
 
     # OTA2 transfers in P1 with K6 as feedback, and holds in P2 with K4 on its output
-    assert found[("2", "1")]["feedback"] == pytest.approx(3.752e-12)
-    assert found[("2", "1")]["wire"] == pytest.approx(70e-15)
-    assert found[("2", "1")]["input"] == pytest.approx(0.75e-12 + 20.8e-15 + 21e-15)
-    assert found[("2", "1")]["load"] == pytest.approx(1e-12 + 70e-15 + 20e-15 + 154e-15)
-    assert found[("2", "2")]["wire"] == pytest.approx(40e-15)
-    assert found[("2", "2")]["load"] == pytest.approx(1e-12 + 40e-15 + 0.6e-12 + 76e-15)
-    assert found[("2", "2")]["input"] == pytest.approx(20.8e-15)
+    assert found[("2", "1")]["feedback"] == pytest.approx(3.752e-12, rel=1e-6, abs=0)
+    assert found[("2", "1")]["wire"] == pytest.approx(70e-15, rel=1e-6, abs=0)
+    assert found[("2", "1")]["input"] == pytest.approx(0.75e-12 + 20.8e-15 + 21e-15, rel=1e-6, abs=0)
+    assert found[("2", "1")]["load"] == pytest.approx(1e-12 + 70e-15 + 20e-15 + 154e-15, rel=1e-6, abs=0)
+    assert found[("2", "2")]["wire"] == pytest.approx(40e-15, rel=1e-6, abs=0)
+    assert found[("2", "2")]["load"] == pytest.approx(1e-12 + 40e-15 + 0.6e-12 + 76e-15, rel=1e-6, abs=0)
+    assert found[("2", "2")]["input"] == pytest.approx(20.8e-15, rel=1e-6, abs=0)
 
     loads = parameters.transfer_loads(found)
-    assert loads[1] == pytest.approx(4.51e-12 + 150e-15 + 12e-15 + 154e-15)
-    assert loads[2] == pytest.approx(3.752e-12 + 1e-12 + 70e-15 + 20e-15 + 154e-15)
+    assert loads[1] == pytest.approx(4.51e-12 + 150e-15 + 12e-15 + 154e-15, rel=1e-6, abs=0)
+    assert loads[2] == pytest.approx(3.752e-12 + 1e-12 + 70e-15 + 20e-15 + 154e-15, rel=1e-6, abs=0)
 
 
 def test_output_below_its_feedback_fails():
@@ -227,9 +227,9 @@ def test_phase_record_without_a_column_or_too_short_fails():
 def test_ota_with_known_input(tmp_path, header):
     values = parameters.ota_parameters(header, CASES / "ota_known.sp", {1: 5e-12, 2: 4e-12}, tmp_path)
     assert values["ota1_dc_db"] == pytest.approx(20 * math.log10(2000), abs=0.05)
-    assert values["ota1_ugbw"] == pytest.approx(2e-3 / (2 * math.pi * 10e-12), rel=0.02)
+    assert values["ota1_ugbw"] == pytest.approx(2e-3 / (2 * math.pi * 10e-12), rel=0.02, abs=0)
     for name in ("ota1_input", "ota1_input_fast", "ota2_input", "ota2_input_fast"):
-        assert values[name] == pytest.approx(400e-15, rel=0.01)
+        assert values[name] == pytest.approx(400e-15, rel=0.01, abs=0)
 
 
 #------------------------------------------------------------------------------
@@ -271,7 +271,7 @@ def coupling_of(levels, change=None):
 def test_integrating_capacitor_changes_over_a_period():
     coupling = coupling_of({"i1_sum": lambda supply: 0.25 * supply})
     expected = 0.25 * (1 - cmath.exp(-2j * math.pi * TONE / CLOCK))
-    assert coupling.plates[(1, "ca")] == pytest.approx(expected, rel=0.02)
+    assert coupling.plates[(1, "ca")] == pytest.approx(expected, rel=0.02, abs=0)
     assert abs(coupling.plates[(1, "k1")]) < 1e-6
 
 
@@ -279,8 +279,8 @@ def test_switched_plate_changes_over_half_a_period():
     # The bottom plate follows the supply; K1 sees it at the end of P1 and of P2.
     coupling = coupling_of({"i1_bottom": lambda supply: 0.25 * supply})
     expected = 0.25 * (1 - cmath.exp(-1j * math.pi * TONE / CLOCK))
-    assert coupling.plates[(1, "k1")] == pytest.approx(expected, rel=0.02)
-    assert coupling.plates[(1, "k4")] == pytest.approx(expected, rel=0.02)
+    assert coupling.plates[(1, "k1")] == pytest.approx(expected, rel=0.02, abs=0)
+    assert coupling.plates[(1, "k4")] == pytest.approx(expected, rel=0.02, abs=0)
     assert abs(coupling.plates[(1, "ca")]) < 1e-6
 
 
@@ -290,12 +290,12 @@ def test_reset_sample_is_the_p1_before_the_transfer():
     def follow_in_p1(wave):
         wave["i1_k4"] = 0.3 + 0.25 * (wave["vdd"] - 1.2) * (wave["p1"] > 0.6)
     coupling = coupling_of({}, follow_in_p1)
-    assert coupling.plates[(1, "k4")] == pytest.approx(0.25 * cmath.exp(-1j * math.pi * TONE / CLOCK), rel=0.02)
+    assert coupling.plates[(1, "k4")] == pytest.approx(0.25 * cmath.exp(-1j * math.pi * TONE / CLOCK), rel=0.02, abs=0)
 
 
 def test_held_output_gain():
     coupling = coupling_of({"i2_out": lambda supply: 0.5 * supply})
-    assert abs(coupling.held[2]) == pytest.approx(0.5, rel=0.01)
+    assert abs(coupling.held[2]) == pytest.approx(0.5, rel=0.01, abs=0)
     assert abs(coupling.held[1]) < 1e-6
 
 
@@ -303,8 +303,8 @@ def test_supply_charge_follows_the_imbalance():
     coupling = parameters.Coupling(plates={(1, "ca"): 0.01 + 0.02j, (2, "cb"): 0.03j}, held={})
     larger_p = pm.Capacitors(ca=(4.501e-12, 4.5e-12))
     larger_n = pm.Capacitors(ca=(4.5e-12, 4.502e-12))
-    assert parameters.supply_charge(coupling, larger_p, 1) == pytest.approx(1e-15 * (0.01 + 0.02j))
-    assert parameters.supply_charge(coupling, larger_n, 1) == pytest.approx(-2e-15 * (0.01 + 0.02j))
+    assert parameters.supply_charge(coupling, larger_p, 1) == pytest.approx(1e-15 * (0.01 + 0.02j), rel=1e-6, abs=0)
+    assert parameters.supply_charge(coupling, larger_n, 1) == pytest.approx(-2e-15 * (0.01 + 0.02j), rel=1e-6, abs=0)
     assert parameters.supply_charge(coupling, larger_p, 2) == 0
 
 
@@ -350,7 +350,7 @@ def test_twice_the_mismatch_gives_twice_the_spread():
     coupling = parameters.Coupling(plates={(1, "ca"): 0.02, (1, "k4"): 0.05j, (2, "cb"): 0.03}, held={})
     once = model_bench.mismatch_figures(model, units, 0.01, coupling, draws=800, seed=5)
     twice = model_bench.mismatch_figures(model, units, 0.02, coupling, draws=800, seed=5)
-    assert twice["gain_200k_sigma_db"] == pytest.approx(2 * once["gain_200k_sigma_db"], rel=0.02)
+    assert twice["gain_200k_sigma_db"] == pytest.approx(2 * once["gain_200k_sigma_db"], rel=0.02, abs=0)
     assert twice["psrr_median_db"] == pytest.approx(once["psrr_median_db"] - 20 * math.log10(2), abs=0.05)
     assert once["psrr_worst_db"] < once["psrr_worst_of_16_db"] < once["psrr_median_db"]
 
@@ -391,7 +391,10 @@ def test_one_unit_is_widened_by_its_nets():
     changed = supply_check.widened(text, "phalf_integrator1", ("BP", "A4P"))
     before = pm.read_capacitors([text], pm.cmim_model())
     after = pm.read_capacitors([changed], pm.cmim_model())
-    assert after.imbalance("k4") == pytest.approx(pm.cmim_model().value(19.26, 19.26) - UNIT)
+    # a 10.49 um third of K4 grown by 40 um2 to 12.249 um
+    grown = pm.cmim_model().value(12.2491, 12.2491) - pm.cmim_model().value(10.49, 10.49)
+    assert after.imbalance("k4") == pytest.approx(grown, rel=1e-4, abs=0)
+    assert 59e-15 < after.imbalance("k4") < 61e-15
     assert after.imbalance("ca") == before.imbalance("ca") == 0
     assert after.k4[1] == before.k4[1]
 
@@ -401,7 +404,8 @@ def test_integrator_2_comes_from_its_schematic():
     text = (ROOT / "spice" / "phalf_integrator1.sp").read_text()
     changed = supply_check.widened(text, "phalf_integrator2", ("SP", "OUTP"))
     after = pm.read_capacitors([changed], pm.cmim_model())
-    assert after.imbalance("cb") == pytest.approx(pm.cmim_model().value(19.26, 19.26) - UNIT)
+    grown = pm.cmim_model().value(19.2676, 19.2676) - UNIT
+    assert after.imbalance("cb") == pytest.approx(grown, rel=1e-4, abs=0)
     assert after.imbalance("k4") == 0
 
 

@@ -121,7 +121,7 @@ def test_two_tone_spectrum():
     frequencies, levels = plots.spectrum(INSTANTS, values, 100e3, RATE, START, STOP)
 
     assert len(frequencies) == 80
-    assert frequencies[0] == pytest.approx(50e3) and frequencies[-1] == pytest.approx(4e6)
+    assert frequencies[0] == pytest.approx(50e3, rel=1e-6, abs=0) and frequencies[-1] == pytest.approx(4e6, rel=1e-6, abs=0)
     assert levels[1] == pytest.approx(0.0, abs=1e-9)
     assert levels[5] == pytest.approx(-40.0, abs=1e-6)
     assert np.all(np.delete(levels, [1, 5]) < -200)
@@ -130,5 +130,5 @@ def test_two_tone_spectrum():
 def test_half_rate_bin_is_not_doubled():
     values = 0.25 * np.sin(2 * np.pi * 100e3 * INSTANTS) + 0.0025 * (-1.0) ** np.arange(160)
     frequencies, levels = plots.spectrum(INSTANTS, values, 100e3, RATE, START, STOP)
-    assert frequencies[-1] == pytest.approx(4e6)
+    assert frequencies[-1] == pytest.approx(4e6, rel=1e-6, abs=0)
     assert levels[-1] == pytest.approx(-40.0, abs=1e-6)
