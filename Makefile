@@ -83,8 +83,12 @@ EXTRACTED      := $(patsubst layout/%.py,build/extracted/%.merged.spice,$(LAYOUT
 
 gds: $(LAYOUT_GDS)
 
+# The kit's PCell library writes its preprocessed modules under one fixed name
+# in the temporary folder and deletes them after loading, so KLayout runs that
+# start together (the fault copies) each get a temporary folder of their own
 build/gds/%.gds: layout/%.py spice/%.sp $(LAYOUT_SHARED)
-	KLAYOUT_PATH=$(KIT_KLAYOUT) $(KLAYOUT) -zz -r $<
+	mkdir -p build/tmp/$*
+	TMPDIR=$(CURDIR)/build/tmp/$* KLAYOUT_PATH=$(KIT_KLAYOUT) $(KLAYOUT) -zz -r $<
 
 # Each drawn block's extraction as Magic gives it (its configuration's
 # extracted entry set empty), then with its parallel MOS fingers merged
