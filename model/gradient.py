@@ -11,10 +11,11 @@ from layout import capacitor_array
 from model import model_bench
 from model import parameters
 from model import phalf_model as pm
-from model.runner import SimulationError, corner_model
+from model.runner import SimulationError, corner_units
 
 GRADIENT = 0.001 / 100.0    # relative capacitance change per um, 0.1 % per 100 um
 ARRAYS   = {"phalf_integrator1": ("ca", "k1", "k4"), "phalf_integrator2": ("cb", "k5", "k6", "k2")}
+GROUPS   = ARRAYS["phalf_integrator1"] + ARRAYS["phalf_integrator2"]
 
 
 def graded(capacitors, direction, gradient=GRADIENT):
@@ -45,16 +46,26 @@ def main(arguments=None):
     run = Path(options.run).resolve()
     header, netlist = run / "header.spice", run / "cells.spice"
     try:
-        capacitors, _ = corner_model(header, netlist)
+        units, _ = corner_units(header, netlist)
+        capacitors = pm.summed(units)
         model, _, coupling = model_bench.block_model(header, netlist, capacitors,
                                                      Path(options.out).resolve() / "model")
-        lines = []
+        sigma = pm.mismatch_sigma()
+        lines = [(f"none_{name}", value)
+                 for name, value in model_bench.mismatch_figures(model, units, sigma, coupling).items()
+                 if name.startswith("psrr")]
         for direction in ("x", "y"):
-            sample = model_bench.drawn(model, graded(capacitors, direction), coupling)
-            for group in ("ca", "k1", "k4", "cb", "k5", "k6", "k2"):
-                lines.append((f"{direction}_{group}_imbalance_af", sample.capacitors.imbalance(group) * 1e18))
-            lines.append((f"{direction}_gain_200k_db", sample.gain_db(200e3)))
-            lines.append((f"{direction}_psrr_db", sample.supply_rejection_db(parameters.SUPPLY_TONE)))
+            nominal = model_bench.drawn(model, graded(capacitors, direction), coupling)
+            imbalances = [nominal.capacitors.imbalance(group) for group in GROUPS]
+            lines += [(f"{direction}_{group}_imbalance_af", value * 1e18) for group, value in zip(GROUPS, imbalances)]
+            lines.append((f"{direction}_gain_200k_db", nominal.gain_db(200e3)))
+
+            # A gradient that leaves no imbalance opens no supply path of its own
+            if any(imbalances):
+                lines.append((f"{direction}_alone_psrr_db", nominal.supply_rejection_db(parameters.SUPPLY_TONE)))
+            spread = model_bench.mismatch_figures(model, units, sigma, coupling,
+                                                  shaped=lambda drawn, direction=direction: graded(drawn, direction))
+            lines += [(f"{direction}_{name}", value) for name, value in spread.items() if name.startswith("psrr")]
     except (pm.ModelError, SimulationError, ValueError, OSError) as error:
         print(f"gradient: error: {error}", file=sys.stderr)
         return 1

@@ -110,12 +110,17 @@ def drawn(model, capacitors, coupling):
                                supply2=parameters.supply_charge(coupling, capacitors, 2))
 
 
-def mismatch_figures(model, units, sigma, coupling, draws=DRAWS, seed=SEED):
-    """Gain at 50 and 200 kHz over capacitor draws, and supply rejection at 300 kHz with a COUPLING."""
+def mismatch_figures(model, units, sigma, coupling, draws=DRAWS, seed=SEED, shaped=None):
+    """Gain at 50 and 200 kHz over capacitor draws, and supply rejection at 300 kHz with a COUPLING.
+
+    SHAPED, if given, takes each draw's capacitors and returns them changed
+    alike (a gradient across the arrays).
+    """
     generator = np.random.default_rng(seed)
     gains, rejections = [], []
     for _ in range(draws):
-        sample = drawn(model, pm.with_mismatch(units, sigma, generator), coupling)
+        capacitors = pm.with_mismatch(units, sigma, generator)
+        sample = drawn(model, shaped(capacitors) if shaped else capacitors, coupling)
         gains.append(20 * np.log10(np.abs(sample.response([50e3, TONE]))))
         if coupling is not None:
             rejections.append(sample.supply_rejection_db(parameters.SUPPLY_TONE))

@@ -64,3 +64,33 @@ def test_missing_side_fails(monkeypatch):
 def test_unknown_direction_fails():
     with pytest.raises(KeyError):
         gradient.graded(pm.Capacitors(), "z")
+
+
+#------------------------------------------------------------------------------
+# Gradient on top of the mismatch draws
+#------------------------------------------------------------------------------
+def draws_setup():
+    from model import model_bench, parameters
+    text = (ROOT / "spice" / "phalf_integrator1.sp").read_text() + (ROOT / "spice" / "phalf_integrator2.sp").read_text()
+    units = pm.read_units([text], pm.cmim_model())
+    model = pm.Model(capacitors=pm.read_capacitors([text], pm.cmim_model()))
+    coupling = parameters.Coupling(plates={(1, "ca"): 0.02, (1, "k4"): 0.05, (2, "cb"): 0.03}, held={})
+    return model_bench, model, units, coupling
+
+
+def test_common_centroid_gradient_leaves_the_draws_alone():
+    model_bench, model, units, coupling = draws_setup()
+    plain = model_bench.mismatch_figures(model, units, 0.01, coupling, draws=64, seed=5)
+    shaped = model_bench.mismatch_figures(model, units, 0.01, coupling, draws=64, seed=5,
+                                          shaped=lambda drawn: gradient.graded(drawn, "y"))
+    for name in ("psrr_worst_db", "psrr_worst_of_16_db", "psrr_median_db"):
+        assert shaped[name] == pytest.approx(plain[name], rel=1e-6, abs=0)
+
+
+def test_first_drawing_gradient_lowers_the_rejection(monkeypatch):
+    monkeypatch.setitem(capacitor_array.MAPS, "phalf_integrator1", FIRST_DRAWING)
+    model_bench, model, units, coupling = draws_setup()
+    plain = model_bench.mismatch_figures(model, units, 0.01, coupling, draws=64, seed=5)
+    shaped = model_bench.mismatch_figures(model, units, 0.01, coupling, draws=64, seed=5,
+                                          shaped=lambda drawn: gradient.graded(drawn, "y"))
+    assert shaped["psrr_median_db"] < plain["psrr_median_db"] - 3
