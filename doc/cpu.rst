@@ -6,15 +6,27 @@ PHALF simulation cost
 ============================
 
 The transistor transients of the whole circuit set the cost of the sign-off run. They are counted in
-simulated microseconds. With ``method=gear reltol=1e-3``, which every bench now uses, a whole-circuit
-transient at tt with the extracted integrator 1 takes about 10 CPU seconds per simulated microsecond
-(response bench, 25 us in 241 s, and psrr bench, 14 us in at most 148 s a sample), with the runs sharing
-the eight cores. At ``reltol=1e-4`` the same runs took about twice as long. Most time points fall on the
-clock edges, about 300 a clock period (60099 points in the 25 us response run at tt), so the cost scales
-with the simulated time and hardly with the signal.
+simulated microseconds. Every bench runs with ``method=gear reltol=1e-3 trtol=14``, and the OTA and both
+integrators are simulated from their extractions, each group of parallel MOS fingers merged into one
+device. A whole-circuit transient at tt then takes about 9.4 CPU seconds per simulated microsecond
+(response bench, 25 us in 235 s), with the runs sharing the eight cores. Most time points fall on the
+clock edges, so the cost scales with the simulated time and hardly with the signal. Letting the step grow
+from 4 ns up to 50 ns between the edges changed the time points of a 6 us run by less than 8 %, because
+the truncation error sets the step there.
+
+The whole circuit holds about 210 MOS devices after the merge, of which the phase generator has 98. The
+evaluation of their models sets the cost of each time point. ngspice's KLU solver was 5 % faster than
+its default sparse solver on a 6 us run of the response deck, which was not worth leaving the noise
+bench, which KLU breaks, on a setting of its own.
 
 2. Tolerance of each bench
 ==========================
+
+The tolerance was chosen in two steps, each by running every bench at both settings and comparing its
+own figures.
+
+2.1 reltol
+----------
 
 Each transient bench was run at ``reltol=1e-4`` and at ``reltol=1e-3`` (both with ``method=gear``) at
 tt, on the circuit with the second OTA of the noise rework (before the third attempt) and the extracted
@@ -59,36 +71,58 @@ at each setting.
      - 1.911 ns, 0.734 ns
      - 1.912 ns, 0.733 ns
      - short
-   * - psrr
-     - two mismatch samples
-     - 69.87 dB, 74.04 dB
-     - 70.71 dB, 71.41 dB
-     - about half
 
 The end-of-P2 output samples of the response bench moved by at most 39.9 uV between the two settings from
-2 to 28 us, and by at most 3.2 uV after 8 us. Every figure moves by far less than its margin to the limit,
-except supply rejection. The bench keeps ``1e-3``. Of the three psrr samples compared, two read lower there
-(by 2.6 dB, and by 11 dB for the worst sample of the mirrored drawing, section 5) and one 0.8 dB higher,
-and the worst sample keeps 22 dB above the 45 dB row and 7 dB above the 60 dB stretch goal. The THD window
-stays 8 to 28 us, the two periods after settling that the row reads.
+2 to 28 us, and by at most 3.2 uV after 8 us. The settle bench gave 0.011593 % at ``reltol=1e-5``,
+0.011579 % at ``1e-4`` and 0.011594 % at ``1e-3``. The clock bench was run at ff_hot and 85 C with a time
+step of 50 ps and of 0.2 ns, and the gap and advance moved by less than 0.02 ns, so the bench uses 0.2 ns.
 
-The settle bench reads an error of a few hundredths of a percent, so it was run at three settings, with its
-step at 2.1 us. It gave 0.011593 % at ``reltol=1e-5``, 0.011579 % at ``1e-4`` and 0.011594 % at ``1e-3``.
+2.2 trtol
+---------
 
-The clock bench was run at ff_hot and 85 C with a time step of 50 ps and of 0.2 ns. The gap read 2.357 to
-2.368 ns against 2.346 to 2.347 ns, and the advance 0.863 to 0.866 ns against 0.869 to 0.874 ns, within
-0.02 ns of each other and far from the 1 ns and 0.5 ns rows. The run took 42 s with 50 ps and 17 s with
-0.2 ns, so the bench uses 0.2 ns.
+trtol scales the estimate of the truncation error that sets each time step, and ngspice's default is 7.
+With the OTA and both integrators extracted, every bench of ``signoff/phalf.toml`` was run whole at the
+default and at ``trtol=14``, and the settle bench of ``signoff/phalf_integrator2.toml`` at both too. The
+figures are compared in the table below, each the worst of its runs where a row reads several. The runs
+at trtol 7 come from ``signoff run signoff/phalf.toml`` in a clean clone of commit d5a519e (2026-12-25,
+01:28 UTC), whose rows all ran and whose faults check stopped on a build error that is mended since (the
+kit's PCell library shared one temporary file between concurrent KLayout runs). The runs at trtol 14 are
+the datasheet run of section 4.
+
+========================= ================= ============ ============ ============ ==================
+Figure                    Where             trtol 7      trtol 14     Limit        CPU s, 7 and 14
+========================= ================= ============ ============ ============ ==================
+gain_50k (dB)             ff_hot            -0.0457      -0.0455      -0.3 to 0.3  844, 661 (3 runs)
+gain_200k (dB)            ss_cold           -3.0437      -3.0436      -3.5 to -2.5
+thd_100k (dBc)            ss_cold           -68.96       -68.83       -60          951, 744 (3 runs)
+thd_100k (dBc)            ff_hot            -86.43       -88.56       -60
+psrr, worst of 16 (dB)    tt                69.77        69.57        45           2493, 1825 (16 runs)
+startup (mV)              ff_hot            12.57        12.38        30           968, 590 (3 runs)
+startup_summing_cm (V)    ss_cold           0.2888       0.2888       0.25 to 0.45
+power (mW)                tt                1.3613       1.3610       1.5          81, 57
+model_gain_200k (dB)      ff_hot            0.0551       0.0551       0.3          784, 523 (3 runs)
+clock_gap (ns)            ff_hot, -40 C     1.617        1.596        1            112, 78 (6 runs)
+clock_advance (ns)        ff_hot, -40 C     0.638        0.631        0.5
+switch_settle (%)         ss_cold, 85 C     0.0073       0.0073       0.05         567, 467 (6 runs)
+settle_hold_cm (mV)       ss_cold, -40 C    15.68        15.67        30
+switch_settle (%), int. 2 ff_hot, 85 C      0.0080       0.0078       0.05         703, 611 (6 runs)
+========================= ================= ============ ============ ============ ==================
+
+Every figure but supply rejection moved by far less than its margin, and every gain by 0.0002 dB or
+less. THD at ff_hot lies 28 dB under the row, where a distortion of -87 dBc is near the run's numerical
+floor. The loop, ota_start and noise benches are AC, DC and .noise runs, which trtol does not touch, and
+gave the same figures. Single psrr samples moved by up to 9 dB between the two settings, while the worst
+of 16 moved by 0.2 dB. Section 5 compares every sample with a run at ``reltol=1e-4``. The transients
+take 18 to 39 % less CPU time at trtol 14, and the rows of ``signoff/phalf.toml`` 31 CPU minutes less
+(4991 against 6849 CPU s, summed over their runs).
 
 3. Bench times
 ==============
 
-The table gives each bench's runs in the whole run of ``signoff run signoff/phalf.toml`` that the
-datasheet quotes (2026-12-24 from 08:37 UTC, eight cores, one ngspice thread a run), with the model
-bench's block parameter runs, the wall time of its longest run and of all its runs, read from the times
-of each run's deck and log, and the time limit set in ``signoff/phalf.toml`` with a margin for a slower
-machine. The model bench grew from 430 to 1055 s, most of it the two 10.2 us supply-coupling runs at
-each corner.
+The table gives each bench's runs in the datasheet run (section 4), with the model bench's block
+parameter runs, the wall time of its longest run and of all its runs, read from the times of each run's
+deck and log, and the time limit set in its configuration with a margin for a slower machine. Each run
+is one ngspice thread, so its wall time is close to its CPU time.
 
 .. list-table::
    :header-rows: 1
@@ -102,56 +136,62 @@ each corner.
    * - psrr
      - 14 us
      - 16 mismatch samples at tt
-     - 150 s
-     - 2206 s
+     - 127 s
+     - 1825 s
      - 30 min
-   * - model
-     - 15 us, twice 10.2 us (supply coupling with and without the tone), AC runs
-     - 3 corners
-     - 358 s
-     - 1055 s
-     - 30 min
-   * - startup
-     - 2 copies of 12 us
-     - 3 corners
-     - 296 s
-     - 870 s
-     - 45 min
    * - thd
      - 28 us
      - 3 corners
-     - 281 s
-     - 816 s
+     - 262 s
+     - 744 s
      - 35 min
    * - response
      - 25 us
      - 3 corners
-     - 245 s
-     - 715 s
+     - 235 s
+     - 661 s
      - 35 min
+   * - startup
+     - 2 copies of 12 us
+     - 3 corners
+     - 202 s
+     - 590 s
+     - 45 min
+   * - model
+     - 15 us, AC runs, and at tt twice 10.2 us (supply coupling with and without the tone)
+     - 3 corners
+     - 286 s
+     - 523 s
+     - 30 min
    * - settle
-     - 4.7 us of integrator 1 alone
+     - 4.7 us of two copies of integrator 1
      - 3 corners, 2 temperatures
-     - 90 s
-     - 517 s
+     - 88 s
+     - 467 s
+     - 20 min
+   * - settle, integrator 2
+     - 4.7 us of two copies of integrator 2
+     - 3 corners, 2 temperatures
+     - 107 s
+     - 611 s
      - 20 min
    * - clock
      - 0.48 us
      - 3 corners, 2 temperatures
-     - 16 s
-     - 87 s
+     - 14 s
+     - 78 s
      - 10 min
    * - power
      - 7 us
      - tt
-     - 71 s
-     - 71 s
+     - 57 s
+     - 57 s
      - 10 min
    * - loop
      - AC only
      - 3 corners at 3 temperatures
-     - 4 s
-     - 30 s
+     - 10 s
+     - 39 s in the filter, 62 s for the OTA alone
      - 5 min
    * - ota_start
      - DC only
@@ -162,57 +202,91 @@ each corner.
    * - noise
      - AC and .noise only
      - tt
-     - 1 s
-     - 1 s
+     - 6 s
+     - 6 s
      - 5 min
+
+The settle bench of integrator 1 runs in ``signoff/phalf.toml`` and again in
+``signoff/phalf_integrator1.toml``, where integrator 2 is its schematic (449 s). The planted faults of
+``signoff/phalf.toml`` rerun their rows: the response bench at tt for the damping fault (239 s), the model
+bench at tt for its second entry (350 s with its build), the clock bench at six points for the missing
+non-overlap (198 s), and the short loop and ota_start benches.
 
 4. The whole run
 ================
 
-The rows took 872 s of wall time and the five planted faults 332 s in the datasheet run, with the
-model bench's block parameter runs. The whole run of ``signoff/phalf.toml``, with the lock check and the
-extraction of integrator 1, took 20.1 minutes of wall time and 117.1 CPU minutes (7000 s user and 25 s
-system, read with ``/usr/bin/time``). The run of ``signoff/phalf_integrator1.toml`` (DRC, LVS, extraction,
-rule check, settle bench and layout fault) took 1.5 minutes and 8.4 CPU minutes. Together they cost 125.5
-CPU minutes. Before the model's block parameter runs the same two runs took 16.1 and 1.4 minutes, and
-100.3 and 8.0 CPU minutes. The CPU time bounds the wall time on a machine with fewer cores: on 2 cores
-``make test`` would take about 65 minutes, within the 120 minutes of CI.
+The datasheet run is every step of ``.ci/run``, each timed with ``/usr/bin/time``, in a clean clone of
+commit 7cff7c9 with an empty HOME, started at 02:20 UTC on 2026-12-25 on eight cores. Its steps are
+given in the table below.
 
-``.ci/run`` on a clean clone of commit 49f3318, which adds the model's block parameter runs, with an
-empty HOME (2026-12-24, eight cores) installed its packages, drew integrator 1, passed the 171 unit tests
-and ran both configurations: ``signoff/phalf.toml`` ended SIGNOFF OPEN with the noise row as its only
-open item, and ``signoff/phalf_integrator1.toml`` ended SIGNOFF PASS, with all six planted faults caught.
-Every figure of its values.csv equals that of the datasheet run. The whole of ``.ci/run`` took 21.4
-minutes of wall time and 123.6 CPU minutes (7386 s user and 30 s system), under the 150 CPU minutes that
-CI allows for.
-The same job on a clean clone of commit 59a3433, which only reorganises the model code, ended the same
-way and took 21.8 minutes and 127.3 CPU minutes (7608 s user and 32 s system).
+==================================== ========= ============ =============================================
+Step                                 Wall      CPU          Verdict
+==================================== ========= ============ =============================================
+make setup                           2 s       1.7 s
+make layout (three GDS, extractions) 14 s      15.9 s
+make pytest                          11 s      22.2 s       230 passed
+signoff run signoff/phalf.toml       17.9 min  95.7 min     SIGNOFF OPEN, the noise row alone open
+signoff run phalf_integrator1.toml   1.5 min   7.8 min      SIGNOFF PASS
+signoff run phalf_integrator2.toml   1.8 min   10.4 min     SIGNOFF PASS
+signoff run phalf_ota.toml           0.3 min   1.3 min      SIGNOFF PASS
+Together                             21.9 min  116.0 min
+==================================== ========= ============ =============================================
 
-Before the model's block parameter runs, ``.ci/run`` on a clean clone of commit e7bbfdc with an empty HOME (2026-12-24, eight cores) installed its
-packages, drew integrator 1, passed the 140 unit tests and ran both configurations: ``signoff/phalf.toml``
-ended SIGNOFF OPEN with the noise row as its only open item, and ``signoff/phalf_integrator1.toml`` ended
-SIGNOFF PASS. The lock check is not applicable there, because the clone has no ../shared beside it. The
-whole of ``.ci/run`` took 17.9 minutes of wall time and 108.5 CPU minutes (6487 s user and 25 s system).
+In ``signoff/phalf.toml`` the rows took 720 s of wall time and the five planted faults 350 s. The CPU
+time bounds the wall time on a machine with fewer cores: on 2 cores ``make test`` would take about
+60 minutes, within the 120 minutes of CI.
 
-The levers taken were these: ``reltol=1e-3`` on every bench after the comparison above, one settle deck on
-integrator 1 alone for both configurations, the startup copy that started with the outputs high replaced
-by the ``ota_start`` DC bench, a psrr window from 4 to 14 us with the offset settling fitted out (see the
-design-failure note on the supply rejection window), a response window from 5 to 25 us, a model window from
-5 to 15 us, and a 0.2 ns step in the clock bench. The mismatch sample count stays 16. The settle bench
-grew from 2.7 to 4.7 us after the crossings (see the design-failure note Settle bench reference lost at ss
-with fast passives), which costs about 2.5 CPU minutes in each configuration.
+At trtol 7 the rows of ``signoff/phalf.toml`` alone took 114.2 CPU minutes, summed over their runs in the
+run of section 2.2, against 83.2 in the datasheet run. The whole ``.ci/run`` had taken 127 CPU minutes
+while integrator 1 alone was drawn. The cost grew with the OTA and integrator 2 drawn, because the
+extracted OTA first came finger by finger (design-failure note Whole-circuit transients five times
+slower with the OTA extracted) and because the three extractions add wiring nodes to every transient.
 
 5. Supply-rejection floor
 =========================
 
-The worst mismatch sample of the whole run (sample 4, seed 4, tt, 67.6 dB) was run once more outside CI
-with the supply tone off, with the same deck at ``reltol=1e-3``, the same 14 us run and the same fit over
-4 to 14 us. The fitted differential output at 300 kHz was then 0.36 uV, against 8.30 uV with the tone,
-so the floor is 27.3 dB under the figure, more than the 20 dB required. The same sample was also run at
-``reltol=1e-4``, with and without the tone. It then read 2.29 uV with the tone (78.8 dB) and 0.21 uV
-without it. So at ``1e-3`` an error of about 6 uV that follows the supply tone adds to the output tone,
-and the floor run without the tone cannot show it. For this sample it lowers the figure by 11 dB, on the
-safe side of the rows. Among the two samples of section 2 it moved the figure by 0.8 dB up and 2.6 dB
-down. The figures come from the whole circuit with the mirrored integrator 1 extracted. The first
-drawing's worst sample (sample 14, 55.4 dB) had read 34.0 uV with the tone and 2.0 uV without it, 24.6
-dB apart.
+The supply-rejection figure is a tone of a few microvolts at the output, near the simulator's floor, so
+the two worst samples of the datasheet run were run once more outside CI with the supply tone off, with
+the same deck, tolerance, 14 us run and fit over 4 to 14 us. The fitted differential output at 300 kHz
+is given in the table below, with the tone and without it.
+
+====== ========= ============== ================= ===========
+Sample Rejection With the tone  Without the tone  Floor under
+====== ========= ============== ================= ===========
+1      69.57 dB  6.64 uV        0.056 uV          41.5 dB
+4      69.62 dB  6.60 uV        0.168 uV          31.9 dB
+====== ========= ============== ================= ===========
+
+Both floors lie more than 20 dB under the figure. A floor run without the tone cannot show an error that
+follows the supply tone itself, so all 16 samples were also run at ``reltol=1e-4`` and the default trtol
+(about 327 CPU s a sample). The table below compares each sample at the two sign-off settings with that
+run.
+
+====== =============== =============== ===============
+Sample reltol 1e-4     trtol 7         trtol 14
+====== =============== =============== ===============
+1      71.59 dB        72.31 dB        69.57 dB
+2      73.77 dB        74.43 dB        74.03 dB
+3      92.83 dB        82.06 dB        82.24 dB
+4      69.90 dB        69.77 dB        69.62 dB
+5      88.96 dB        82.39 dB        79.31 dB
+6      77.50 dB        78.36 dB        76.78 dB
+7      89.70 dB        88.90 dB        83.66 dB
+8      76.40 dB        76.42 dB        75.46 dB
+9      72.48 dB        72.53 dB        71.23 dB
+10     93.98 dB        80.85 dB        71.88 dB
+11     77.08 dB        80.17 dB        76.44 dB
+12     83.76 dB        85.41 dB        82.54 dB
+13     82.92 dB        83.65 dB        81.80 dB
+14     76.57 dB        74.20 dB        81.66 dB
+15     75.35 dB        75.99 dB        71.41 dB
+16     70.03 dB        70.03 dB        74.83 dB
+Worst  69.90 dB (4)    69.77 dB (4)    69.57 dB (1)
+====== =============== =============== ===============
+
+Samples whose rejection is high read far lower at the sign-off tolerance (sample 10 by 22 dB), because an
+error of a few microvolts that follows the supply adds to their small tone. A single sample can also read
+high, by up to 3.1 dB at trtol 7 and 5.1 dB at trtol 14 (samples 11 and 14). The worst of 16, which the
+rows hold, reads 0.3 dB under that of the ``reltol=1e-4`` runs at trtol 14 and 0.1 dB under at trtol 7.
+It keeps 24.6 dB above the 45 dB row and 9.6 dB above the 60 dB stretch row, more than the largest error
+of a single sample.

@@ -16,19 +16,21 @@ fed-back output through K4, and transfers its charge in P2. Integrator 2 takes i
 through K5 in P1, damps itself through K6, and sees the input continuously through the small unswitched
 capacitor K2. The output is held in P2 and is valid at its end. Signs are set by crossing the
 differential wires. The integrating and switched capacitors are cap_cmim units of 0.5 pF (18.2 um
-square) or half units, each a separate instance so that each unit draws its own mismatch. The capacitors
-per side are listed in the table below.
+square), half units (12.86 um) or thirds (10.49 um), each a separate instance so that each piece draws
+its own mismatch. K1, K4 and K2 are split into three pieces a side, so that the pieces of both sides can
+share one centroid in the drawn arrays (section 9). The capacitors per side are listed in the table
+below.
 
 ========================= ============ ===================================
 Capacitor                 Ratio        Per side
 ========================= ============ ===================================
 C_A (integrator 1)                     9 units, 4.5 pF
-K1, input                 0.1111 C_A   1 unit, 0.5 pF
-K4, feedback              0.1111 C_A   1 unit, 0.5 pF
+K1, input                 0.1111 C_A   3 thirds of a unit, 0.5 pF
+K4, feedback              0.1111 C_A   3 thirds of a unit, 0.5 pF
 C_B (integrator 2)                     6 units, 3.0 pF
 K5, coupling              0.2500 C_B   3 half units, 0.75 pF
 K6, damping               0.2500 C_B   3 half units, 0.75 pF
-K2, unswitched input      0.006933 C_B 20.8 fF
+K2, unswitched input      0.006933 C_B 3 pieces, 20.8 fF
 ========================= ============ ===================================
 
 Every switched branch samples on its bottom plate with delayed clocks. The switches on the summing-node
@@ -70,7 +72,10 @@ The blocks and their connections are shown below.
     CLK   --> phase generator --> P1, P1D, P2, P2D and complements, to every switch
     IBIAS --> bias            --> PB, VCMO (VDD/2), VCMI (VDD/4)
 
-PHALF has no synthesised logic, so there is no Icarus reset test and no OpenROAD flow.
+The OTA and both integrators are drawn (section 9), and every bench simulates their extractions. The
+CMFB, the phase generator and the bias are simulated from their schematics, with junction areas and
+estimated wire loads. PHALF has no synthesised logic, so there is no Icarus reset test and no OpenROAD
+flow.
 
 2. Ports
 ========
@@ -126,30 +131,33 @@ ff_hot     ff         1.26 V  85 C        bcs
 4. Results
 ==========
 
-The figures of this section come from ``signoff run signoff/phalf.toml`` and ``signoff run
-signoff/phalf_integrator1.toml`` started at 08:37 UTC on 2026-12-24 in the working tree of this revision,
-called the datasheet run below. The first ended SIGNOFF OPEN, with the noise row as its only failing
-item, which stands in ``signoff/pending``, and the second SIGNOFF PASS. The tool's table judges every transistor figure "on the
-schematic" (for example "met on the schematic"), and its list of values names the netlist of each as
-schematic. Every whole-circuit bench in fact simulates integrator 1 as extracted from its layout
-(capacitance only), and every other block as its schematic with junction areas and estimated wire loads.
-The Source column of the results names what was simulated, with the keys of the table below.
+The figures of this section come from ``signoff run`` on every configuration in signoff/, as ``.ci/run``
+makes them, in a clean clone of commit 7cff7c9 started at 02:20 UTC on 2026-12-25, called the datasheet
+run below. ``signoff/phalf.toml`` ended SIGNOFF OPEN, with the noise row as its only failing item, which
+stands in ``signoff/pending``, and the three configurations of the drawn blocks ended SIGNOFF PASS. In
+every bench of ``signoff/phalf.toml`` the OTA (both instances) and both integrators are simulated as
+extracted from their layouts (capacitance only, parallel fingers merged), and the CMFBs, the phase
+generator and the bias as schematics with junction areas and estimated wire loads. The tool's table
+calls such figures "met on the schematic", because some blocks of each deck are schematics. The Source
+column of the results names what was simulated, with the keys of the table below.
 
 ======== ================================ ====================================================================
 Source   Kind                             Simulated
 ======== ================================ ====================================================================
-circuit  extracted layout and schematics  The whole filter with integrator 1 extracted (response, thd, psrr,
-                                          startup, power and clock benches).
+circuit  extracted layout and schematics  The whole filter with the OTAs and both integrators extracted
+                                          (response, thd, psrr, startup, power and clock benches).
 loop     extracted layout and schematics  Both OTAs and CMFBs with both integrators and the bias, phases held
-                                          static, each loop broken by the Tian method (loop bench).
-int1     extracted layout and schematics  Integrator 1 extracted, with its OTA, CMFB, phase generator and bias,
-                                          loaded by K5 (settle bench).
-OTA      schematic                        One OTA with the bias, its inputs at VCMI + VDD - VCMO (ota_start
+                                          static, each loop broken by the Tian method, the OTAs and
+                                          integrators extracted (loop bench).
+int1     extracted layout and schematics  Integrator 1 and its OTA extracted, with its CMFB, phase generator
+                                          and bias, loaded by the extracted integrator 2 (settle bench).
+OTA      extracted layout and schematics  One extracted OTA with the bias, its inputs at VDD (ota_start
                                           bench, DC).
-noise    schematic                        .noise of the OTA schematic in each phase, and kT/C, with the
-                                          capacitors of the integrators' schematics (noise bench).
+noise    extracted layout                 .noise of the extracted OTA in each phase, and kT/C, with the
+                                          capacitors and summing nodes of the extracted integrators (noise
+                                          bench).
 model    model                            The z-domain model with the capacitors of the extracted
-                                          integrator 1 (model bench).
+                                          integrators and parameters from block runs (model bench).
 ======== ================================ ====================================================================
 
 4.1 Specification rows
@@ -164,21 +172,21 @@ samples are run at tt only, so their other cells read not run.
 =============== =============== ================== =============== =============== ================ =======
 Row             Limit           tt                 ss_cold         ff_hot          Status           Source
 =============== =============== ================== =============== =============== ================ =======
-gain_50k        -0.3 to 0.3 dB  -0.0266            -0.0156         -0.0347         met              circuit
-gain_200k       -3.5 to -2.5 dB -3.0636            -3.0661         -3.0705         met              circuit
-function_tt     -3.5 to -2.5 dB -3.0636            not run         not run         met              circuit
-thd_100k        -60 dBc at most -92.2              -69.5           -87.2           met              circuit
-psrr            45 dB at least  67.6 / 74.4 / 86.6 not run         not run         met              circuit
-psrr_60         60 dB at least  67.6 / 74.4 / 86.6 not run         not run         met, stretch     circuit
-ota_pm          60 deg at least 68.1               75.2            62.5            met              loop
-cmfb_pm         60 deg at least 122.5              120.3           120.0           met              loop
-startup         30 mV at most   0.5                9.2             12.3            met              circuit
-noise           150 uV at most  170.8              not run         not run         not met, pending noise
-power           1.5 mW at most  1.350              not run         not run         met              circuit
-model_gain_200k 0.3 dB at most  0.0296             0.0154          0.0377          met              model
-clock_gap       1 ns at least   1.907 / 2.680      2.262 / 3.128   1.662 / 2.351   met              circuit
-clock_advance   0.5 ns at least 0.730 / 0.987      0.855 / 1.165   0.635 / 0.860   met              circuit
-switch_settle   0.05 % at most  0.0041 / 0.0038    0.0030 / 0.0056 0.0034 / 0.0022 met              int1
+gain_50k        -0.3 to 0.3 dB  -0.0367            -0.0250         -0.0455         met              circuit
+gain_200k       -3.5 to -2.5 dB -3.0388            -3.0436         -3.0385         met              circuit
+function_tt     -3.5 to -2.5 dB -3.0388            not run         not run         met              circuit
+thd_100k        -60 dBc at most -90.7              -68.8           -88.6           met              circuit
+psrr            45 dB at least  69.6 / 76.0 / 83.7 not run         not run         met              circuit
+psrr_60         60 dB at least  69.6 / 76.0 / 83.7 not run         not run         met, stretch     circuit
+ota_pm          60 deg at least 66.9               74.0            61.6            met              loop
+cmfb_pm         60 deg at least 120.7              119.2           112.6           met              loop
+startup         30 mV at most   0.2                9.3             12.4            met              circuit
+noise           150 uV at most  179.5              not run         not run         not met, pending noise
+power           1.5 mW at most  1.361              not run         not run         met              circuit
+model_gain_200k 0.3 dB at most  0.0437             0.0306          0.0551          met              model
+clock_gap       1 ns at least   1.843 / 2.596      2.171 / 3.057   1.596 / 2.250   met              circuit
+clock_advance   0.5 ns at least 0.739 / 0.981      0.865 / 1.168   0.631 / 0.855   met              circuit
+switch_settle   0.05 % at most  0.0050 / 0.0046    0.0046 / 0.0073 0.0041 / 0.0024 met              int1
 =============== =============== ================== =============== =============== ================ =======
 
 The rows hold the gain at 50 and 200 kHz (gain_200k at every corner, function_tt at tt alone), THD at
@@ -189,14 +197,14 @@ with the bias current, the model's gain error at 200 kHz against a whole-circuit
 corner, the non-overlap gap, the advance of each phase before its delayed phase, and the settling error
 of integrator 1's input branch at the end of its phase.
 
-THD is worst at ss_cold, where integrator 1 swings 0.617 Vppd at full scale (0.616 Vppd at tt and
-ff_hot). The output spectrum of the thd bench is shown below.
+THD is worst at ss_cold, where integrator 1 swings 0.616 Vppd at full scale (0.616 Vppd at tt and
+ff_hot as well). The output spectrum of the thd bench is shown below.
 
 .. figure:: thd_spectrum.png
 
    Output spectrum at 100 kHz and 0.6 Vppd at tt and ss_cold, from the end-of-P2 samples over 8 to 28 us
-   of the thd bench. Whole circuit with integrator 1 as extracted layout and the other blocks as
-   schematics, datasheet run.
+   of the thd bench. Whole circuit with the OTAs and integrators as extracted layouts and the other
+   blocks as schematics, datasheet run.
 
 4.2 Project rows
 ----------------
@@ -205,25 +213,26 @@ The project's own rows of ``signoff/phalf.toml`` are given in the table below, f
 with a range give the least and the greatest figure of the corner. The model_own_gain_200k row is set at
 tt alone.
 
-=================== ================= ================= ================= ================= ====== =======
-Row                 Limit             tt                ss_cold           ff_hot            Status Source
-=================== ================= ================= ================= ================= ====== =======
-startup_summing_cm  0.25 to 0.45 V    0.295 to 0.299    0.285 to 0.292    0.299 to 0.303    met    circuit
-loop_input_cm       0.25 to 0.45 V    0.304             0.288             0.323 to 0.325    met    loop
-loop_output_cm      0.35 to 0.85 V    0.592             0.504             0.679 to 0.680    met    loop
-loop_cmfb_control   0.3 to 0.9 V      0.602             0.507             0.709             met    loop
-ota_pm_temps        60 deg at least   73.8 / 63.1       75.2 / 64.2       72.7 / 62.5       met    loop
-cmfb_pm_temps       60 deg at least   122.3 / 121.8     120.3 / 121.4     122.0 / 120.0     met    loop
-settle_hold_cm      30 mV at most     8.3 / 0.8         11.7 / 5.6        11.6 / 9.2        met    int1
-ota_start_current   100 uA at least   195.9             120.9             277.5             met    OTA
-model_own_gain_200k -3.5 to -2.5 dB   -3.0912           not run           not run           met    model
-=================== ================= ================= ================= ================= ====== =======
+====================== ================= ================= ================= ================= ====== =======
+Row                    Limit             tt                ss_cold           ff_hot            Status Source
+====================== ================= ================= ================= ================= ====== =======
+startup_summing_cm     0.25 to 0.45 V    0.296 to 0.299    0.289 to 0.292    0.301 to 0.303    met    circuit
+loop_input_cm          0.25 to 0.45 V    0.304             0.288             0.322 to 0.324    met    loop
+loop_output_cm         0.35 to 0.85 V    0.593             0.504             0.682             met    loop
+loop_cmfb_control      0.3 to 0.9 V      0.602             0.507             0.709             met    loop
+ota_pm_temps           60 deg at least   72.7 / 62.3       74.0 / 63.1       71.6 / 61.6       met    loop
+cmfb_pm_temps          60 deg at least   120.7 / 119.8     119.2 / 120.0     113.5 / 112.6     met    loop
+settle_hold_cm         30 mV at most     10.4 / 0.2        15.7 / 4.1        12.6 / 10.2       met    int1
+ota_start_current      100 uA at least   194.6             120.8             269.5             met    OTA
+ota_start_pair_cut_off 0 V at least      0.068             0.032             0.118             met    OTA
+model_own_gain_200k    -3.5 to -2.5 dB   -3.0812           not run           not run           met    model
+====================== ================= ================= ================= ================= ====== =======
 
 These rows hold the summing-node common mode 10 us after the supply ramp, the loop bench's operating point
 (OTA input and output common mode, CMFB control), both loop margins at both ends of the temperature range,
 the output common mode of integrator 1 at the end of the settle bench's 500 ns phase, the output-stage
-current of one OTA whose pair is cut off, and the model's own gain at 200 kHz, which a capacitor fault must
-move.
+current and the pair's gate-source voltage of one OTA with both inputs at the supply, and the model's own
+gain at 200 kHz, which a capacitor fault must move.
 
 4.3 Planted faults
 ------------------
@@ -231,60 +240,71 @@ move.
 Each planted fault is a patch applied to a copy, and must fail its row. The five faults of
 ``signoff/phalf.toml`` were caught in the datasheet run, with the figures below.
 
-============================ ================================= ==================== ==========================
+============================ ================================= ==================== ============================
 Fault                        Slip                              Fails                Figure
-============================ ================================= ==================== ==========================
-damping_one_half_unit        K6 of one half unit instead of 3  function_tt          6.058 dB at tt
-damping_one_half_unit_model  the same patch                    model_own_gain_200k  6.335 dB at tt
-half_miller                  Miller capacitors halved          ota_pm               44.5 deg at ff_hot
-no_nonoverlap                no non-overlap delay              clock_gap            -1.176 ns, ss_cold, 85 C
-no_startup                   start-up devices removed          ota_start_current    0.30 uA at ss_cold
-============================ ================================= ==================== ==========================
+============================ ================================= ==================== ============================
+damping_one_half_unit        K6 of one half unit instead of 3  function_tt          6.060 dB at tt
+damping_one_half_unit_model  the same patch                    model_own_gain_200k  6.347 dB at tt
+half_miller                  Miller capacitors halved          ota_pm               43.6 deg at ff_hot
+no_nonoverlap                no non-overlap delay              clock_gap            -1.263 ns, ss_cold, 85 C
+no_startup                   start-up devices removed          ota_start_current    0.0004 to 0.90 uA, 3 corners
+============================ ================================= ==================== ============================
 
-4.4 Integrator 1 as drawn
--------------------------
+The layout scripts read their device sizes from the schematics, so a fault that changes a drawn block's
+schematic changes its drawing too. The copies of those faults are drawn and extracted again (``make
+layout``) before the rows run.
 
-The drawn integrator 1 has its own configuration, ``signoff/phalf_integrator1.toml`` (kind analog), which
-ended SIGNOFF PASS in the datasheet run. Its rows and checks are given in the table below. The settle
-bench there is the same deck as in the whole run, on its own extraction of the same GDS, and gave the
-same figures.
+4.4 Drawn blocks
+----------------
 
-========================== ============================================ ======================== ====== ================
-Check or row               Limit                                        Figure                   Status Source
-========================== ============================================ ======================== ====== ================
-drc                        zero errors in the kit's KLayout deck        no violation             met    layout
-lvs                        Magic's extraction matches the schematic     40 devices, 20 ports     met    extracted layout
-pex                        capacitance-only extraction                  802.2 fF of wiring       done   extracted layout
-switch_settle              0.05 % at most, -40 and 85 C of every corner 0.0022 to 0.0056 %       met    int1
-rule_lu_b                  0 violations                                 0 at every corner        met    layout
-rule_metal1_wide_space     0 violations                                 0 at every corner        met    layout
-rule_metal2_5_wide_space   0 violations                                 0 at every corner        met    layout
-rule_metal_10um_space      0 violations                                 0 at every corner        met    layout
-rule_topmetal2_wide_space  0 violations                                 0 at every corner        met    layout
-unit_in_wrong_group        the fault must fail lvs                      XCAP1 and XK1P differ    caught layout
-========================== ============================================ ======================== ====== ================
+Each drawn block has its own configuration of kind analog, which lists that block alone, runs the kit's
+KLayout DRC, LVS of Magic's extraction against the schematic with netgen, the capacitance-only
+extraction, the project's own rule check and the block's locked row on its extraction. The other blocks
+of those benches are schematics. The figures of the datasheet run are given in the table below.
+
+========================== =========================== =========================== ===========================
+Check or row               phalf_ota                   phalf_integrator1           phalf_integrator2
+========================== =========================== =========================== ===========================
+Verdict                    SIGNOFF PASS                SIGNOFF PASS                SIGNOFF PASS
+drc                        no violation                no violation                no violation
+lvs                        25 devices, 8 ports match   48 devices, 20 ports match  50 devices, 20 ports match
+pex                        1009.1 fF of wiring         1271.5 fF of wiring         1268.1 fF of wiring
+Locked row                 ota_pm 62.3 deg at least,   switch_settle 0.0022 to     switch_settle 0.0038 to
+                           ff_hot, 85 C                0.0054 %                    0.0078 %
+Operating-point rows       loop windows, met           none                        none
+Rule check (five counts)   0 at every corner           0 at every corner           0 at every corner
+Layout fault               pair_gate_to_other_input,   unit_in_wrong_group,        none
+                           caught by lvs               caught by lvs
+Area                       20715 um2                   33930 um2                   33707 um2
+========================== =========================== =========================== ===========================
+
+The OTA's row runs the loop bench at -40 and 85 C of every corner (60 deg at least). Its thinnest margin
+with the OTA alone extracted is 62.3 degrees at ff_hot and 85 C, against 61.6 degrees in the filter's
+loop bench, where both integrators are extracted too. Each integrator's row runs the settle bench of that
+integrator at -40 and 85 C of every corner (0.05 % at most). The layout fault pair_gate_to_other_input
+joins the gate of one input-pair finger to the other input, and unit_in_wrong_group moves one C_A unit of
+the P side into K1's group. Each must fail lvs, and each did.
 
 5. Model
 ========
 
 The Python model (model/phalf_model.py) solves the loop's charge equations in the z-domain, one
 equation for each integrator's transfer and one for the held output. It reads every coefficient's
-capacitors from the netlist that the benches simulate, by the nets that each unit joins, so it uses the
-extracted integrator 1. It covers finite OTA gain and bandwidth with the settling of each transfer,
-the summing-node and bottom-plate parasitics, the wiring beside each integrating capacitor, the switch
-and source time constant, kT/C noise, capacitor mismatch and supply coupling.
+capacitors from the netlist that the benches simulate, by the nets that each piece joins, so it uses the
+extracted integrators. It covers finite OTA gain and bandwidth with the settling of each transfer, the
+summing-node and bottom-plate parasitics, the wiring beside each integrating capacitor, the switch and
+source time constant, kT/C noise, capacitor mismatch and supply coupling.
 
 5.1 Parameters from block runs
 ------------------------------
 
 The model bench (model/model_bench.py, with the runs in model/parameters.py) takes every parameter from
-short runs at the corner that it judges, as listed below.
+short runs at the corner that it judges, on the same netlists as the other benches, as listed below.
 
-* Each OTA's DC gain, unity-gain bandwidth and input capacitance come from an AC run of the OTA
-  schematic with its transfer-phase load. The input capacitance is read at 100 Hz, where the pair's
-  Miller part counts as it does once the filter's slow signal has settled, and at 3 MHz, where the OTA
-  settles each phase. The first sets the error charge of finite gain, the second the feedback factor of
-  the settling.
+* Each OTA's DC gain, unity-gain bandwidth and input capacitance come from an AC run of the extracted
+  OTA with its transfer-phase load. The input capacitance is read at 100 Hz, where the pair's Miller part
+  counts as it does once the filter's slow signal has settled, and at 3 MHz, where the OTA settles each
+  phase. The first sets the error charge of finite gain, the second the feedback factor of the settling.
 * Each integrator's summing node is driven by a 1 MHz AC source with its phases held static, once in
   the hold phase, once with its output driven alike (which leaves out the integrating capacitor and the
   wiring beside it), and once in the transfer phase. The coefficient capacitors read from the same
@@ -292,36 +312,41 @@ short runs at the corner that it judges, as listed below.
   and the plates and switches that join the node in transfer.
 * The input branch's time constant is the first moment of the current that a 1 MHz AC source behind the
   1 kOhm source drives through K1 into the held summing node.
-* The supply coupling is read from a nominal run of the whole circuit with the psrr bench's 20 mV,
-  300 kHz supply tone, less the same run without the tone (design-failure note Model supply coupling read
-  on the common-mode start-up). For every capacitor of each integrator it gives the change of the
-  capacitor's voltage over its charge step per volt of supply. Both sides of a nominal circuit carry the
-  same change, so the differential charge per transfer is the sum of each coefficient's P-N imbalance
-  times its change, which the model takes from each capacitor draw.
+* The settling time of each transfer is the width of its phase in a run of the phase generator, and the
+  CMFB load on each OTA output comes from an AC run of the CMFB in each of its phases.
+* The supply coupling is read at tt from a run of the whole circuit with the psrr bench's 20 mV, 300 kHz
+  supply tone, less the same run without the tone (design-failure note Model supply coupling read on the
+  common-mode start-up). For every capacitor of each integrator it gives the change of the capacitor's
+  voltage over its charge step per volt of supply. Both sides of a nominal circuit carry the same change,
+  so the differential charge per transfer is the sum of each coefficient's P-N imbalance times its
+  change, which the model takes from each capacitor draw.
 
-The parameters of the datasheet run are given in the table below (model bench, integrator 1
-extracted, the other blocks as schematics).
+The parameters of the datasheet run are given in the table below (model bench, with the OTA and both
+integrators extracted).
 
 =================================== ========= ========= ========= ======================================
 Parameter                           tt        ss_cold   ff_hot    Run
 =================================== ========= ========= ========= ======================================
 OTA DC gain (dB)                    63.38     64.87     61.06     OTA AC, transfer load
-OTA1 unity-gain bandwidth (MHz)     32.85     34.77     32.86     OTA AC, transfer load
-OTA2 unity-gain bandwidth (MHz)     32.46     34.49     32.29     OTA AC, transfer load
-OTA input, 100 Hz (pF per side)     5.70      6.43      4.72      OTA AC
-OTA input, 3 MHz (pF per side)      1.50      1.51      1.50      OTA AC
-Integrator 1 summing node (fF)      100.3     100.3     100.2     integrator 1 AC, extracted
-Integrator 1 wiring beside C_A (fF) 13.6      13.6      13.6      integrator 1 AC, extracted
-Integrator 1 plates in P2 (fF)      13.5      12.8      13.6      integrator 1 AC, extracted
-Integrator 2 summing node (fF)      20.1      20.1      20.0      integrator 2 AC, schematic
-Integrator 2 wiring beside C_B (fF) 0.0       0.0       0.0       integrator 2 AC, schematic
-Integrator 2 plates in P1 (fF)      21.1      19.0      21.4      integrator 2 AC, schematic
-Input branch time constant (ns)     1.36      4.54      0.97      integrator 1 AC, extracted
+OTA1 unity-gain bandwidth (MHz)     32.29     34.21     32.25     OTA AC, transfer load
+OTA2 unity-gain bandwidth (MHz)     31.76     33.80     31.53     OTA AC, transfer load
+OTA input, 100 Hz (pF per side)     4.33      4.80      3.70      OTA AC
+OTA input, 3 MHz (pF per side)      1.60      1.62      1.60      OTA AC
+Integrator 1 summing node (fF)      101.5     101.5     101.4     integrator 1 AC
+Integrator 1 wiring beside C_A (fF) 12.9      12.9      12.9      integrator 1 AC
+Integrator 1 plates in P2 (fF)      71.5      70.7      71.6      integrator 1 AC
+Integrator 2 summing node (fF)      88.7      88.7      88.6      integrator 2 AC
+Integrator 2 wiring beside C_B (fF) 9.2       9.2       9.2       integrator 2 AC
+Integrator 2 plates in P1 (fF)      82.4      80.3      82.6      integrator 2 AC
+Input branch time constant (ns)     1.42      4.72      1.02      integrator 1 AC
+Transfer phase width (ns)           59.2      59.1      59.2      phase generator transient
+CMFB load, refresh (fF)             75.8      83.2      68.5      CMFB AC
+CMFB load, transfer (fF)            153.8     167.4     139.3     CMFB AC
 =================================== ========= ========= ========= ======================================
 
-Integrator 1's summing node carries five times the estimated wire load of integrator 2's. Its extracted
-SP net holds 51 fF to VSS and 37 fF to the bottom-plate net, which sits at VCMI in the hold phase. The
-13.6 fF beside C_A is the extracted coupling of SP to OUTP (14.0 fF).
+Integrator 2's summing node read 20.1 fF as a schematic with estimated wire loads and reads 88.7 fF
+as drawn. The plates that join integrator 1's summing node in transfer read 13.5 fF on its mirrored
+first drawing and 71.5 fF on the common-centroid drawing.
 
 5.2 Agreement with the transistors
 ----------------------------------
@@ -333,31 +358,28 @@ specification allows 0.3 dB.
 ============================================ ========= ========= =========
 Figure                                       tt        ss_cold   ff_hot
 ============================================ ========= ========= =========
-Model gain at 200 kHz (dB)                   -3.0912   -3.0840   -3.1034
-Transistor gain at 200 kHz (dB)              -3.0616   -3.0686   -3.0656
-Difference (dB)                              0.0296    0.0154    0.0377
-Model gain at 50 kHz (dB)                    -0.0360   -0.0336   -0.0405
-Transistor gain at 50 kHz, response bench    -0.0266   -0.0156   -0.0347
+Model gain at 200 kHz (dB)                   -3.0812   -3.0774   -3.0895
+Transistor gain at 200 kHz (dB)              -3.0375   -3.0468   -3.0345
+Difference (dB)                              0.0437    0.0306    0.0551
+Model gain at 50 kHz (dB)                    -0.0348   -0.0326   -0.0391
+Transistor gain at 50 kHz, response bench    -0.0367   -0.0250   -0.0455
 ============================================ ========= ========= =========
 
-The model reads 0.015 to 0.038 dB low. Before its parameters came from block runs (hand-set summing-node
-parasitics of 21 and 23 fF, no OTA input, a 2.5 ns switch time constant) it read within 0.016 dB. The
-largest single change is the 13.6 fF of extracted wiring beside C_A, which lowers the model's gain at
-200 kHz by 0.026 dB at tt. The gain and the settled feedback factor of the OTAs are treated as static,
-which the Miller OTA, with its dominant pole near 22 kHz, only approaches. The model's frequency response
-from 1 kHz to 4 MHz, written by the model bench at each corner, is plotted below with the transistor
-points.
+The model reads 0.03 to 0.06 dB low at 200 kHz. The gain and the settled feedback factor of the OTAs are
+treated as static, which the Miller OTA, with its dominant pole near 22 kHz, only approaches. The
+model's frequency response from 1 kHz to 4 MHz, written by the model bench at each corner, is plotted
+below with the transistor points.
 
 .. figure:: response.png
 
    Gain of the model at each corner (lines, model bench) with the whole circuit's gains at 50 and
-   200 kHz (points, response bench, integrator 1 as extracted layout), datasheet run. The notch near
-   3 MHz and the rise to 4 MHz come from the unswitched K2 path. The inset shows 20 to 400 kHz.
+   200 kHz (points, response bench, OTAs and integrators as extracted layouts), datasheet run. The notch
+   near 3 MHz and the rise to 4 MHz come from the unswitched K2 path. The inset shows 20 to 400 kHz.
 
 5.3 Capacitor mismatch
 ----------------------
 
-The model draws every cap_cmim unit on its own from the kit's mismatch card (1 % at 1 um2, falling as
+The model draws every cap_cmim piece on its own from the kit's mismatch card (1 % at 1 um2, falling as
 the square root of the area, about 0.055 % for a 0.5 pF unit), 4000 draws with a fixed seed at each
 corner. The spread of the gain is given in the table below. The 16 mismatch samples of the psrr bench
 also draw the MOS devices' mismatch, which the model's draws do not.
@@ -365,68 +387,75 @@ also draw the MOS devices' mismatch, which the model's draws do not.
 ============================================ ========= ========= =========
 Figure, 4000 capacitor draws                 tt        ss_cold   ff_hot
 ============================================ ========= ========= =========
-Gain at 50 kHz, standard deviation (dB)      0.0046    0.0046    0.0046
-Gain at 50 kHz, worst draw (dB)              -0.0527   -0.0503   -0.0572
+Gain at 50 kHz, standard deviation (dB)      0.0047    0.0047    0.0047
+Gain at 50 kHz, worst draw (dB)              -0.0522   -0.0500   -0.0566
 Gain at 200 kHz, standard deviation (dB)     0.0052    0.0052    0.0052
-Gain at 200 kHz, worst draw (dB)             -3.1111   -3.1039   -3.1233
+Gain at 200 kHz, worst draw (dB)             -3.1015   -3.0977   -3.1099
 ============================================ ========= ========= =========
 
 At tt the worst draw moves the gain by 0.017 dB at 50 kHz and 0.020 dB at 200 kHz, against margins of
-0.26 and 0.41 dB to the rows.
+0.25 and 0.40 dB to the rows.
 
 5.4 kT/C
 --------
 
 The model bench prints the kT/C noise of every switched capacitor with all its block parameters:
-92.7 uV at tt, 78.0 uV at ss_cold and 106.7 uV at ff_hot. The noise bench, whose model holds the same
-capacitors and no parasitics, gave 93.0 uV at tt. The two agree within 0.3 %.
+92.7 uV at tt, 77.9 uV at ss_cold and 106.6 uV at ff_hot. The noise bench gave 92.9 uV at tt, with the
+summing-node capacitances of its own decks. The two agree within 0.3 %.
 
 6. Noise
 ========
 
-The output noise integrated from 10 Hz to 4 MHz is estimated at 170.8 uV at tt, against the
-specification's limit of 150 uV. The breakdown from the noise bench of the datasheet run is given in the table below. Each OTA's density is the wideband output noise density of its
-own deck at 2 MHz, and its bandwidth is where that density has fallen by 3 dB. The wideband and flicker
-columns are rms at the filter output.
+The output noise integrated from 10 Hz to 4 MHz is estimated at 179.5 uV at tt, against the
+specification's limit of 150 uV. The breakdown from the noise bench of the datasheet run is given in the
+table below. Each OTA part is the .noise spectrum of the extracted OTA in one phase of its integrator, at
+its own output. The density is read at 2 MHz, the peak is the highest density of the sweep, and the
+integral is the whole swept band (1 kHz to 100 GHz) with the fitted flicker and gate-current terms taken
+off. The last two columns are rms at the filter output.
 
-=================== ============= ========= ======== ================ =======
-Part                Density       Bandwidth Wideband Flicker at 1 kHz Flicker
-                    (nV/sqrt(Hz)) (MHz)     (uV)     (nV/sqrt(Hz))    (uV)
-=================== ============= ========= ======== ================ =======
-OTA1, P2 (transfer) 9.82          124.7     53.2     166.6            27.1
-OTA1, P1 (hold)     8.35          142.6     41.8     142.5            5.7
-OTA2, P1 (transfer) 10.05         92.6      26.7     171.6            4.5
-OTA2, P2 (hold)     9.24          101.1     119.6    160.1            10.8
-OTAs together                               140.0                     30.1
-=================== ============= ========= ======== ================ =======
+=================== ============= ================ =========== ============ =======
+Part                Density       Peak             Integral at Wideband at  Flicker
+                    (nV/sqrt(Hz)) (nV/sqrt(Hz))    OTA (uV)    output (uV)  (uV)
+=================== ============= ================ =========== ============ =======
+OTA1, P2 (transfer) 10.44         11.44 at 32 MHz  145.0       58.1         29.3
+OTA1, P1 (hold)     8.86          11.27 at 40 MHz  138.1       46.1         5.9
+OTA2, P1 (transfer) 10.79         12.09 at 28 MHz  124.6       28.5         4.9
+OTA2, P2 (hold)     9.98          11.81 at 32 MHz  124.0       127.4        11.4
+OTAs together                                                  150.1        32.4
+=================== ============= ================ =========== ============ =======
 
-The OTAs give 143.2 uV together and kT/C of the switched capacitors 93.0 uV. Added as powers, these make
-the 170.8 uV. OTA2 in its hold phase sets the figure, because its output is the held filter output that
+The OTAs give 153.6 uV together and kT/C of the switched capacitors 92.9 uV. Added as powers, these make
+the 179.5 uV. OTA2 in its hold phase sets the figure, because its output is the held filter output that
 is read.
 
 ngspice has no periodic noise analysis and its devices are silent in transient, so the figure is an
-estimate from .noise. The OTA schematic is run with .noise in each phase of each integrator, with that
-phase's feedback, input and load capacitors, the CMFB load and estimated wire loads. Its wideband density
-at 2 MHz times (pi/2) times its bandwidth gives the noise folded by sampling. That variance is scaled to
-the charge or voltage error that the phase leaves, and weighted by its transfer to the output in the
-model. Flicker noise is fitted as K/f between 10 and 500 kHz, shaped by the same transfer and integrated
-from 10 Hz to 4 MHz. kT/C is taken for every switched capacitor at the corner's temperature. The parts
-are added as powers. The code is tested on an RC network whose kT/C is known. The output noise density of
-each OTA in each phase is plotted below.
+estimate from .noise. The extracted OTA is run with .noise in each phase of each integrator, with that
+phase's feedback, input and load capacitors from the extracted integrators, the CMFB load from the CMFB's
+runs and the summing-node capacitance of the model bench's runs. In closed loop each spectrum rises
+toward the loop's crossing before it falls, so its variance is integrated over the whole band rather than
+taken as density times (pi/2) times the -3 dB frequency, which holds for one pole only and read 7 to
+18 % low (design-failure note Output noise folded as a single pole). For each part the integral, the two
+terms taken off and ngspice's own total add up within 0.02 %, and the bench fails if they differ by more
+than 2 % or if the sweep ends before the density has fallen. The variance is scaled to the charge or
+voltage error that the phase leaves, and weighted by its transfer to the output in the model. Flicker
+noise is fitted as K/f, shaped by the same transfer and integrated from 10 Hz to 4 MHz. kT/C is taken for
+every switched capacitor at the corner's temperature. The parts are added as powers. The code is tested
+on an RC network whose kT/C is known and on a peaked spectrum with a known integral. The output noise
+density of each OTA in each phase is plotted below.
 
 .. figure:: noise_density.png
 
-   Output noise density of each OTA in each phase at tt, with the 4 MHz band edge. OTA schematic with the
-   integrators' schematic capacitors, noise bench of the datasheet run.
+   Output noise density of each OTA in each phase at tt, with the 4 MHz band edge. Extracted OTA with
+   the extracted integrators' capacitors, noise bench of the datasheet run.
 
-The row is not met and stays in ``signoff/pending`` after three recorded attempts, described in the
-design-failure notes Output noise, attempt 1: the first cut of the OTA (260.1 uV), Output noise, attempt
-2: the reworked OTA (215.1 uV) and Output noise, attempt 3: larger Miller capacitor and a wider, faster
-first stage (170.3 uV). The figure rose to 170.8 uV when the PB sources were widened for the output
-common mode. The design-failure note Output noise over its limit analyses the floor. kT/C of the 0.5 pF
-units leaves 117.7 uV for the OTAs, while the output stage and nulling resistor of OTA2 in its hold phase
-go as kT/C_L, with a load that the filter fixes. Larger units were not tried, because they change the
-drawn integrator 1 and every transient row.
+The row is not met. After three recorded attempts it is marked out of reach in the locked limits and
+stays in ``signoff/pending``. The attempts are described in the design-failure notes Output noise,
+attempt 1: the first cut of the OTA, Output noise, attempt 2: the reworked OTA, and Output noise,
+attempt 3: larger Miller capacitor and a wider, faster first stage, each with its figure as first
+recorded and as integrated whole. The design-failure note Output noise over its limit analyses the
+floor. kT/C of the 0.5 pF units leaves 117.7 uV for the OTAs, while the output stage and nulling resistor
+of OTA2 in its hold phase go as kT/C_L, with a load that the filter fixes. Larger units were not tried,
+because they change both drawn integrators and every transient row.
 
 7. Supply rejection
 ===================
@@ -438,152 +467,203 @@ P2, and the tone is fitted beside a quadratic drift and the filter's own damped 
 offset. The figure is the tone on VDD over the tone on the differential output. The bench is run in 16
 mismatch samples at tt with fixed seeds (seed n for sample n). The kit's mismatch sections
 (mos_tt_mismatch, res_typ_mismatch and cap_typ_mismatch) draw the MOS, resistor and capacitor mismatch.
-The samples of the datasheet run are given in the table below, with the
-differential output offset of each.
+The samples of the datasheet run are given in the table below, with the differential output offset of
+each.
 
 ====== ========= ======== ====== ========= ========
 Sample Rejection Offset   Sample Rejection Offset
 ====== ========= ======== ====== ========= ========
-1      80.8 dB   0.43 mV  9      77.5 dB   -0.26 mV
-2      74.5 dB   -0.70 mV 10     70.8 dB   1.13 mV
-3      71.5 dB   2.04 mV  11     78.0 dB   -0.28 mV
-4      67.6 dB   0.59 mV  12     73.5 dB   -1.51 mV
-5      81.3 dB   1.53 mV  13     83.4 dB   5.02 mV
-6      70.6 dB   2.43 mV  14     82.8 dB   0.06 mV
-7      86.6 dB   0.75 mV  15     74.2 dB   2.47 mV
-8      71.4 dB   0.63 mV  16     73.1 dB   2.15 mV
+1      69.6 dB   -0.30 mV 9      71.2 dB   -2.65 mV
+2      74.0 dB   0.27 mV  10     71.9 dB   1.24 mV
+3      82.2 dB   -0.75 mV 11     76.4 dB   0.00 mV
+4      69.6 dB   0.78 mV  12     82.5 dB   -0.83 mV
+5      79.3 dB   -0.78 mV 13     81.8 dB   1.86 mV
+6      76.8 dB   -2.70 mV 14     81.7 dB   -0.35 mV
+7      83.7 dB   2.46 mV  15     71.4 dB   0.10 mV
+8      75.5 dB   -0.19 mV 16     74.8 dB   0.62 mV
 ====== ========= ======== ====== ========= ========
 
-The worst sample (4) keeps 22.6 dB above the 45 dB row and 7.6 dB above the 60 dB stretch row, and the
-median is 74.4 dB. In a single run without mismatch, recorded in the design-failure note Unequal P and N
-wiring in integrator 1's layout, the extracted filter gave 178.3 dB at tt. That is the simulator's floor
-for an exactly symmetric netlist, because the P and N wiring of integrator 1 are drawn as mirror images.
-The figure is therefore set by mismatch.
+The worst sample (1) keeps 24.6 dB above the 45 dB row and 9.6 dB above the 60 dB stretch row, and the
+median is 76.0 dB. Both integrators are drawn so that every coefficient's P and N pieces share a centroid
+and each side's wiring is the other's image under a half turn, and their extracted P and N capacitances
+agree in pairs. The figure is therefore set by mismatch.
 
-The floor of the measurement is recorded in PHALF simulation cost, section 5. Sample 4 was run once more
-outside CI with the tone off, with the same deck, tolerance and fit. The output then held 0.36 uV at
-300 kHz against 8.30 uV with the tone, so the floor lies 27.3 dB under the figure, more than the 20 dB
-required. At the bench's tolerance (reltol 1e-3) the figure reads low. At reltol 1e-4 the same sample
-read 2.29 uV with the tone (78.8 dB) and 0.21 uV without it, so at 1e-3 an error of about 6 uV that
-follows the supply tone adds to the output. It lowers this sample's figure by 11 dB, on the safe side of
-the rows, and a floor run without the tone cannot show it. Of the two samples compared in section 2 of
-the same record, one read 0.8 dB higher at 1e-3 and one 2.6 dB lower.
+The floor of the measurement is recorded in PHALF simulation cost, section 5. Run without the tone, the
+two worst samples held 0.056 and 0.168 uV at 300 kHz, 41.5 and 31.9 dB under their figures. At the
+bench's tolerance single samples read from 22 dB lower to 5.1 dB higher than at ``reltol=1e-4``, because
+an error of a few microvolts that follows the supply tone adds to the output, and the worst of 16 read
+0.3 dB under that of the ``reltol=1e-4`` runs (69.6 against 69.9 dB).
 
 7.1 Model supply rejection
 --------------------------
 
-The model's supply rejection at 300 kHz over its 4000 capacitor draws (section 5.3) is given in the
-table below, beside the transistors' 16 samples. The worst of 16 draws is the median, over 250 groups
-of 16 draws, of each group's worst, which compares with the bench's worst of 16 samples.
+The model's supply rejection at 300 kHz over its 4000 capacitor draws at tt (section 5.3) is given in the
+table below, beside the transistors' 16 samples. The worst of 16 draws is the median, over 250 groups of
+16 draws, of each group's worst, which compares with the bench's worst of 16 samples.
 
-============================================== ========= ========= ========= =========================
-Figure                                         tt        ss_cold   ff_hot    Source
-============================================== ========= ========= ========= =========================
-Model, worst of 4000 draws (dB)                71.3      72.1      70.8      model bench
-Model, worst of 16 draws (dB)                  76.0      76.8      75.3      model bench
-Model, median (dB)                             83.5      84.4      82.9      model bench
-Transistors, worst of 16 samples (dB)          67.6      not run   not run   psrr bench, circuit
-Transistors, median of 16 samples (dB)         74.4      not run   not run   psrr bench, circuit
-============================================== ========= ========= ========= =========================
+============================================== ========= =========================
+Figure at tt                                   Rejection Source
+============================================== ========= =========================
+Model, worst of 4000 draws                     71.3 dB   model bench
+Model, worst of 16 draws                       76.5 dB   model bench
+Model, median                                  83.8 dB   model bench
+Transistors, worst of 16 samples               69.6 dB   psrr bench, circuit
+Transistors, median of 16 samples              76.0 dB   psrr bench, circuit
+============================================== ========= =========================
 
-At tt the model's worst of 16 lies 8.4 dB above the transistors' worst sample, and its median 9.1 dB
-above theirs. The model's draws hold only capacitor mismatch, while the transistor samples also draw
-every MOS device and resistor, whose mismatch adds supply paths that the model leaves out (switch charge
-that follows the supply, the OTAs' and CMFBs' own supply rejection). The gap of about 8 to 9 dB is put
-down to those paths, which were not split further. At the bench's tolerance the transistors' worst sample also reads about 11 dB low (above).
-
-The coupling that the model uses was checked against the transistors with one unit of one side widened
-from 18.2 to 19.26 um square (about 60 fF) and no other mismatch. ``make supply-check`` ran the psrr
-deck on each such netlist and the model on the same imbalance, on the netlists of the model bench at tt
-(``signoff sim signoff/phalf.toml model --corner tt`` of 2026-12-24, the same circuits as the datasheet
-run). The figures are given in the table below.
-
-================ ========== ================ ===========
-Widened unit     Model (dB) Transistors (dB) Apart (dB)
-================ ========== ================ ===========
-K4, side P       44.48      43.49            1.00
-C_A, side P      59.80      58.72            1.08
-C_B, side P      52.45      52.36            0.09
-================ ========== ================ ===========
+The model's worst of 16 lies 6.9 dB above the transistors' worst sample, and its median 7.8 dB above
+theirs. The model's draws hold only capacitor mismatch, while the transistor samples also draw every MOS
+device and resistor, whose mismatch adds supply paths that the model leaves out (switch charge that
+follows the supply, the OTAs' and CMFBs' own supply rejection). The gap is put down to those paths, which
+were not split further.
 
 The supply coupling per volt of supply that the model bench read at tt is given below for each
-coefficient, as the change of its capacitor's voltage over one charge step, together with each
-integrator's charge per transfer on one side and its held output on one side.
+coefficient, as the change of its capacitor's voltage over one charge step.
 
 ================================== ======= ======= ======= ======= ======= ======= =======
 Integrator 1, then 2               C_A     K1      K4      C_B     K2      K5      K6
 ================================== ======= ======= ======= ======= ======= ======= =======
-Voltage change (mV per V)          21.2    97.8    121.2   34.8    76.9    55.4    81.0
+Voltage change (mV per V)          21.3    98.8    115.4   35.3    75.0    48.7    70.8
 ================================== ======= ======= ======= ======= ======= ======= =======
 
-Integrator 1 moves 24.8 fC per volt of supply and transfer on each side, and integrator 2 6.1 fC. Their
-held outputs follow the supply by -8.1 and -8.5 dB on each side, which cancels in the differential
+Integrator 1 moves 25.9 fC per volt of supply and transfer on each side, and integrator 2 26.6 fC. Their
+held outputs follow the supply by -8.0 and -8.3 dB on each side, which cancels in the differential
 output of the nominal circuit, so the model's direct supply gain to the held output is zero.
+
+7.2 Supply coupling against the transistors
+-------------------------------------------
+
+The coupling that the model uses was checked against the transistors with one piece of one side grown by
+40 um2 (about 60 fF) and no other mismatch. ``make supply-check`` (outside CI) ran the psrr deck on each
+such netlist and the model on the same imbalance, on the netlists of the datasheet run's model bench at
+tt, with the OTA and both integrators extracted. The figures are given in the table below.
+
+================ ========== ================ ===========
+Widened piece    Model (dB) Transistors (dB) Apart (dB)
+================ ========== ================ ===========
+K4, side P       44.83      43.89            0.94
+C_A, side P      59.71      58.64            1.07
+C_B, side P      52.26      52.20            0.07
+================ ========== ================ ===========
+
+The model agrees with the transistors within 1.1 dB on each planted imbalance.
+
+7.3 Capacitor gradient
+----------------------
+
+``make gradient`` (outside CI) runs the model at tt with a linear capacitance gradient of 0.1 % per
+100 um across each array, along each axis in turn, on the netlists of the datasheet run's model bench.
+Each piece is scaled by its distance from its array's centre, read from the array map in
+layout/capacitor_array.py. Every coefficient's P and N pieces share the array's centre as their centroid,
+so the gradient leaves no imbalance in either direction (0 aF in all seven coefficients) and opens no
+supply path of its own. Over the model's 4000 capacitor draws with the gradient added, the supply
+rejection at 300 kHz stays at 71.3 dB for the worst draw, 76.5 dB for the worst of 16 and 83.8 dB for
+the median, equal to the draws without it. The gain at 200 kHz stays at -3.0812 dB. The first drawing
+of integrator 1, with its P units below the axis and its N units above it, would have left 2.1 fF of
+C_A imbalance under the same gradient (tests/test_gradient.py).
 
 8. Crossings
 ============
 
 The crossings of the specification's operating ranges that no sign-off corner visits were run once,
-outside CI, by ``make crossings``, as recorded in PHALF block crossings. Each block's shortest bench ran at
-seven corners, and the response and thd benches at tt with input common modes of 0.5 and 0.7 V. Nothing
-there is judged by the tool. The figures of the record that sign-off rows hold are given in the table
-below, the margins as the worst of both OTAs in both phases, in degrees.
+outside CI, by ``make crossings`` with the OTA and both integrators extracted, as recorded in PHALF block
+crossings. Each block's shortest bench ran at seven corners, and the response and thd benches at tt with
+input common modes of 0.5 and 0.7 V. Nothing there is judged by the tool. The figures of the record that
+sign-off rows hold are given in the table below, the margins as the worst of both OTAs in both phases, in
+degrees.
 
 ================ ======= ====== ===== ======== ====== ======= ======== ======== ======== ======== ======= ========
 Corner           Process Supply Temp. Passives OTA PM CMFB PM Start-up Gap      Advance  Settling Hold CM Power
 ================ ======= ====== ===== ======== ====== ======= ======== ======== ======== ======== ======= ========
-ss_cold_high     ss      1.26 V -40 C wcs      76.5   118.3   186.7 uA 1.942 ns 0.727 ns 0.0048 % 17.4 mV 1.435 mW
-ff_cold_high     ff      1.26 V -40 C bcs      72.7   122.0   301.5 uA 1.662 ns 0.635 ns 0.0034 % 11.6 mV 1.514 mW
-ff_hot_low       ff      1.14 V 85 C  bcs      61.7   122.7   218.6 uA 2.616 ns 0.962 ns 0.0031 % 5.0 mV  1.308 mW
-ss_fast_passives ss      1.14 V -40 C bcs      67.6   124.6   120.9 uA 2.265 ns 0.855 ns 0.0020 % 12.1 mV 1.197 mW
-ff_slow_passives ff      1.26 V 85 C  wcs      68.7   121.2   277.3 uA 2.348 ns 0.860 ns 0.0031 % 23.1 mV 1.510 mW
-sf               sf      1.2 V  27 C  typical  67.5   121.8   197.9 uA 2.315 ns 0.862 ns 0.0049 % 0.4 mV  1.339 mW
-fs               fs      1.2 V  27 C  typical  68.7   123.4   194.9 uA 2.297 ns 0.876 ns 0.0030 % 7.4 mV  1.364 mW
+ss_cold_high     ss      1.26 V -40 C wcs      75.3   117.0   186.6 uA 1.848 ns 0.737 ns 0.0062 % 22.5 mV 1.453 mW
+ff_cold_high     ff      1.26 V -40 C bcs      71.6   113.5   301.1 uA 1.596 ns 0.631 ns 0.0041 % 12.6 mV 1.525 mW
+ff_hot_low       ff      1.14 V 85 C  bcs      60.9   119.5   209.9 uA 2.550 ns 0.958 ns 0.0033 % 5.5 mV  1.317 mW
+ss_fast_passives ss      1.14 V -40 C bcs      66.5   122.9   120.9 uA 2.149 ns 0.866 ns 0.0027 % 13.4 mV 1.205 mW
+ff_slow_passives ff      1.26 V 85 C  wcs      67.9   119.2   269.3 uA 2.250 ns 0.855 ns 0.0033 % 27.4 mV 1.522 mW
+sf               sf      1.2 V  27 C  typical  66.4   120.1   195.4 uA 2.231 ns 0.852 ns 0.0057 % 0.8 mV  1.349 mW
+fs               fs      1.2 V  27 C  typical  67.5   121.4   194.3 uA 2.223 ns 0.886 ns 0.0037 % 8.9 mV  1.375 mW
 ================ ======= ====== ===== ======== ====== ======= ======== ======== ======== ======== ======= ========
 
-The settle bench first read 35.3 % at ss_fast_passives, because its reference copy's output common mode
-ran away in its 500 ns phase. Its step was moved to 3 us after the supply ramp, and the project row
-settle_hold_cm now keeps that case. After that fix every row read at the crossings is met. The OTA margin
-is thinnest at ff_hot_low (61.7 degrees), where the OTA's DC gain is also lowest (59.9 dB). The power
-exceeds 1.5 mW at 1.26 V with fast transistors (1.514 mW at ff_cold_high), which the power row, set at
-tt, does not cover. Over the input common-mode range the gains moved by at most 0.001 dB and THD by
-1.6 dB. The startup bench at ff_hot with a 1.14 V supply gave an output common-mode error of 7.9 mV, with
-the summing nodes at 0.274 V.
+Every row read at the crossings is met. The OTA margin is thinnest at ff_hot_low (60.9 degrees), where
+the OTA's DC gain is also lowest (59.8 dB), and the hold common mode of the settle bench reaches 27.4 mV
+of its 30 mV at ff_slow_passives. The power exceeds 1.5 mW at 1.26 V with fast transistors (1.525 mW at
+ff_cold_high), which the power row, set at tt, does not cover. Over the input common-mode range the gains
+moved by at most 0.001 dB and THD by 2.1 dB. The startup bench at ff_hot with a 1.14 V supply gave an
+output common-mode error of 8.0 mV, with the summing nodes at 0.275 V.
 
-9. Layout of integrator 1
-=========================
+9. Layout
+=========
 
-Integrator 1 is the drawn block. Its layout holds the 22 units of C_A, K1 and K4 of both sides, their
-switches (the transmission gates of K1 and K4, the summing-node and VCMI switches, the reset switches)
-and the substrate ties. It is drawn by the KLayout script layout/phalf_integrator1.py from the kit's
-PCells (cmim, nmos, pmos, ptap1 and ntap1), with the device sizes read from the schematic. ``make gds``
-writes it to build/gds/phalf_integrator1.gds, which is not committed.
+The OTA and both integrators are drawn, each by its own KLayout script from the kit's PCells (cmim,
+nmos, pmos, rppd, rhigh, ptap1 and ntap1), with the device sizes read from its schematic. ``make gds``
+writes them to build/gds/, which is not committed, and ``make layout`` extracts each with Magic
+(capacitance only) and merges its parallel MOS fingers into one device for the benches. The drawn
+blocks and their figures from the datasheet run are listed in the table below.
 
-The units sit in a common-centroid array of 9 columns by 6 rows at a pitch of 20 um. The P rows lie below
-the horizontal centre line, and the N rows above it are their mirror images, so that a P net and its
-partner share one wiring position. K1 and K4 sit in the middle column, which keeps the centroid of every
-coefficient at the centre of the array. The 32 other places, among them a ring around the array, hold
-dummy units with both plates on VSS. Every net has its own track in each row, on TopMetal2 over the top
-plates and on Metal4 under the bottom plates, so every unit of a row sees the same wires. The switches
-form a column right of the array, with the P side below the centre line and its mirror image above. The
-reset switches of K1, which join A1P to A1N, are drawn as single fingers along the centre line.
+================== ===================== =============== ============ ================ ==========
+Block              Script in layout/     Size (um)       Area (um2)   Extracted wiring LVS
+================== ===================== =============== ============ ================ ==========
+phalf_ota          phalf_ota.py          119.4 x 173.5   20715        1009.1 fF        25 devices
+phalf_integrator1  phalf_integrator1.py  243.4 x 139.4   33930        1271.5 fF        48 devices
+phalf_integrator2  phalf_integrator2.py  241.8 x 139.4   33707        1268.1 fF        50 devices
+================== ===================== =============== ============ ================ ==========
 
-The layout covers 24883 um2 (208.4 by 119.4 um). Its extraction (Magic, capacitance only) holds 802.2 fF
-of wiring capacitance. The 104 pairs of extracted capacitances that are each other's P and N image agree
-within 2 % or 0.1 fF (design-failure note Unequal P and N wiring in integrator 1's layout). DRC runs the
-kit's KLayout deck, and LVS matches Magic's extraction with netgen. The project's own rule check
-(layout/rule_check.py) measures LU.b (every part of an N+ area outside a well within 20 um of a substrate
-tie) and the spacing beside wide lines: 0.22 um on Metal1, 0.24 um on Metal2 to Metal5, 0.6 um on
-Metal1 to Metal5 where width and run pass 10 um, and 5 um on TopMetal2. It also fails unless the netlist
-that the benches simulate holds the extraction of the checked layout. The layout fault
-unit_in_wrong_group moves one C_A unit of the P side into K1's group, and LVS must fail on it. The
-results of these checks are in section 4.4.
+DRC runs the kit's KLayout deck, and LVS matches Magic's extraction with netgen. The
+project's own rule check (layout/rule_check.py) measures LU.b (every part of an N+ area outside a well
+within 20 um of a substrate tie) and the spacing beside wide lines: 0.22 um on Metal1, 0.24 um on Metal2
+to Metal5, 0.6 um on Metal1 to Metal5 where width and run pass 10 um, and 5 um on TopMetal2. It also
+fails unless every drawn MOS finger and MIM plate of the checked GDS matches a device, by kind and size,
+of the extracted netlist that the benches simulate. Every count was zero in the datasheet run.
+
+9.1 OTA
+-------
+
+The OTA's N half is the mirror image of its P half about the vertical axis, with every P net exchanged
+for its N partner. The input pair is a two-dimensional common centroid in its own n-well, tied to TAIL,
+with dummies at each row end. The NMOS loads and their cascodes are interdigitated with dummies, and the
+drivers and the PMOS sources on PB are matched pairs. The Miller capacitors and nulling resistors are
+mirror images about the axis, and the long common-mode sense resistors are folded by the PCell's own
+bends. The nets that the pair, loads and cascodes bring to both sides cross the axis on buses that are
+twisted there, so that each P net and its partner see the same wiring (design-failure note Unequal P and
+N wiring at the OTA's crossing buses). The largest difference between the extracted capacitances of a
+named pair and its image is 0.078 fF. Substrate and well ties surround the devices, and every port is
+labelled on metal in the top cell.
+
+.. figure:: layout_ota.png
+
+   Layout of the OTA as drawn by layout/phalf_ota.py, plotted by layout/plot_layout.py from the GDS of
+   the datasheet run. From the top: the PMOS sources and the tail, the input pair in four rows with the
+   start-up devices, the NMOS loads, cascodes and drivers, the folded sense resistors between their
+   bypass capacitors with the nulling resistors, and the Miller capacitors.
+
+9.2 Integrators
+---------------
+
+Each integrator holds its capacitor array, its switches (the transmission gates on the signal side, the
+summing-node, VCMI and reset switches) and substrate ties. The array places every coefficient's P and N
+pieces about one centroid, the array's centre, with each N piece the image of a P piece under a half turn
+about it, and a ring of dummies with both plates on VSS around the array. The tracks, channel lines and
+switch columns follow the same half turn, so each drawing is its own image with P and N nets exchanged
+and a linear gradient cancels in every coefficient. The P switches lie right of the array and the N
+switches left of it. C_A and C_B keep one side to a row, because a mixed row coupled each P plate to its
+partner (design-failure note P-to-N coupling in the first common-centroid array). Both scripts share
+layout/capacitor_array.py for the array, and every script and the rule check share one kit layer table,
+layout/layers.py.
+
+The layout fault unit_in_wrong_group moves one C_A unit of the P side into K1's group, and LVS must fail
+on it. The design-failure note Unequal P and N wiring in integrator 1's layout compares the mirrored first
+drawing with the common-centroid one.
 
 .. figure:: layout_integrator1.png
 
-   Layout of integrator 1 as drawn by layout/phalf_integrator1.py, the GDS that the datasheet run
-   extracted, plotted by layout/plot_layout.py. The array is on the left
-   and the switch column on the right.
+   Layout of integrator 1 as drawn by layout/phalf_integrator1.py, plotted by layout/plot_layout.py from
+   the GDS of the datasheet run. The array is in the middle, the P switches on the right and the N
+   switches on the left.
+
+.. figure:: layout_integrator2.png
+
+   Layout of integrator 2 as drawn by layout/phalf_integrator2.py, plotted by layout/plot_layout.py from
+   the GDS of the datasheet run, in the same arrangement as integrator 1.
 
 10. Pending items and why
 =========================
@@ -598,9 +678,53 @@ reason.
    * - Item
      - Reason
    * - ``phalf:spec:noise``
-     - 170.8 uV at tt against 150 uV, estimated from .noise of each OTA schematic and kT/C. Three attempts
-       are recorded in the design-failure notes Output noise, attempts 1 to 3, and the floor is analysed in
-       the note Output noise over its limit (section 6).
+     - 179.5 uV at tt against 150 uV, estimated from .noise of the extracted OTA and kT/C, with each OTA
+       part integrated over its whole spectrum. Three attempts are recorded in the design-failure notes
+       Output noise, attempts 1 to 3, the locked limits mark the row out of reach, and the floor is
+       analysed in the note Output noise over its limit (section 6).
+
+The other rows of the list are the project's own. They come from the release run below, which names
+what the sign-off left out.
+
+10.1 Release run
+----------------
+
+``make release`` ran ``signoff run --release`` on every configuration in the working tree of commit
+52e66cd, started at 03:07 UTC on 2026-12-25, on eight cores. It took 20.0 minutes of wall time and
+109.6 CPU minutes. The lock check there compared the copies with the locked files and passed. The
+verdicts were SIGNOFF OPEN for ``signoff/phalf.toml``, whose only failing item was the noise row, noted
+as unmet and out of reach with its three attempt records, and SIGNOFF PASS for ``signoff/phalf_ota.toml``,
+``signoff/phalf_integrator1.toml`` and ``signoff/phalf_integrator2.toml``. All five faults of the filter
+and both layout faults were caught, and every figure of the four runs equalled that of the datasheet run.
+The notes that the release run printed besides the noise row are given in the table below, with what was
+done with each.
+
+================================================ =============== ==========================================
+Note                                             Configurations  Taken up
+================================================ =============== ==========================================
+phalf_bias, phalf_phases and phalf_cmfb are      all four        pending row undrawn_blocks
+simulated from the SPICE netlist, with no
+layout extracted; decks with kit devices that
+are in no layout (loop 136, settle 211 and 209)
+antenna rules are not run                        drawn blocks    pending row antenna_rules
+density rules run only on cells with density =   drawn blocks    pending row density_rules
+true
+wire resistance is extracted only where          integrators     pending row wire_resistance
+parasitics = "rc"
+mismatch was not simulated                       drawn blocks    pending row block_mismatch
+commands that simulate no corner: rules          drawn blocks    none, because the rule check measures
+                                                                 the GDS, which no corner changes
+the project's own commands, whose figures are    all four        none, because these are the project's
+taken as printed: noise, model, rules                            measurements, with their own tests
+function_tt, noise, power and                    phalf           none, because each row is set at tt with
+model_own_gain_200k at tt alone                                  its reason in the limits
+stretch row psrr_60 met                          phalf           none
+no [[fault]] is listed (faults not applicable)   integrator 2    none, because the layout faults of the
+                                                                 OTA and integrator 1 are the
+                                                                 specification's layout fault
+no block is handed over with a LEF; no           drawn blocks    none, not applicable
+[[rebuilt]] view; no [[goal]] has a bound
+================================================ =============== ==========================================
 
 11. Design review in short
 ==========================
@@ -621,9 +745,9 @@ R7   moderate each OTA's noise folded by sampling in each phase              noi
 R8   moderate 45 MHz aimed at tt with a 35 MHz floor                         loop bench, power bench
 R9   moderate clock and settle rows at -40 and 85 C of every corner          clock and settle benches
 R10  moderate model's own gain held at tt, damping fault in two entries      model bench, damping faults
-R11  moderate psrr run once without its tone, floor 20 dB under the figure   run outside CI, 27.3 dB
+R11  moderate psrr run once without its tone, floor 20 dB under the figure   run outside CI, 31.9 dB at least
 S1   serious  start-up PMOS devices on the tail of each OTA                  ota_start bench, no_startup
-V1   serious  flicker added, OTA reworked, still 170.8 uV                    noise bench, pending
+V1   serious  flicker added, OTA reworked, still over the limit              noise bench, pending
 V2   serious  capacitors found by the nets they join                         model tests, model_gain_200k
 V3   serious  CMFB sense bypass from 0.3 to 0.6 pF                           ota_pm_temps, cmfb_pm_temps
 V4   serious  reltol 1e-3, one settle deck, shorter psrr window              PHALF simulation cost
@@ -631,44 +755,52 @@ V5   moderate DC bench and fault for the start-up devices                    ota
 V6   moderate flicker noise from 10 Hz in the estimate                       noise bench, tests/test_noise.py
 V7   moderate per-side supply coupling with the model's capacitor draws      model bench, make supply-check
 V8   minor    phase-line wire loads, mirrored array, rule-check test counts  clock, settle, unit_in_wrong_group, tests
+V9   serious  each OTA part integrated over its whole spectrum               noise bench, tests/test_noise.py
+V10  moderate every coefficient's P and N pieces about one centroid          layout tests, make gradient, psrr
+V11  moderate S1 bench inputs at VDD, pair cut off at every corner           ota_start bench, no_startup
+V12  minor    settling time, CMFB load and wiring taken from runs            model and noise benches
+V13  minor    rule check tied to the extracted devices                       tests/test_rule_check.py, rules benches
+V14  moderate merged fingers, trtol 14                                       PHALF simulation cost
+V15  moderate bcs passives at ff_hot in the drawn blocks' locked limits      OTA and integrator 2 configurations
 ==== ======== ============================================================== ===========================================
 
 The bandwidth budget of R6 and R8 is not met as planned. The model bench reads each OTA's unity-gain
-bandwidth, open loop with its transfer-phase load, at 32.3 to 34.8 MHz over the corners (section 5.1),
+bandwidth, open loop with its transfer-phase load, at 31.5 to 34.2 MHz over the corners (section 5.1),
 under the 35 MHz floor and the 45 MHz aim. These are budgets of the plan, not rows, and the settling row
-that they serve is met with a worst error of 0.0056 % against 0.05 %.
+that they serve is met with a worst error of 0.0073 % against 0.05 %.
 
 12. Simulation cost
 ===================
 
-Every bench runs with ``method=gear reltol=1e-3``. A whole-circuit transient at tt with the extracted
-integrator 1 takes about 10 CPU seconds per simulated microsecond, with most time points on the clock
-edges. Each bench's runs in the datasheet run on eight cores are given in the table below, as wall time
-with one ngspice thread a run, from the times of each run's deck and log. The same figures are kept in
-PHALF simulation cost, section 3.
+Every bench runs with ``method=gear reltol=1e-3 trtol=14``, chosen by comparing each bench's figures at
+the default settings (PHALF simulation cost, section 2). A whole-circuit transient at tt with the three
+drawn blocks extracted takes about 9.4 CPU seconds per simulated microsecond, with most time points on
+the clock edges. Each bench's runs in the datasheet run on eight cores are given in the table below, as
+wall time with one ngspice thread a run, from the times of each run's deck and log. The same figures are
+kept in PHALF simulation cost, section 3.
 
-========== =================================== ============================ ============ =========
-Bench      Simulated per run                   Runs                         Longest run  All runs
-========== =================================== ============================ ============ =========
-psrr       14 us                               16 mismatch samples at tt    150 s        2206 s
-model      15 us, twice 10.2 us, AC runs       3 corners                    358 s        1055 s
-startup    2 copies of 12 us                   3 corners                    296 s        870 s
-thd        28 us                               3 corners                    281 s        816 s
-response   25 us                               3 corners                    245 s        715 s
-settle     4.7 us of integrator 1              3 corners, 2 temperatures    90 s         517 s
-clock      0.48 us                             3 corners, 2 temperatures    16 s         87 s
-power      7 us                                tt                           71 s         71 s
-loop       AC only                             3 corners at 3 temperatures  4 s          30 s
-ota_start  DC only                             3 corners                    1 s          1 s
-noise      AC and .noise only                  tt                           1 s          1 s
-========== =================================== ============================ ============ =========
+===================== =================================== ============================ ============ =========
+Bench                 Simulated per run                   Runs                         Longest run  All runs
+===================== =================================== ============================ ============ =========
+psrr                  14 us                               16 mismatch samples at tt    127 s        1825 s
+thd                   28 us                               3 corners                    262 s        744 s
+response              25 us                               3 corners                    235 s        661 s
+startup               2 copies of 12 us                   3 corners                    202 s        590 s
+model                 15 us, AC runs, at tt 2 x 10.2 us   3 corners                    286 s        523 s
+settle                4.7 us of integrator 1              3 corners, 2 temperatures    88 s         467 s
+settle, integrator 2  4.7 us of integrator 2              3 corners, 2 temperatures    107 s        611 s
+clock                 0.48 us                             3 corners, 2 temperatures    14 s         78 s
+power                 7 us                                tt                           57 s         57 s
+loop                  AC only                             3 corners at 3 temperatures  10 s         39 s
+ota_start             DC only                             3 corners                    1 s          1 s
+noise                 AC and .noise only                  tt                           6 s          6 s
+===================== =================================== ============================ ============ =========
 
-The rows took 872 s of wall time and the five faults 332 s. The whole run of ``signoff/phalf.toml`` took
-20.1 minutes and 117.1 CPU minutes, and that of ``signoff/phalf_integrator1.toml`` 1.5 minutes and 8.4
-CPU minutes. The CI job (``.ci/run``) on a clean clone of commit 49f3318 took 21.4 minutes and 123.6 CPU
-minutes on eight cores, with the same figures.
-The CPU time bounds the wall time on a machine with two cores, where ``make test`` would take about
-65 minutes, within the 120 minutes of CI.
+The whole datasheet run took 21.9 minutes of wall time and 116.0 CPU minutes on eight cores:
+``signoff/phalf.toml`` 17.9 minutes and 95.7 CPU minutes, the three drawn blocks' configurations 3.6
+minutes and 19.5 CPU minutes together, and the layout and unit tests under a minute. The CPU time bounds
+the wall time on a machine with two cores, where ``make test`` would take about 60 minutes, within the
+120 minutes of CI.
 
 13. How to run
 ==============
@@ -681,16 +813,20 @@ listed in the table below.
 Target                              Action
 =================================== ===================================================================
 ``make setup``                      installs the Python packages of requirements.txt
-``make gds``                        draws integrator 1 into build/gds/phalf_integrator1.gds
-``make response``                   draws integrator 1 and runs the response bench at tt, printing both
-                                    gains
-``make test``                       draws integrator 1, runs the unit tests, then ``signoff run`` on
-                                    every configuration in signoff/
+``make gds``                        draws the OTA and both integrators into build/gds/
+``make layout``                     draws and extracts them, with parallel fingers merged
+``make response``                   draws and extracts the blocks and runs the response bench at tt,
+                                    printing both gains
+``make test``                       draws and extracts the blocks, runs the unit tests, then
+                                    ``signoff run`` on every configuration in signoff/
 ``make pytest``                     runs the unit tests alone
 ``make sim BENCH=loop CORNER=tt``   runs one bench at one corner
+``make release``                    runs ``signoff run --release`` on every configuration, outside CI
 ``make crossings``                  runs the block benches at the crossings, outside CI
 ``make supply-check``               compares the model's supply rejection with the transistors' on
                                     planted capacitor imbalances, outside CI
+``make gradient``                   runs the model with a capacitor gradient across each array, outside
+                                    CI
 ``make plots``                      redraws the plots of this datasheet
 ``make clean``                      removes build/
 =================================== ===================================================================
@@ -700,11 +836,13 @@ The sign-off tool is run from the project's root, one configuration at a time.
 .. code-block:: text
 
    signoff run signoff/phalf.toml
+   signoff run signoff/phalf_ota.toml
    signoff run signoff/phalf_integrator1.toml
+   signoff run signoff/phalf_integrator2.toml
 
-A whole run takes about 16 minutes on eight cores. It writes build/signoff/NAME/, which holds
-report.json and the run folder spec/ with values.csv, table.md and each bench's logs. The last line of
-the run is its verdict. Only SIGNOFF PASS is signed off. It means that every check passed, or had nothing
-to judge and says why. SIGNOFF OPEN means that every item that failed stands in ``signoff/pending``, so
-the run exits 0 but nothing is signed off. CI runs ``.ci/run``, which installs the packages that the tests
-use and calls ``make test``.
+A whole run of the four takes about 22 minutes on eight cores. Each writes build/signoff/NAME/, which
+holds report.json and the run folder spec/ with values.csv, table.md and each bench's logs. The last line
+of the run is its verdict. Only SIGNOFF PASS is signed off. It means that every check passed, or had
+nothing to judge and says why. SIGNOFF OPEN means that every item that failed stands in
+``signoff/pending``, so the run exits 0 but nothing is signed off. CI runs ``.ci/run``, which installs
+the packages that the tests use and calls ``make test``.

@@ -196,3 +196,109 @@ noise benches. The table keeps each finding with the fix taken and the run that 
        widths, and a pair that must count once.
      - ``clock`` and ``settle`` benches; fault ``unit_in_wrong_group`` (fails ``lvs``);
        ``tests/test_rule_check.py`` and ``tests/test_layout_array.py``.
+
+4. Review of the second landing
+===============================
+
+The noise estimate, the drawn integrator 1, the block crossings and the model with its block parameters
+were read against the specification, with a whole clean-clone run and the noise spectra of that run
+integrated again. The table keeps each finding with the fix taken and the run that covers it. The figures
+in the last column come from the whole runs of every configuration listed in PHALF simulation cost,
+section 4, with the OTA and both integrators extracted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 10 34 26 24
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - V9
+     - serious
+     - The noise estimate took each OTA part as its density at 2 MHz times (pi/2) times its -3 dB
+       frequency, which holds for one pole only. In closed loop the spectra rise toward the loop's
+       crossing before they fall, so the four parts read 7 to 18 % low in rms and the total near 184 uV,
+       not 170.8 uV.
+     - Each part's density, flicker and gate-current terms taken off, is integrated over the whole swept
+       band (1 kHz to 100 GHz), and ngspice's own total is printed beside it. The bench fails when the
+       two disagree by more than 2 % or when the sweep ends before the density has fallen. The pending
+       row, the three attempt records and the floor note carry the integrated figures.
+     - ``noise`` bench at tt: 179.5 uV, the terms of each part adding up to ngspice's total within 0.02 %;
+       ``tests/test_noise.py`` (a peaked two-pole spectrum with a known integral, and a spectrum cut off
+       before it falls, which must fail); design-failure note Output noise folded as a single pole.
+   * - V10
+     - moderate
+     - In integrator 1 the P units of each coefficient sat below the array's axis and the N units above
+       it, 47 um apart for C_A. A linear gradient of 0.1 % per 100 um then gives about 2 fF of C_A
+       imbalance, more than the random mismatch of one sigma, and the 16 samples draw no gradient.
+     - Both integrators are drawn with each coefficient's P and N pieces about the array's centre, every
+       N piece the image of a P piece under a half turn, with a ring of dummies. K1, K4 and K2 are split
+       into three pieces a side.
+     - ``tests/test_layout_array.py`` (every coefficient centred, the half turn maps P onto N, linear
+       gradients cancel); ``make gradient``, which leaves no imbalance in either direction and the
+       model's supply rejection over its draws unchanged (PHALF datasheet, section 7.2); ``psrr`` on
+       both redrawn arrays, 69.6 dB worst of 16.
+   * - V11
+     - moderate
+     - The ota_start bench held the OTA inputs at three quarters of VDD, which does not cut the pair off
+       at ff_hot, where the stage drew 117.8 uA without its start-up devices.
+     - Both inputs are held at VDD through 1 kOhm, so the tail cannot rise above the gates at any
+       corner. The output-stage current is read from supply pins and the pair's current from a replica
+       of each half.
+     - ``ota_start`` bench at every corner (194.6, 120.8 and 269.5 uA); the ``no_startup`` fault fails
+       ``ota_start_current`` at all three corners (0.0004 to 0.90 uA); design-failure note Start-up bench
+       that did not cut the pair off at ff_hot.
+   * - V12
+     - minor
+     - Some model and noise parameters were typed in: a 57 ns settling time, a 0.2 pF CMFB load, 40 and
+       30 fF output wires and 15 fF on the summing node of the noise deck, where the extraction reads
+       100.3 fF.
+     - The settling time comes from the phase widths of a run of the phase generator, the CMFB load from
+       the CMFB's capacitors, and the wires and summing-node capacitance from the extractions.
+     - ``model`` and ``noise`` benches, which print each of them at every corner they run (59.1 ns,
+       75.8 and 153.8 fF of CMFB, 101.5 and 88.7 fF on the summing nodes at tt).
+   * - V13
+     - minor
+     - The rule check's tie to the simulated netlist only looked for a subcircuit name, which the
+       schematic also has.
+     - Every drawn MOS finger and MIM plate of the checked GDS must match a device of the extracted
+       netlist that the benches simulate, by kind and size.
+     - ``tests/test_rule_check.py`` (tie to the netlist, drawn devices read with their sizes); the
+       ``rules`` bench of each drawn block's configuration.
+   * - V14
+     - moderate
+     - A clean-clone CI run took 170 CPU minutes and 29.9 minutes, more than the 150 CPU minutes that a
+       machine with 2 cores can give within CI's time, and more extracted blocks add to every
+       transient.
+     - Each extraction's parallel MOS fingers are merged into one device (a whole-circuit transient had
+       become five times slower with the OTA extracted finger by finger), and every bench runs at trtol
+       14 after each bench's figures were compared with the default of 7.
+     - PHALF simulation cost, sections 2 and 4; design-failure note Whole-circuit transients five times
+       slower with the OTA extracted.
+
+5. Review of the third landing
+==============================
+
+One finding of the review of the drawn OTA and integrator 2 is taken up so far. The others (one settle
+bench of the whole filter, the wire loads of the undrawn blocks, the merge of a device whose drain and
+source are one net, the start-up pair row and the finger count of one switch of integrator 1) are not
+yet built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 10 34 26 24
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - V15
+     - moderate
+     - The locked limits of the OTA and integrator 2 gave ff_hot no res, cap and hbt, so their own
+       configurations simulated the fast corner with typical capacitors.
+     - The locked limits now give ff_hot bcs passives, and the project's copies follow them.
+     - ``signoff run`` of both configurations: ota_pm at least 62.3 degrees and switch_settle at most
+       0.0078 %, at ff_hot with bcs passives among the others.

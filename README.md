@@ -22,61 +22,65 @@ the sampled charge does not depend on the signal.
 ## 1 Results
 
 The PHALF datasheet (doc/datasheet.rst) gives every row at every corner, the model with its parameters,
-the noise breakdown, the supply rejection, the crossings, the layout and the design review in short. This
-section keeps the short table.
+the noise breakdown, the supply rejection, the crossings, the layouts and the design review in short.
+This section keeps the short table.
 
-Every row of the specification is simulated at transistor level. Integrator 1 is drawn, and every
-whole-circuit bench simulates its extraction (capacitance only) in place of its schematic. The other
-blocks are schematics with junction areas and estimated wire loads. Rows that are not met stand in
-`signoff/pending` with their figure.
+Every row of the specification is simulated at transistor level. The OTA and both integrators are drawn,
+and every bench of the filter simulates their extractions (capacitance only, parallel fingers merged) in
+place of their schematics. The CMFBs, the phase generator and the bias are schematics with junction areas
+and estimated wire loads. Rows that are not met stand in `signoff/pending` with their figure.
 
-The figures below come from the whole run of `signoff run signoff/phalf.toml` started at 08:37 UTC on
-2026-12-24 in the working tree of this change (the datasheet run), at tt (1.2 V, 27 C),
+The figures below come from `signoff run` on every configuration, as `.ci/run` makes them, in a clean
+clone of commit 7cff7c9 started at 02:20 UTC on 2026-12-25 (the datasheet run), at tt (1.2 V, 27 C),
 ss_cold (ss, 1.14 V, -40 C) and ff_hot (ff, 1.26 V, 85 C). The worst value over the corners is given,
-with the corner where it falls. The source column names what was
-simulated: the whole circuit with integrator 1 extracted, a block's schematic alone, or the Python model.
+with the corner where it falls. The source column names what was simulated: the whole circuit with the
+OTAs and integrators extracted, a block with its neighbours, or the Python model.
 
 | Row | Limit | Worst | Where | Source | Status |
 |---|---|---|---|---|---|
-| Gain at 50 kHz | -0.3 to 0.3 dB | -0.035 dB | ff_hot | whole circuit, integrator 1 extracted (response bench) | met |
-| Gain at 200 kHz | -3.5 to -2.5 dB | -3.071 dB | ff_hot | whole circuit, integrator 1 extracted (response bench) | met |
-| Gain at 200 kHz at tt alone (function_tt) | -3.5 to -2.5 dB | -3.064 dB | tt | whole circuit, integrator 1 extracted (response bench) | met |
-| THD at 100 kHz, 0.6 Vppd | -60 dBc at most | -69.5 dBc | ss_cold | whole circuit, integrator 1 extracted (thd bench) | met |
-| Supply rejection, 20 mV at 300 kHz, 16 mismatch samples | 45 dB at least | 67.6 dB | tt, sample 4 | whole circuit, integrator 1 extracted (psrr bench) | met |
-| Supply rejection, stretch | 60 dB at least | 67.6 dB | tt, sample 4 | whole circuit, integrator 1 extracted (psrr bench) | met |
-| OTA phase margin, both OTAs and phases | 60 deg at least | 62.5 deg | ff_hot | OTA schematic (loop bench) | met |
-| CMFB phase margin, both OTAs and phases | 60 deg at least | 120.0 deg | ff_hot | OTA and CMFB schematics (loop bench) | met |
-| Output common-mode error 10 us after the ramp | 30 mV at most | 12.3 mV | ff_hot | whole circuit, integrator 1 extracted (startup bench) | met |
-| Output noise to 4 MHz, estimate | 150 uV at most | 170.8 uV | tt | OTA schematic .noise and kT/C (noise bench) | not met, pending |
-| Power | 1.5 mW at most | 1.350 mW | tt | whole circuit, integrator 1 extracted (power bench) | met |
-| Model against transistors, gain at 200 kHz | 0.3 dB at most | 0.038 dB | ff_hot | model with every parameter from block runs, against the whole circuit (model bench) | met |
-| Non-overlap gap, -40 and 85 C | 1 ns at least | 1.66 ns | ff_hot, -40 C | whole circuit, integrator 1 extracted (clock bench) | met |
-| Advance of P1 before P1D, -40 and 85 C | 0.5 ns at least | 0.64 ns | ff_hot, -40 C | whole circuit, integrator 1 extracted (clock bench) | met |
-| Input branch settling error, -40 and 85 C | 0.05 % at most | 0.0056 % | ss_cold, 85 C | integrator 1 extracted with its OTA, CMFB, phases and bias (settle bench) | met |
+| Gain at 50 kHz | -0.3 to 0.3 dB | -0.046 dB | ff_hot | whole circuit, OTAs and integrators extracted (response bench) | met |
+| Gain at 200 kHz | -3.5 to -2.5 dB | -3.044 dB | ss_cold | whole circuit, OTAs and integrators extracted (response bench) | met |
+| Gain at 200 kHz at tt alone (function_tt) | -3.5 to -2.5 dB | -3.039 dB | tt | whole circuit, OTAs and integrators extracted (response bench) | met |
+| THD at 100 kHz, 0.6 Vppd | -60 dBc at most | -68.8 dBc | ss_cold | whole circuit, OTAs and integrators extracted (thd bench) | met |
+| Supply rejection, 20 mV at 300 kHz, 16 mismatch samples | 45 dB at least | 69.6 dB | tt, sample 1 | whole circuit, OTAs and integrators extracted (psrr bench) | met |
+| Supply rejection, stretch | 60 dB at least | 69.6 dB | tt, sample 1 | whole circuit, OTAs and integrators extracted (psrr bench) | met |
+| OTA phase margin, both OTAs and phases | 60 deg at least | 61.6 deg | ff_hot | both OTAs and integrators extracted, CMFBs and bias schematics (loop bench) | met |
+| CMFB phase margin, both OTAs and phases | 60 deg at least | 112.6 deg | ff_hot | the same (loop bench) | met |
+| Output common-mode error 10 us after the ramp | 30 mV at most | 12.4 mV | ff_hot | whole circuit, OTAs and integrators extracted (startup bench) | met |
+| Output noise to 4 MHz, estimate | 150 uV at most | 179.5 uV | tt | extracted OTA .noise with the extracted integrators' capacitors, and kT/C (noise bench) | not met, out of reach, pending |
+| Power | 1.5 mW at most | 1.361 mW | tt | whole circuit, OTAs and integrators extracted (power bench) | met |
+| Model against transistors, gain at 200 kHz | 0.3 dB at most | 0.055 dB | ff_hot | model with every parameter from block runs, against the whole circuit, OTAs and integrators extracted (model bench) | met |
+| Non-overlap gap, -40 and 85 C | 1 ns at least | 1.60 ns | ff_hot, -40 C | whole circuit, OTAs and integrators extracted (clock bench) | met |
+| Advance of P1 before P1D, -40 and 85 C | 0.5 ns at least | 0.63 ns | ff_hot, -40 C | whole circuit, OTAs and integrators extracted (clock bench) | met |
+| Input branch settling error, -40 and 85 C | 0.05 % at most | 0.0073 % | ss_cold, 85 C | integrator 1 and its OTA extracted, loaded by the extracted integrator 2 (settle bench) | met |
 
-The project's own rows held the summing nodes at 0.285 to 0.303 V 10 us after the ramp, the loop bench's
+The project's own rows held the summing nodes at 0.289 to 0.303 V 10 us after the ramp, the loop bench's
 operating point inside its windows, both loops' margins at -40 and 85 C of every corner (OTA at least
-62.5 degrees, CMFB at least 120.0 degrees), the output-stage current of an OTA with its inputs at three
-quarters of the supply at 120.9 uA or more (row 100 uA), and integrator 1's output common mode at the end
-of the settle bench's 500 ns phase within 11.7 mV of VCMO (row 30 mV). The five planted faults were
-caught. The sign-off tool's table calls these rows "met on the schematic", because the other blocks are
-not drawn. The run decks include the extracted integrator 1 (renumbered devices, lower-case inner nets).
+61.6 degrees, CMFB at least 112.6 degrees), the output-stage current of an OTA with both inputs at the
+supply at 120.8 uA or more (row 100 uA), and integrator 1's output common mode at the end of the settle
+bench's 500 ns phase within 15.7 mV of VCMO (row 30 mV). The five planted faults were caught. The
+sign-off tool's table calls these rows "met on the schematic", because the CMFBs, the phase generator and
+the bias are not drawn. One run deck of every bench was checked by script for the extracted subcircuits, and each holds the
+three extractions with their wiring capacitors, the ota_start bench the OTA's alone.
 
 The noise estimate is the only row not met. It is dominated by OTA2's wideband noise in its hold phase,
-and stays pending after three recorded attempts. Supply rejection is set by mismatch once the drawn P and
-N wiring of integrator 1 are mirror images. At the bench's tolerance (reltol 1e-3) its worst sample reads
-lower than at 1e-4 (78.8 dB for sample 4), as recorded in PHALF simulation cost, section 5. The runs at
-the crossings of the operating ranges are recorded in PHALF block crossings.
+and after three recorded attempts it is marked out of reach in the locked limits and stays pending.
+Supply rejection is set by mismatch, because both integrators are drawn with every coefficient's P and N
+pieces about one centroid and mirror-image wiring. The worst of 16 samples reads 0.3 dB under that of a
+run of all 16 at reltol 1e-4, while single samples move by more (PHALF simulation cost, section 5). The
+runs at the crossings of the operating ranges are recorded in PHALF block crossings.
 
 The model takes every parameter from block runs at the corner that it judges (PHALF datasheet, section
-5). Over 4000 capacitor draws its supply rejection at 300 kHz is 76.0 dB for the worst of 16 draws at tt
-(a printed model figure, not a row), 8.4 dB above the transistors' worst of 16 samples, whose mismatch
-also holds the MOS devices. With one capacitor unit widened by 60 fF it agreed with the transistors
-within 1.1 dB (`make supply-check`).
+5). Over 4000 capacitor draws its supply rejection at 300 kHz is 76.5 dB for the worst of 16 draws at tt
+(a printed model figure, not a row), 6.9 dB above the transistors' worst of 16 samples, whose mismatch
+also holds the MOS devices. A capacitance gradient of 0.1 % per 100 um across each array leaves no P-N
+imbalance in either direction and the model's rejection unchanged (`make gradient`).
 
-The drawn integrator 1 has its own configuration, `signoff/phalf_integrator1.toml`, which runs DRC, LVS,
-the capacitance-only extraction, the project's own rule check, the layout fault and the settling row on
-the extraction.
+Each drawn block has its own configuration of kind analog, `signoff/phalf_ota.toml`,
+`signoff/phalf_integrator1.toml` and `signoff/phalf_integrator2.toml`, which runs DRC, LVS, the
+capacitance-only extraction, the project's own rule check, its locked row on the extraction and, for the
+OTA and integrator 1, a layout fault. All three ended SIGNOFF PASS in the datasheet run. The release run
+is recorded in the datasheet, section 10.
 
 ## 2 Ports
 
@@ -95,34 +99,39 @@ the extraction.
 | spice/ | one leaf subcircuit a file, and the top level phalf.sp that only wires them |
 | bench/ | one ngspice testbench a bench, listed in signoff/phalf.toml, and bench/crossings.toml for the crossings |
 | model/ | the z-domain model, its block parameter runs, the measurement code, the noise estimate, the datasheet plots and the model's tests |
-| layout/ | the KLayout script that draws integrator 1, the project's own rule check, and the script that plots the layout |
-| signoff/ | the sign-off configurations of the filter and of integrator 1, the copied locked limits, the pending list and the fault patches |
-| tests/ | unit tests of the measurement, noise, parameter, plot and rule-check code, with hand-written stand-in circuits in tests/cases; the rule-check tests draw their small layouts as they run |
+| layout/ | one KLayout script for each drawn block (the OTA and both integrators), their shared array module and kit layer table, the finger merge of the extractions, the project's own rule check, and the script that plots a layout |
+| signoff/ | the sign-off configurations of the filter and of each drawn block, the copied locked limits, the pending list and the fault patches |
+| tests/ | unit tests of the measurement, noise, parameter, gradient, plot, array map, finger merge and rule-check code, with hand-written stand-in circuits in tests/cases; the rule-check tests draw their small layouts as they run |
 | doc/ | the datasheet with its plots, the design review table, the cost and crossings records, and design-failure notes |
 
 ## 4 Use
 
 PHALF needs ngspice (45 or later), the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`, KLayout with its
-Python module, Python 3 with numpy and pytest, and `signoff`, the project's sign-off tool. Only a run of
+Python module, Magic and netgen, Python 3 with numpy and pytest, and `signoff`, the project's sign-off
+tool. Only a run of
 `signoff run` whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item
 is on the pending list.
 
-The main job draws integrator 1 and runs the response bench at the typical corner, printing the two gains:
+The main job draws and extracts the OTA and both integrators and runs the response bench at the typical
+corner, printing the two gains:
 
     make response
 
-The tests draw integrator 1, run the unit tests and then `signoff run` on every configuration in signoff/:
+The tests draw and extract the blocks, run the unit tests and then `signoff run` on every configuration
+in signoff/:
 
     make test
 
-`make gds` draws integrator 1 into build/gds/phalf_integrator1.gds, which is not committed. `make sim
-BENCH=loop CORNER=ss_cold` runs one bench at one corner. `make crossings` runs the block benches at the
-crossings of the operating ranges, outside CI. `make plots` redraws the layout plot and the datasheet
-plots from the last run in build/signoff/phalf (it installs matplotlib from doc/requirements-plots.txt),
-and `make supply-check` compares the model's supply rejection with the transistors' on planted
-capacitor imbalances, outside CI. CI runs
-`.ci/run`, which installs the packages that the tests use and calls `make test`. On a clean clone with
-an empty HOME it took 21.4 minutes and 123.6 CPU minutes on eight cores (PHALF simulation cost, section 4).
+`make gds` draws the three blocks into build/gds/, which is not committed, and `make layout` extracts
+them as well. `make sim BENCH=loop CORNER=ss_cold` runs one bench at one corner. Outside CI, `make
+release` runs `signoff run --release` on every configuration, `make crossings` runs the block benches at
+the crossings of the operating ranges, `make supply-check` compares the model's supply rejection with the
+transistors' on planted capacitor imbalances, and `make gradient` runs the model with a capacitor
+gradient across each array. `make plots` redraws the layout plots and the datasheet plots from the last
+run in build/signoff/phalf (it installs matplotlib from doc/requirements-plots.txt). CI runs `.ci/run`,
+which installs the packages that the tests use, prints the open items of signoff/pending and calls
+`make test`. Every step of it, timed on a clean clone with an empty HOME, took 21.9 minutes and 116.0
+CPU minutes on eight cores (PHALF simulation cost, section 4).
 
 ## 5 Records
 

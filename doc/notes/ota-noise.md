@@ -18,6 +18,10 @@ capacitors around each OTA from block runs (noise bench at tt, OTA schematic, in
 
 kT/C of the chosen capacitors (0.5 pF units) is 93.0 uV, so all OTA noise may take 117.7 uV rss.
 
+With the OTA and both integrators drawn and extracted, the same bench reads 179.5 uV for the present
+design, of which 153.6 uV is the OTA part and 92.9 uV kT/C (noise bench at tt in the datasheet run of
+2026-12-25, commit 7cff7c9).
+
 The completed estimates took each OTA part as its density at 2 MHz times (pi/2) times its -3 dB
 frequency. That holds for a single pole only. The spectra of the third OTA rise toward the loop's
 crossing before they fall (OTA1 in P1 from 8.6 nV/rtHz at 2 MHz to 10.8 nV/rtHz at 42 MHz), so the
