@@ -511,7 +511,7 @@ Transistors, worst of 16 samples               69.6 dB   psrr bench, circuit
 Transistors, median of 16 samples              76.0 dB   psrr bench, circuit
 ============================================== ========= =========================
 
-The model's worst of 16 lies 6.9 dB above the transistors' worst sample, and its median 7.8 dB above
+The model's worst of 16 lies 6.9 dB above the transistors' worst sample, and its median 7.9 dB above
 theirs. The model's draws hold only capacitor mismatch, while the transistor samples also draw every MOS
 device and resistor, whose mismatch adds supply paths that the model leaves out (switch charge that
 follows the supply, the OTAs' and CMFBs' own supply rejection). The gap is put down to those paths, which
@@ -798,7 +798,7 @@ noise                 AC and .noise only                  tt                    
 
 The whole datasheet run took 21.9 minutes of wall time and 116.0 CPU minutes on eight cores:
 ``signoff/phalf.toml`` 17.9 minutes and 95.7 CPU minutes, the three drawn blocks' configurations 3.6
-minutes and 19.5 CPU minutes together, and the layout and unit tests under a minute. The CPU time bounds
+minutes and 19.6 CPU minutes together, and the layout and unit tests under a minute. The CPU time bounds
 the wall time on a machine with two cores, where ``make test`` would take about 60 minutes, within the
 120 minutes of CI.
 
