@@ -232,6 +232,12 @@ signoff run phalf_ota.toml           0.3 min   1.3 min      SIGNOFF PASS
 Together                             21.9 min  116.0 min
 ==================================== ========= ============ =============================================
 
+``.ci/run`` itself, on a clean clone of commit 3ee3dfd with an empty HOME (2026-12-25 from 03:53 UTC,
+eight cores), printed the open items, installed its packages, drew and extracted the three blocks, passed
+the 232 unit tests and ran the four configurations with the same verdicts. Every figure of their
+values.csv equals that of the datasheet run. It took 22.1 minutes of wall time and 120.9 CPU minutes
+(7212 s user and 45 s system), under the 150 CPU minutes that CI allows for.
+
 In ``signoff/phalf.toml`` the rows took 720 s of wall time and the five planted faults 350 s. The CPU
 time bounds the wall time on a machine with fewer cores: on 2 cores ``make test`` would take about
 60 minutes, within the 120 minutes of CI.
