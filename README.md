@@ -60,13 +60,14 @@ operating point inside its windows, both loops' margins at -40 and 85 C of every
 supply at 120.8 uA or more (row 100 uA), and integrator 1's output common mode at the end of the settle
 bench's 500 ns phase within 15.7 mV of VCMO (row 30 mV). The five planted faults were caught. The
 sign-off tool's table calls these rows "met on the schematic", because the CMFBs, the phase generator and
-the bias are not drawn. One run deck of every bench was checked by script for the extracted subcircuits, and each holds the
-three extractions with their wiring capacitors, the ota_start bench the OTA's alone.
+the bias are not drawn. One run deck of every bench was checked by script for the extracted
+subcircuits, and each holds the three extractions with their wiring capacitors, the ota_start bench the
+OTA's alone.
 
 The noise estimate is the only row not met. It is dominated by OTA2's wideband noise in its hold phase,
 and after three recorded attempts it is marked out of reach in the locked limits and stays pending.
 Supply rejection is set by mismatch, because both integrators are drawn with every coefficient's P and N
-pieces about one centroid and mirror-image wiring. The worst of 16 samples reads 0.3 dB under that of a
+pieces about one centroid and with each side's wiring the other's image under a half turn. The worst of 16 samples reads 0.3 dB under that of a
 run of all 16 at reltol 1e-4, while single samples move by more (PHALF simulation cost, section 5). The
 runs at the crossings of the operating ranges are recorded in PHALF block crossings.
 
