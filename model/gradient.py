@@ -3,6 +3,7 @@
 #------------------------------------------------------------------------------
 import argparse
 import dataclasses
+import functools
 import math
 import sys
 from pathlib import Path
@@ -64,7 +65,7 @@ def main(arguments=None):
             if any(imbalances):
                 lines.append((f"{direction}_alone_psrr_db", nominal.supply_rejection_db(parameters.SUPPLY_TONE)))
             spread = model_bench.mismatch_figures(model, units, sigma, coupling,
-                                                  shaped=lambda drawn, direction=direction: graded(drawn, direction))
+                                                  shaped=functools.partial(graded, direction=direction))
             lines += [(f"{direction}_{name}", value) for name, value in spread.items() if name.startswith("psrr")]
     except (pm.ModelError, SimulationError, ValueError, OSError) as error:
         print(f"gradient: error: {error}", file=sys.stderr)
