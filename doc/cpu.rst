@@ -232,11 +232,12 @@ signoff run phalf_ota.toml           0.3 min   1.3 min      SIGNOFF PASS
 Together                             21.9 min  116.0 min
 ==================================== ========= ============ =============================================
 
-``.ci/run`` itself, on a clean clone of commit 3ee3dfd with an empty HOME (2026-12-25 from 03:53 UTC,
-eight cores), printed the open items, installed its packages, drew and extracted the three blocks, passed
-the 232 unit tests and ran the four configurations with the same verdicts. Every figure of their
-values.csv equals that of the datasheet run. It took 22.1 minutes of wall time and 120.9 CPU minutes
-(7212 s user and 45 s system), under the 150 CPU minutes that CI allows for.
+``.ci/run`` itself, run by ``bash .ci/run`` on a clean clone of commit bb61e5c in a fresh folder with
+an empty HOME (2026-12-25 from 04:27 UTC, eight cores), printed the open items, installed its packages,
+drew and extracted the three blocks, passed the 232 unit tests and ran the four configurations with the
+same verdicts. Every figure of their values.csv equals that of the datasheet run. It took 21.7 minutes of
+wall time and 122.8 CPU minutes (7324 s user and 45 s system), under the 150 CPU minutes that CI allows
+for. The same job on commit 3ee3dfd had taken 22.1 minutes and 120.9 CPU minutes.
 
 In ``signoff/phalf.toml`` the rows took 720 s of wall time and the five planted faults 350 s. The CPU
 time bounds the wall time on a machine with fewer cores: on 2 cores ``make test`` would take about

@@ -800,7 +800,7 @@ The whole datasheet run took 21.9 minutes of wall time and 116.0 CPU minutes on 
 ``signoff/phalf.toml`` 17.9 minutes and 95.7 CPU minutes, the three drawn blocks' configurations 3.6
 minutes and 19.6 CPU minutes together, and the layout and unit tests under a minute. The CPU time bounds
 the wall time on a machine with two cores, where ``make test`` would take about 60 minutes, within the
-120 minutes of CI. ``.ci/run`` itself on a clean clone of commit 3ee3dfd took 22.1 minutes and 120.9 CPU
+120 minutes of CI. ``.ci/run`` itself on a clean clone of commit bb61e5c took 21.7 minutes and 122.8 CPU
 minutes, with the same figures.
 
 13. How to run

@@ -300,5 +300,6 @@ yet built.
      - The locked limits of the OTA and integrator 2 gave ff_hot no res, cap and hbt, so their own
        configurations simulated the fast corner with typical capacitors.
      - The locked limits now give ff_hot bcs passives, and the project's copies follow them.
-     - ``signoff run`` of both configurations: ota_pm at least 62.3 degrees and switch_settle at most
-       0.0078 %, at ff_hot with bcs passives among the others.
+     - ``signoff run`` of both configurations in the datasheet run (PHALF simulation cost, section 4):
+       ota_pm at least 62.3 degrees and switch_settle at most 0.0078 %, at ff_hot with bcs passives
+       among the others.

@@ -131,8 +131,8 @@ transistors' on planted capacitor imbalances, and `make gradient` runs the model
 gradient across each array. `make plots` redraws the layout plots and the datasheet plots from the last
 run in build/signoff/phalf (it installs matplotlib from doc/requirements-plots.txt). CI runs `.ci/run`,
 which installs the packages that the tests use, prints the open items of signoff/pending and calls
-`make test`. On a clean clone with an empty HOME it took 22.1 minutes and 120.9 CPU minutes on eight
-cores (PHALF simulation cost, section 4).
+`make test`. On a clean clone of commit bb61e5c with an empty HOME it took 21.7 minutes and 122.8 CPU
+minutes on eight cores (PHALF simulation cost, section 4).
 
 ## 5 Records
 
