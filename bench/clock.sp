@@ -24,7 +24,7 @@ VINN inns 0 0.6
 RINP inps inp 1k
 RINN inns inn 1k
 
-XDUT vdd 0 inp inn outp outn clk ibias phalf
+XDUT vdd 0 inp inn outp outn clk ibias pd phalf
 CLP  outp 0 1p
 CLN  outn 0 1p
 
@@ -46,7 +46,7 @@ VCLKG clkgs 0 PULSE(0 {vdd} {tclk} 0.2n 0.2n 62.3n 125n)
 RCLKG clkgs clkg 200
 VCMG  vcmg 0 0.6
 
-XGEN vddg 0 clkg g1 g1b g1d g1db g2 g2b g2d g2db phalf_phases
+XGEN vddg 0 clkg g1 g1b g1d g1db g2 g2b g2d g2db pd phalf_phases
 XL1  g1   vcmg 0 clock_gate_load
 XL2  g1b  vcmg 0 clock_gate_load
 XL3  g1d  vcmg 0 clock_gate_load

@@ -14,7 +14,10 @@ RBIAS VSUPPLY IBIAS 1meg
 RINP  INP VCMO 1k
 RINN  INN VCMO 1k
 
-XBIAS VDD 0 IBIAS PB VCMO VCMI phalf_bias
+VPD   PDS 0  0
+RPD   PDS PD 200
+
+XBIAS VDD 0 IBIAS PB VCMO VCMI PD phalf_bias
 
 *------------------------------------------------------------------------------
 * Static phases
@@ -45,7 +48,7 @@ RPH2DB Q2DB  P2DB  200
 XOTA1 VDD 0 S1N S1P D1P D1N CMC1 PB phalf_ota
 XINT1 VDD 0 INP INN OUTP OUTN S1P S1N V1P V1N VCMO VCMI
 + P1 P1B P1D P1DB P2 P2B P2D P2DB phalf_integrator1
-XCM1  VDD 0 V1P V1N CMC1 VCMO PB P1 P1B P2 P2B phalf_cmfb
+XCM1  VDD 0 V1P V1N CMC1 VCMO PB P1 P1B P2 P2B PD phalf_cmfb
 
 * Tian probes and injections
 VT1P  D1P V1P dc 0 ac 0
@@ -59,7 +62,7 @@ IT1N  0   V1N dc 0 ac 0
 XOTA2 VDD 0 S2N S2P D2P D2N CMC2 PB phalf_ota
 XINT2 VDD 0 INP INN V1P V1N S2P S2N OUTP OUTN VCMO VCMI
 + P1 P1B P1D P1DB P2 P2B P2D P2DB phalf_integrator2
-XCM2  VDD 0 OUTP OUTN CMC2 VCMO PB P2 P2B P1 P1B phalf_cmfb
+XCM2  VDD 0 OUTP OUTN CMC2 VCMO PB P2 P2B P1 P1B PD phalf_cmfb
 CLP   OUTP 0 1p
 CLN   OUTN 0 1p
 

@@ -12,7 +12,9 @@ VSUP  vsup  0     {vdd}
 RSUP  vsup  vdd   0.5
 IBIAS vdd   ibias 10u
 RBIAS vdd   ibias 1meg
-XBIAS vdd 0 ibias pb vcmo vcmi phalf_bias
+VPD   pds   0     0
+RPD   pds   pd    200
+XBIAS vdd 0 ibias pb vcmo vcmi pd phalf_bias
 
 *------------------------------------------------------------------------------
 * Two OTAs with their inputs at the supply
@@ -61,7 +63,7 @@ XREPN rxn   inn   rsn   rsn  sg13_lv_pmos w=192u l=1u ng=48
 op
 let stage_ua = 1e6 * (i(vpina) - i(vpinb))
 let first_ua = 1e6 * i(vpinb)
-let pair_na = 1e9 * (i(vrepp) + i(vrepn))
+let pair_na = 1e9 * (abs(i(vrepp)) + abs(i(vrepn)))
 let pair_vgs = v(inp) - v(xota.tail)
 let first_cm = (v(xota.xp) + v(xota.xn)) / 2
 let out_cm = (v(outp) + v(outn)) / 2

@@ -27,7 +27,7 @@ VINN0 inn1 0    SIN({vincm} -50m 50k)
 RINP  inps inp 1k
 RINN  inns inn 1k
 
-XDUT vdd 0 inp inn outp outn clk ibias phalf
+XDUT vdd 0 inp inn outp outn clk ibias pd phalf
 CLP outp 0 1p
 CLN outn 0 1p
 

@@ -16,13 +16,13 @@ PHALF settle bench, integrator 1 input branch from the 1 kOhm source
 * in P2, so in integrator 1's transfer phase it takes nothing from V1. Its
 * summing nodes go to VCMI, near which OTA2 holds them, and its outputs to
 * VCMO, which keeps OTA2 and CMFB2 out of the bench.
-.subckt settle_integrator1 VDD VSS INP INN FBP FBN CLK IBIAS V1P V1N
-XBIAS   VDD VSS IBIAS PB VCMO VCMI phalf_bias
-XPHASES VDD VSS CLK P1 P1B P1D P1DB P2 P2B P2D P2DB phalf_phases
+.subckt settle_integrator1 VDD VSS INP INN FBP FBN CLK IBIAS PD V1P V1N
+XBIAS   VDD VSS IBIAS PB VCMO VCMI PD phalf_bias
+XPHASES VDD VSS CLK P1 P1B P1D P1DB P2 P2B P2D P2DB PD phalf_phases
 XINT1   VDD VSS INP INN FBP FBN S1P S1N V1P V1N VCMO VCMI
 +       P1 P1B P1D P1DB P2 P2B P2D P2DB phalf_integrator1
 XOTA1   VDD VSS S1N S1P V1P V1N CMC1 PB phalf_ota
-XCMFB1  VDD VSS V1P V1N CMC1 VCMO PB P1 P1B P2 P2B phalf_cmfb
+XCMFB1  VDD VSS V1P V1N CMC1 VCMO PB P1 P1B P2 P2B PD phalf_cmfb
 
 * Next stage
 XINT2   VDD VSS INP INN V1P V1N VCMI VCMI VCMO VCMO VCMO VCMI
@@ -57,6 +57,8 @@ VCLKS clks1 0 PULSE(0 {vdd} 100n 0.2n 0.2n 62.3n 125n 32)
 VHOLD clks0 clks1 PULSE(0 {vdd} {tp2} 0.2n 0.2n 499.8n 1u 1)
 RCLKF clkf0 clkf 200
 RCLKS clks0 clks 200
+VPD   pds   0 0
+RPD   pds   pd 200
 
 VINP inps 0 PWL(0 0.6 {tstep} 0.6 {tstep+1n} 0.75)
 VINN inns 0 PWL(0 0.6 {tstep} 0.6 {tstep+1n} 0.45)
@@ -72,8 +74,8 @@ RFFN fbns fbfn 200
 RFSP fbps fbsp 200
 RFSN fbns fbsn 200
 
-XF vddf 0 infp infn fbfp fbfn clkf ibf v1fp v1fn settle_integrator1
-XS vdds 0 insp insn fbsp fbsn clks ibs v1sp v1sn settle_integrator1
+XF vddf 0 infp infn fbfp fbfn clkf ibf pd v1fp v1fn settle_integrator1
+XS vdds 0 insp insn fbsp fbsn clks ibs pd v1sp v1sn settle_integrator1
 
 .save v(vddf) v(vdds) v(xf.p2) v(xs.p2) v(v1fp) v(v1fn) v(v1sp) v(v1sn)
 

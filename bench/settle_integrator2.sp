@@ -16,13 +16,13 @@ PHALF settle bench, integrator 2 input branch from integrator 1's output
 * and resets to VCMO in P1, integrator 2's transfer phase. Integrator 1's
 * summing nodes go to VCMI and its outputs to VCMO, which keeps OTA1 and
 * CMFB1 out of the bench.
-.subckt settle_integrator2 VDD VSS INP INN V1P V1N CLK IBIAS OUTP OUTN
-XBIAS   VDD VSS IBIAS PB VCMO VCMI phalf_bias
-XPHASES VDD VSS CLK P1 P1B P1D P1DB P2 P2B P2D P2DB phalf_phases
+.subckt settle_integrator2 VDD VSS INP INN V1P V1N CLK IBIAS PD OUTP OUTN
+XBIAS   VDD VSS IBIAS PB VCMO VCMI PD phalf_bias
+XPHASES VDD VSS CLK P1 P1B P1D P1DB P2 P2B P2D P2DB PD phalf_phases
 XINT2   VDD VSS INP INN V1P V1N S2P S2N OUTP OUTN VCMO VCMI
 +       P1 P1B P1D P1DB P2 P2B P2D P2DB phalf_integrator2
 XOTA2   VDD VSS S2N S2P OUTP OUTN CMC2 PB phalf_ota
-XCMFB2  VDD VSS OUTP OUTN CMC2 VCMO PB P2 P2B P1 P1B phalf_cmfb
+XCMFB2  VDD VSS OUTP OUTN CMC2 VCMO PB P2 P2B P1 P1B PD phalf_cmfb
 
 * Next stage
 XINT1   VDD VSS INP INN OUTP OUTN VCMI VCMI VCMO VCMO VCMO VCMI
@@ -56,6 +56,8 @@ VCLKS clks1 0 PULSE(0 {vdd} 100n 0.2n 0.2n 62.3n 125n 33)
 VHOLD clks0 clks1 PULSE(0 {vdd} {tp1+500n} 0.2n 0.2n 62.3n 1u 1)
 RCLKF clkf0 clkf 200
 RCLKS clks0 clks 200
+VPD   pds   0 0
+RPD   pds   pd 200
 
 VIN  ins 0 PWL(0 0 1u 0.6)
 RIFP ins infp 1k
@@ -70,8 +72,8 @@ RVFN v1ns v1fn 200
 RVSP v1ps v1sp 200
 RVSN v1ns v1sn 200
 
-XF vddf 0 infp infn v1fp v1fn clkf ibf outfp outfn settle_integrator2
-XS vdds 0 insp insn v1sp v1sn clks ibs outsp outsn settle_integrator2
+XF vddf 0 infp infn v1fp v1fn clkf ibf pd outfp outfn settle_integrator2
+XS vdds 0 insp insn v1sp v1sn clks ibs pd outsp outsn settle_integrator2
 CLFP outfp 0 1p
 CLFN outfn 0 1p
 CLSP outsp 0 1p

@@ -11,3 +11,5 @@ IBIAS vdd ibias 10u
 RBIAS vdd ibias 1Meg
 VCLK  clks 0 PULSE(0 {vdd} {tclk} 0.2n 0.2n 62.3n 125n)
 RCLK  clks clk 200
+VPD   pds  0 0
+RPD   pds  pd 200

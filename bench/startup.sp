@@ -32,6 +32,9 @@ VCA  clka0 0 PULSE(0 {vdd} 0     0.2n 0.2n 62.3n 125n)
 VCB  clkb0 0 PULSE(0 {vdd} {tcb} 0.2n 0.2n 62.3n 125n)
 RCA  clka0 clka 200
 RCB  clkb0 clkb 200
+VPD  pds   0    0
+RPDA pds   pda  200
+RPDB pds   pdb  200
 
 *------------------------------------------------------------------------------
 * Inputs at 0.6 V through 1 kOhm, outputs loaded with 1 pF
@@ -42,8 +45,8 @@ RIAN vin inan 1k
 RIBP vin inbp 1k
 RIBN vin inbn 1k
 
-XA vdd_a 0 inap inan outp_a outn_a clka iba phalf
-XB vdd_b 0 inbp inbn outp_b outn_b clkb ibb phalf
+XA vdd_a 0 inap inan outp_a outn_a clka iba pda phalf
+XB vdd_b 0 inbp inbn outp_b outn_b clkb ibb pdb phalf
 
 CLAP outp_a 0 1p
 CLAN outn_a 0 1p

@@ -25,7 +25,7 @@ VINN inns 0 SIN({vincm} -150m 100k)
 RINP inps inp 1k
 RINN inns inn 1k
 
-XDUT vdd 0 inp inn outp outn clk ibias phalf
+XDUT vdd 0 inp inn outp outn clk ibias pd phalf
 CLP outp 0 1p
 CLN outn 0 1p
 

@@ -48,7 +48,7 @@ VINN0 inn1  0     0.6
 RINP  inps  inp   1k
 RINN  inns  inn   1k
 
-XDUT vdd 0 inp inn outp outn clk ibias phalf
+XDUT vdd 0 inp inn outp outn clk ibias pd phalf
 CLP  outp 0 1p
 CLN  outn 0 1p
 

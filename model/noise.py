@@ -193,7 +193,9 @@ OTA_DECK = """PHALF noise, OTA{ota} in P{phase}
 VSUP  vdd   0     dc {{vdd}} ac 1
 IBIAS vdd   ibias 10u
 RBIAS vdd   ibias 1meg
-XBIAS vdd 0 ibias pb vcmo vcmi phalf_bias
+VPD   pds   0     0
+RPD   pds   pd    200
+XBIAS vdd 0 ibias pb vcmo vcmi pd phalf_bias
 XOTA  vdd 0 sn sp outp outn cmc pb phalf_ota
 
 * feedback, switched plates and parasitic of the summing node, load, per side

@@ -211,7 +211,9 @@ CMFB_DECK = """PHALF model, CMFB load on the outputs, {state}
 VSUP  vdd   0     {{vdd}}
 IBIAS vdd   ibias 10u
 RBIAS vdd   ibias 1meg
-XBIAS vdd 0 ibias pb vcmo vcmi phalf_bias
+VPD   pds   0     0
+RPD   pds   pd    200
+XBIAS vdd 0 ibias pb vcmo vcmi pd phalf_bias
 VOP   outp  vcmo  dc 0 ac 1
 VON   outn  vcmo  dc 0 ac -1
 VCMC  cmc   pb    dc 0
@@ -222,7 +224,7 @@ VRB   rb    0     {{{rb}}}
 VT    t     0     {{{t}}}
 VTB   tb    0     {{{tb}}}
 
-XCMFB vdd 0 outp outn cmc vcmo pb r rb t tb phalf_cmfb
+XCMFB vdd 0 outp outn cmc vcmo pb r rb t tb pd phalf_cmfb
 
 .control
 op
@@ -322,16 +324,16 @@ PHASES_DECK = """PHALF model, closed time of each transfer phase
 .param tramp=100n tclk=100n vtone=0 ftone=300k
 .include {sources}
 
-XBIAS   vdd 0 ibias pb vcmo vcmi phalf_bias
-XPHASES vdd 0 clk p1 p1b p1d p1db p2 p2b p2d p2db phalf_phases
+XBIAS   vdd 0 ibias pb vcmo vcmi pd phalf_bias
+XPHASES vdd 0 clk p1 p1b p1d p1db p2 p2b p2d p2db pd phalf_phases
 
 * every switch on the phases
 VINP   inp   0     0.6
 VINN   inn   0     0.6
 XINT1  vdd 0 inp inn vcmo vcmo vcmi vcmi vcmo vcmo vcmo vcmi p1 p1b p1d p1db p2 p2b p2d p2db phalf_integrator1
 XINT2  vdd 0 inp inn vcmo vcmo vcmi vcmi vcmo vcmo vcmo vcmi p1 p1b p1d p1db p2 p2b p2d p2db phalf_integrator2
-XCMFB1 vdd 0 vcmo vcmo pb vcmo pb p1 p1b p2 p2b phalf_cmfb
-XCMFB2 vdd 0 vcmo vcmo pb vcmo pb p2 p2b p1 p1b phalf_cmfb
+XCMFB1 vdd 0 vcmo vcmo pb vcmo pb p1 p1b p2 p2b pd phalf_cmfb
+XCMFB2 vdd 0 vcmo vcmo pb vcmo pb p2 p2b p1 p1b pd phalf_cmfb
 
 .save v(vdd) v(p1) v(p1d) v(p1db) v(p2) v(p2d) v(p2db)
 
@@ -435,7 +437,9 @@ OTA_DECK = """PHALF model, open-loop OTA gain and unity-gain bandwidth
 VSUP  vdd   0     {{vdd}}
 IBIAS vdd   ibias 10u
 RBIAS vdd   ibias 1meg
-XBIAS vdd 0 ibias pb vcmo vcmi phalf_bias
+VPD   pds   0     0
+RPD   pds   pd    200
+XBIAS vdd 0 ibias pb vcmo vcmi pd phalf_bias
 
 VD1P  i1p   vcmi  dc 0 ac 0.5
 VD1N  i1n   vcmi  dc 0 ac -0.5
@@ -514,7 +518,7 @@ VINN  inns  0     0.6
 RINP  inps  inp   1k
 RINN  inns  inn   1k
 
-XDUT vdd 0 inp inn outp outn clk ibias phalf
+XDUT vdd 0 inp inn outp outn clk ibias pd phalf
 CLP  outp 0 1p
 CLN  outn 0 1p
 

@@ -3,13 +3,13 @@
 *------------------------------------------------------------------------------
 * The leaf cells come from their own files, which every bench includes.
 
-.subckt phalf VDD VSS INP INN OUTP OUTN CLK IBIAS
+.subckt phalf VDD VSS INP INN OUTP OUTN CLK IBIAS PD
 
 *------------------------------------------------------------------------------
 * Bias and clock phases
 *------------------------------------------------------------------------------
-XBIAS VDD VSS IBIAS PB VCMO VCMI phalf_bias
-XPHASES VDD VSS CLK P1 P1B P1D P1DB P2 P2B P2D P2DB phalf_phases
+XBIAS VDD VSS IBIAS PB VCMO VCMI PD phalf_bias
+XPHASES VDD VSS CLK P1 P1B P1D P1DB P2 P2B P2D P2DB PD phalf_phases
 
 *------------------------------------------------------------------------------
 * Integrator 1, transfers in P2
@@ -17,7 +17,7 @@ XPHASES VDD VSS CLK P1 P1B P1D P1DB P2 P2B P2D P2DB phalf_phases
 XINT1 VDD VSS INP INN OUTP OUTN S1P S1N V1P V1N VCMO VCMI
 + P1 P1B P1D P1DB P2 P2B P2D P2DB phalf_integrator1
 XOTA1 VDD VSS S1N S1P V1P V1N CMC1 PB phalf_ota
-XCMFB1 VDD VSS V1P V1N CMC1 VCMO PB P1 P1B P2 P2B phalf_cmfb
+XCMFB1 VDD VSS V1P V1N CMC1 VCMO PB P1 P1B P2 P2B PD phalf_cmfb
 
 *------------------------------------------------------------------------------
 * Integrator 2, transfers in P1
@@ -25,6 +25,6 @@ XCMFB1 VDD VSS V1P V1N CMC1 VCMO PB P1 P1B P2 P2B phalf_cmfb
 XINT2 VDD VSS INP INN V1P V1N S2P S2N OUTP OUTN VCMO VCMI
 + P1 P1B P1D P1DB P2 P2B P2D P2DB phalf_integrator2
 XOTA2 VDD VSS S2N S2P OUTP OUTN CMC2 PB phalf_ota
-XCMFB2 VDD VSS OUTP OUTN CMC2 VCMO PB P2 P2B P1 P1B phalf_cmfb
+XCMFB2 VDD VSS OUTP OUTN CMC2 VCMO PB P2 P2B P1 P1B PD phalf_cmfb
 
 .ends phalf

@@ -4,7 +4,7 @@
 * Junction areas are left at zero on every transistor, so the kit's MOS
 * subcircuit computes as, ad, ps and pd from w and ng.
 
-.subckt phalf_cmfb VDD VSS OUTP OUTN CMC VCMO PB R RB T TB
+.subckt phalf_cmfb VDD VSS OUTP OUTN CMC VCMO PB R RB T TB PD
 
 *------------------------------------------------------------------------------
 * Sensing capacitors
@@ -46,9 +46,19 @@ XNT4  BN    T     CMC   VSS  sg13_lv_nmos w=0.5u l=0.13u ng=1
 XPT4  BN    TB    CMC   VDD  sg13_lv_pmos w=1u   l=0.13u ng=1
 
 *------------------------------------------------------------------------------
+* Power-down
+*------------------------------------------------------------------------------
+* CMC pulled to VDD turns off the OTA's CMC-driven output sources. The long
+* channel keeps the pull-up's leakage small against the refresh charge.
+XPDIN PDB   PD    VSS   VSS  sg13_lv_nmos w=0.5u l=0.13u ng=1
+XPDIP PDB   PD    VDD   VDD  sg13_lv_pmos w=1u   l=0.13u ng=1
+XPDC  CMC   PDB   VDD   VDD  sg13_lv_pmos w=0.5u l=0.5u  ng=1
+
+*------------------------------------------------------------------------------
 * Estimated wire loads
 *------------------------------------------------------------------------------
-* CMC runs to both output-stage halves of the OTA, about 5 fF
-CWC   CMC   VSS   5f
+* CMC, about 50 um of Metal3 from the CMFB to the OTA's pin beside it; the
+* OTA's extraction holds the rest
+CWC   CMC   VSS   3f
 
 .ends phalf_cmfb

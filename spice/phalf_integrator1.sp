@@ -74,7 +74,7 @@ XN1N A1N P2D INP VSS sg13_lv_nmos w=6u l=0.13u ng=2
 XP1N A1N P2DB INP VDD sg13_lv_pmos w=12u l=0.13u ng=4
 
 * Reset shorts the two plates, so the input common mode moves no charge
-XN1S A1P P1D A1N VSS sg13_lv_nmos w=3u l=0.13u ng=1
+XN1S A1P P1D A1N VSS sg13_lv_nmos w=3u l=0.13u ng=2
 XP1S A1P P1DB A1N VDD sg13_lv_pmos w=6u l=0.13u ng=2
 
 *------------------------------------------------------------------------------

@@ -5,13 +5,16 @@
 * subcircuit computes as, ad, ps and pd from w and ng. Gates are short
 * channel (l=0.13u) unless marked as delay stages.
 
-.subckt phalf_phases VDD VSS CLK P1 P1B P1D P1DB P2 P2B P2D P2DB
+.subckt phalf_phases VDD VSS CLK P1 P1B P1D P1DB P2 P2B P2D P2DB PD
 
 *------------------------------------------------------------------------------
 * Input buffer
 *------------------------------------------------------------------------------
-XMIN1N CKN CLK VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
-XMIN1P CKN CLK VDD VDD sg13_lv_pmos w=1u   l=0.13u ng=1
+* The first gate is a NOR with PD, so the buffer stops in power-down
+XMIN1N CKN  CLK VSS  VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMIN1M CKN  PD  VSS  VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMIN1Q NSIN PD  VDD  VDD sg13_lv_pmos w=2u   l=0.13u ng=1
+XMIN1P CKN  CLK NSIN VDD sg13_lv_pmos w=2u   l=0.13u ng=1
 XMIN2N CK  CKN VSS VSS sg13_lv_nmos w=1u   l=0.13u ng=1
 XMIN2P CK  CKN VDD VDD sg13_lv_pmos w=2u   l=0.13u ng=1
 XMIN3N CKB CK  VSS VSS sg13_lv_nmos w=1u   l=0.13u ng=1
@@ -22,15 +25,22 @@ XMIN3P CKB CK  VDD VDD sg13_lv_pmos w=2u   l=0.13u ng=1
 *------------------------------------------------------------------------------
 * Each NOR takes the other side's feedback from the end of its gap chain, so
 * a phase group can only close once the other group's delayed phase is open.
+* PD is a third input of both, because the buffer stopped alone would hold
+* one side of the latch open: both sides fall in power-down, and every phase
+* with them.
 XMNAA  A    CK   VSS  VSS sg13_lv_nmos w=1u l=0.13u ng=1
 XMNAB  A    FB2  VSS  VSS sg13_lv_nmos w=1u l=0.13u ng=1
-XMPAB  NSA  FB2  VDD  VDD sg13_lv_pmos w=3u l=0.13u ng=1
-XMPAA  A    CK   NSA  VDD sg13_lv_pmos w=3u l=0.13u ng=1
+XMNAC  A    PD   VSS  VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XMPAC  NTA  PD   VDD  VDD sg13_lv_pmos w=4u l=0.13u ng=1
+XMPAB  NSA  FB2  NTA  VDD sg13_lv_pmos w=4u l=0.13u ng=1
+XMPAA  A    CK   NSA  VDD sg13_lv_pmos w=4u l=0.13u ng=1
 
 XMNBA  B    CKB  VSS  VSS sg13_lv_nmos w=1u l=0.13u ng=1
 XMNBB  B    FB1  VSS  VSS sg13_lv_nmos w=1u l=0.13u ng=1
-XMPBB  NSB  FB1  VDD  VDD sg13_lv_pmos w=3u l=0.13u ng=1
-XMPBA  B    CKB  NSB  VDD sg13_lv_pmos w=3u l=0.13u ng=1
+XMNBC  B    PD   VSS  VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XMPBC  NTB  PD   VDD  VDD sg13_lv_pmos w=4u l=0.13u ng=1
+XMPBB  NSB  FB1  NTB  VDD sg13_lv_pmos w=4u l=0.13u ng=1
+XMPBA  B    CKB  NSB  VDD sg13_lv_pmos w=4u l=0.13u ng=1
 
 *------------------------------------------------------------------------------
 * Advance chains
@@ -152,15 +162,16 @@ XMC2DBP P2DB C2DA VDD  VDD sg13_lv_pmos w=10u  l=0.13u ng=1
 *------------------------------------------------------------------------------
 * Estimated wire loads
 *------------------------------------------------------------------------------
-* Each phase line runs across both integrators' switch rows, about 400 um of
-* Metal2 at 0.1 fF/um with its neighbours.
-CWP1   P1    VSS  40f
-CWP1B  P1B   VSS  40f
-CWP1D  P1D   VSS  40f
-CWP1DB P1DB  VSS  40f
-CWP2   P2    VSS  40f
-CWP2B  P2B   VSS  40f
-CWP2D  P2D   VSS  40f
-CWP2DB P2DB  VSS  40f
+* The integrators' extractions hold their own phase wiring, so this is the
+* stretch between the blocks alone: about 320 um of Metal3 from the generator
+* to both integrators' pins, 0.23 fF/um beside neighbours 0.5 um apart.
+CWP1   P1    VSS  75f
+CWP1B  P1B   VSS  75f
+CWP1D  P1D   VSS  75f
+CWP1DB P1DB  VSS  75f
+CWP2   P2    VSS  75f
+CWP2B  P2B   VSS  75f
+CWP2D  P2D   VSS  75f
+CWP2DB P2DB  VSS  75f
 
 .ends phalf_phases

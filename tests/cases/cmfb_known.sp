@@ -5,13 +5,14 @@
 * switches, and 3 fF of junction on each output. An output sees 103 fF while
 * the CMFB refreshes and 163 fF while it transfers.
 
-.subckt phalf_cmfb VDD VSS OUTP OUTN CMC VCMO PB R RB T TB
+.subckt phalf_cmfb VDD VSS OUTP OUTN CMC VCMO PB R RB T TB PD
 CS1 CMC  OUTP 100f
 CS2 CMC  OUTN 100f
 CR1 BP   AP   60f
 CR2 BN   AN   60f
 CJP OUTP VSS  3f
 CJN OUTN VSS  3f
+RPD PD   VSS  1meg
 
 XR1 AP VCMO R VSS cmfb_switch
 XR2 AN VCMO R VSS cmfb_switch
