@@ -52,9 +52,12 @@ def merged_lines(lines):
             raise MergeError(f"{name} has no {missing[0]}")
 
         low, high = sorted((drain, source))
-        areas = {drain: (number(values["ad"]), number(values["pd"])), source: (number(values["as"]), number(values["ps"]))}
+        drain_side = (number(values["ad"]), number(values["pd"]))
+        source_side = (number(values["as"]), number(values["ps"]))
         if drain == source:
-            areas = {drain: (areas[drain][0] + number(values["as"]), areas[drain][1] + number(values["ps"]))}
+            areas = {drain: (drain_side[0] + source_side[0], drain_side[1] + source_side[1])}
+        else:
+            areas = {drain: drain_side, source: source_side}
         key = (model, gate, bulk, low, high, values["w"], values["l"])
         if key not in groups:
             order.append(key)

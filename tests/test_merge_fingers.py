@@ -58,6 +58,14 @@ def test_shorted_dummies_merge_with_their_areas(merged):
     assert (values["w"], values["ng"], values["ad"], values["as"]) == ("2u", "2", "0.2p", "0.2p")
 
 
+def test_one_net_fingers_keep_both_areas():
+    text, _, _ = merge_fingers.merge((CASES / "merge_one_net.spice").read_text(), "phalf_test")
+    nets, values = devices(text)["X0"]
+    assert nets == ["VSS"] * 4
+    # drain and source sides of both fingers, 0.8p and 7.1u in all, split evenly
+    assert (values["ad"], values["as"], values["pd"], values["ps"]) == ("0.4p", "0.4p", "3.55u", "3.55u")
+
+
 def test_fingers_of_another_width_stay_apart(merged):
     nets, values = devices(merged[0])["X8"]
     assert nets == ["VSS"] * 4
