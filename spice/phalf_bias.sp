@@ -17,7 +17,7 @@ XMN2C  PB    IBIAS NS2   VSS sg13_lv_nmos w=32u l=0.5u ng=16
 
 * Power-down switch in the sources that both legs share, so that its drop
 * leaves the mirror ratio alone and in power-down no leg conducts. About
-* 100 Ohm at 20 uA.
+* 170 Ohm at the legs' 22 uA.
 XPDS   NSS   PDB   VSS   VSS sg13_lv_nmos w=4u l=0.13u ng=2
 
 * PB reference
@@ -31,8 +31,8 @@ XPDPB  PB    PDB   VDD   VDD sg13_lv_pmos w=0.5u l=0.5u ng=1
 * Common-mode divider string
 * Eight equal rppd units of about 15 kOhm (10 uA at 1.2 V), VCMO after four
 * and VCMI after six. Equal units keep the ratios over process and temperature.
-* The top switch opens the string in power-down. Its 60 Ohm or so is under
-* 0.1 % of the string, and it adds nothing on VCMO or VCMI.
+* The top switch opens the string in power-down. Its 70 to 100 Ohm is under
+* 0.08 % of the string at every corner, and it adds nothing on VCMO or VCMI.
 XPDR   NTOP  PD    VDD   VDD sg13_lv_pmos w=24u l=0.13u ng=4
 XR1    NTOP  NR1   VSS  rppd w=0.5u l=28u b=0
 XR2    NR1   NR2   VSS  rppd w=0.5u l=28u b=0

@@ -1,0 +1,37 @@
+*------------------------------------------------------------------------------
+* unswitched_cells.sp  bias and CMFB stand-ins with power-down devices
+*------------------------------------------------------------------------------
+* Never simulated. Names in mixed case, a continuation line, an inline
+* comment, and a node NSS1 that NSS must not match.
+
+.subckt phalf_bias VDD VSS IBIAS PB VCMO VCMI PD
+XMN1  IBIAS IBIAS nss  VSS sg13_lv_nmos w=4u l=1u ng=2
+XMN2  PB    IBIAS NSS  VSS sg13_lv_nmos
++ w=4u l=1u ng=2
+xpds  NSS   PDB   VSS  VSS sg13_lv_nmos w=4u l=0.13u ng=2
+RN1   IBIAS NSS1  1k
+CN1   NSS1  VSS   1f
+
+XMP1  PB    PB    VDD  VDD sg13_lv_pmos w=4u l=1u ng=2
+XPDPB PB    PDB   VDD  VDD sg13_lv_pmos w=0.5u l=0.5u ng=1
+
+XPDR  NTOP  PD    VDD  VDD sg13_lv_pmos w=24u l=0.13u ng=4
+XR1   NTOP  VCMO  VSS  rppd w=0.5u l=28u b=0
+XR2   VCMO  VCMI  VSS  rppd w=0.5u l=28u b=0
+XR3   VCMI  VSS   VSS  rppd w=0.5u l=28u b=0
+
+XPDIN PDB   PD    VSS  VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XPDIP PDB   PD    VDD  VDD sg13_lv_pmos w=1u   l=0.13u ng=1
+CW1   PB    VSS   23f
+.ends phalf_bias
+
+.subckt phalf_cmfb VDD VSS OUTP OUTN CMC VCMO PB R RB T TB PD
+XCS1  CMC   OUTP  cap_cmim w=7u l=7u
+XCS2  CMC   OUTN  cap_cmim w=7u l=7u
+XNR3  BP    R     PB   VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XNT3  BP    T     CMC  VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XPDIN PDB   PD    VSS  VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XPDIP PDB   PD    VDD  VDD sg13_lv_pmos w=1u   l=0.13u ng=1
+XPDC  CMC   PDB   VDD  VDD sg13_lv_pmos w=0.5u l=0.5u ng=1 ; pull-up
+CWC   CMC   VSS   3f
+.ends phalf_cmfb
