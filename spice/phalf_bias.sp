@@ -31,9 +31,9 @@ XPDPB  PB    PDB   VDD   VDD sg13_lv_pmos w=0.5u l=0.5u ng=1
 * Common-mode divider string
 * Eight equal rppd units of about 15 kOhm (10 uA at 1.2 V), VCMO after four
 * and VCMI after six. Equal units keep the ratios over process and temperature.
-* The top switch opens the string in power-down. Its 70 to 100 Ohm is under
-* 0.08 % of the string at every corner, and it adds nothing on VCMO or VCMI.
-XPDR   NTOP  PD    VDD   VDD sg13_lv_pmos w=24u l=0.13u ng=4
+* The top switch opens the string in power-down. Its 50 to 75 Ohm is under
+* 0.06 % of the string at every corner, and it adds nothing on VCMO or VCMI.
+XPDR   NTOP  PD    VDD   VDD sg13_lv_pmos w=32u l=0.13u ng=4
 XR1    NTOP  NR1   VSS  rppd w=0.5u l=28u b=0
 XR2    NR1   NR2   VSS  rppd w=0.5u l=28u b=0
 XR3    NR2   NR3   VSS  rppd w=0.5u l=28u b=0
