@@ -13,8 +13,9 @@ PHALF power-down bench, supply current in power-down and wake-up
 *------------------------------------------------------------------------------
 * Supply and clock
 *------------------------------------------------------------------------------
-* The clock keeps running at the pin through power-down.
-.param tramp=0.1u tpd=16u tup=36.1u
+* The clock keeps running at the pin through power-down. PD rises and falls
+* in the middle of a P2, which must still end before P2D.
+.param tramp=0.1u tpd=16.03u tup=36.13u
 
 VSUP  vsup  0    PWL(0 0 {tramp} {vdd})
 RSUP  vsup  vdd  0.5

@@ -81,6 +81,21 @@ def wake_up(wave, rise, fall, period=1 / TONE, bound=BOUND):
     return times[outside[-1] + 1] - fall, errors
 
 
+def entry_advance(wave, rise):
+    """Time from the fall of the phase that is high when PD rises to the fall of its delayed phase."""
+    time = wave["time"]
+    half = 0.5 * np.median(wave["vdd"][time > time[-1] / 2])
+    for phase in ("p1", "p2"):
+        if np.interp(rise - 1e-9, time, wave[phase]) > half:
+            early = falling_crossings(time, wave[phase], half)
+            late = falling_crossings(time, wave[phase + "d"], half)
+            early, late = early[early > rise - 1e-9], late[late > rise - 1e-9]
+            if len(early) == 0 or len(late) == 0:
+                raise MeasureError(f"{phase} or its delayed phase does not fall after PD rises")
+            return late[0] - early[0]
+    raise MeasureError("PD rises while neither P1 nor P2 is high")
+
+
 def figures(wave):
     rise, fall = pd_edges(wave)
     read = rise + READ_TIME
@@ -102,6 +117,7 @@ def figures(wave):
     return [("cm_error_mv", 1e3 * abs(common)),
             ("pd_current_ua", 1e6 * current),
             ("pd_phase_off_v", off),
+            ("pd_entry_advance_ns", 1e9 * entry_advance(wave, rise)),
             ("wake_us", 1e6 * wake),
             ("wake_first_error_mv", 1e3 * float(errors[0]))]
 

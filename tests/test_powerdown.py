@@ -16,33 +16,39 @@ from model.measure import MeasureError  # noqa: E402
 #------------------------------------------------------------------------------
 # Synthetic record
 #------------------------------------------------------------------------------
-# 1 ns steps. P2 is high for the second half of every 125 ns period while PD
-# is low, and the output is a 100 kHz sine. PD rises at 20 us and falls at
-# 40.1 us; the output sits at zero while PD is high and then returns to the sine
-# with an error that decays with TAU.
+# 1 ns steps. While PD is low, P1 is high for the first half of every 125 ns
+# period and P2 for the second, each delayed phase 1 ns later. The output is a
+# 100 kHz sine. PD rises 30 ns into a P1 at 20.03 us and falls at 40.13 us;
+# the output sits at zero while PD is high and then returns to the sine with
+# an error that decays with TAU.
 PERIOD = 125e-9
-RISE   = 20e-6
-FALL   = 40.1e-6
+RISE   = 20.03e-6
+FALL   = 40.13e-6
 STOP   = 52e-6
 VDD    = 1.2
+
+
+def phase(time, second_half):
+    down = (time >= RISE) & (time < FALL)
+    return np.where(((time % PERIOD >= PERIOD / 2) == second_half) & ~down, VDD, 0.0)
 
 
 def record(tau=1e-6, error=0.2, stop=STOP, phases_off=True):
     time = np.arange(0, stop, 1e-9)
     down = (time >= RISE) & (time < FALL)
-    clocked = (time % PERIOD >= PERIOD / 2) & ~down
     sine = 0.15 * np.sin(2 * np.pi * 100e3 * time)
     after = time >= FALL
     outd = np.where(down, 0.0, sine)
     outd[after] += error * np.exp(-(time[after] - FALL) / tau)
-    p2 = np.where(clocked, VDD, 0.0)
-    inverse = VDD - p2 if phases_off else np.full_like(time, VDD / 2)
+    p1, p2 = phase(time, False), phase(time, True)
+    p1d, p2d = phase(time - 1e-9, False), phase(time - 1e-9, True)
+    p2b = VDD - p2 if phases_off else np.full_like(time, VDD / 2)
     return {
         "time": time, "vdd": np.full_like(time, VDD), "pd": np.where(down, VDD, 0.0),
         "supply": np.where(down, 0.4e-6, 1.1e-3), "outd": outd,
         "outcm": np.full_like(time, VDD / 2 + 0.004),
-        "p1": np.zeros_like(time), "p1d": np.zeros_like(time), "p2": p2, "p2d": p2,
-        "p1b": np.full_like(time, VDD), "p1db": np.full_like(time, VDD), "p2b": inverse, "p2db": VDD - p2,
+        "p1": p1, "p1d": p1d, "p2": p2, "p2d": p2d,
+        "p1b": VDD - p1, "p1db": VDD - p1d, "p2b": p2b, "p2db": VDD - p2d,
     }
 
 
@@ -58,6 +64,7 @@ def test_current_and_common_mode():
     assert found["pd_current_ua"] == pytest.approx(0.4, rel=1e-3)
     assert found["cm_error_mv"] == pytest.approx(4.0, rel=1e-3)
     assert found["pd_phase_off_v"] == pytest.approx(0.0, abs=1e-9)
+    assert found["pd_entry_advance_ns"] == pytest.approx(1.0, abs=0.01)
 
 
 def test_wake_up_from_the_decay():
@@ -93,6 +100,13 @@ def test_pd_must_rise_and_fall_once():
     wave = record()
     wave["pd"] = np.zeros_like(wave["time"])
     with pytest.raises(MeasureError, match="rise once"):
+        powerdown.figures(wave)
+
+
+def test_pd_between_phases_fails():
+    wave = record()
+    wave["p1"][np.abs(wave["time"] - RISE) < 40e-9] = 0.0
+    with pytest.raises(MeasureError, match="neither"):
         powerdown.figures(wave)
 
 
