@@ -60,7 +60,10 @@ CLN   outn  0    1p
 .control
 set wr_singlescale
 set wr_vecnames
-tran 1n 48u 0 4n
+* Steps up to 10 ns between the clock edges. Against 4 ns at tt the output
+* common mode moved by 0.1 mV and the other figures by less, with 12 % fewer
+* time points.
+tran 1n 48u 0 10n
 let supply = -i(vsup)
 let outd = v(outp) - v(outn)
 let outcm = (v(outp) + v(outn)) / 2
