@@ -53,6 +53,11 @@ reference decoupled by 7.5 pF. A transistor-level generator (phalf_phases) turns
 with a cross-coupled NOR latch, five-stage gap chains and two-stage advance chains, and gives every phase
 a complement for the transmission gates.
 
+A PD input turns the filter off between readout frames (section 8). In power-down the bias cuts off both
+of its mirror legs, pulls PB to VDD and opens its divider string, both CMFBs pull CMC to VDD, and the
+phase generator stops its clock buffer and holds both sides of its latch low, so every phase is open.
+The OTA has no power-down device of its own, and its drawn layout is unchanged.
+
 The blocks and their connections are shown below.
 
 .. code-block:: text
@@ -71,6 +76,7 @@ The blocks and their connections are shown below.
 
     CLK   --> phase generator --> P1, P1D, P2, P2D and complements, to every switch
     IBIAS --> bias            --> PB, VCMO (VDD/2), VCMI (VDD/4)
+    PD    --> bias, both CMFBs, phase generator
 
 The OTA and both integrators are drawn (section 9), and every bench simulates their extractions. The
 CMFB, the phase generator and the bias are simulated from their schematics, with junction areas and
@@ -90,7 +96,9 @@ VSS        supply    ground
 INP, INN   input     differential input, 0.6 Vppd full scale, common mode 0.6 V (0.5 to 0.7 V)
 OUTP, OUTN output    differential output, common mode VDD/2, held in P2 and read at its end
 CLK        input     8 MHz, 50 % duty cycle, CMOS levels
-IBIAS      input     10 uA reference current, sunk by an NMOS diode inside
+IBIAS      input     10 uA reference current, sunk by an NMOS diode inside; not sunk in power-down, and
+                     must then not be driven above VDD
+PD         input     power-down, high to turn the filter off, CMOS levels; low in normal operation
 ========== ========= ======================================================================================
 
 3. Operating conditions
@@ -105,7 +113,10 @@ Parameter           Value                                        In the testbenc
 Supply              1.2 V nominal, 1.14 to 1.26 V                0.5 Ohm in series, 1 us ramp
 Temperature         -40 to 85 C                                  corner temperature, and -40 and 85 C
 Clock               8 MHz, 50 % duty cycle, CMOS levels          200 Ohm source, 0.2 ns edges
-Bias current        10 uA into IBIAS                             current source with 1 MOhm in parallel
+Bias current        10 uA into IBIAS                             current source with 1 MOhm in parallel;
+                                                                 in the power-down bench a kit PMOS mirror
+                                                                 on a supply of its own
+Power-down input    low in operation                             200 Ohm source, 0.2 ns edges
 Input               0.6 Vppd differential full scale             1 kOhm per side
 Input common mode   0.6 V, 0.5 to 0.7 V                          0.6 V
 Output common mode  VDD/2
