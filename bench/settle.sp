@@ -35,7 +35,7 @@ PHALF settle bench, both integrators in the whole filter after an input step
 .param tstep   = {tp2 - 30n}
 .param tp1fast = {tp2 + nread*125n + 62.5n}
 .param tp1slow = {tp2 + tlong + nread*125n}
-.param tstop   = {tp1slow + tlong + 5n}
+.param tstop   = {tp1slow + tlong + 20n}
 .csparam tp2     = {tp2}
 .csparam tp1fast = {tp1fast}
 .csparam tp1slow = {tp1slow}
@@ -156,8 +156,8 @@ let tend_p1s = tp1slow + tlong
 compose edges  values $&t_p1_close $&t_p2f_open $&t_p2f_close $&t_p2s_open $&t_p2s_close $&t_p2f_before $&t_p1f_open $&t_p1f_close $&t_p2s_before $&t_p1s_open $&t_p1s_close
 compose clocks values $&tp2 $&tp2 $&tp2 $&tp2 $&tend_p2s $&tp1fast $&tp1fast $&tend_p1f $&tp1slow $&tp1slow $&tend_p1s
 compose closes values 0 0 62.5n 0 0 0 0 0 0 0 0
-if (vecmin(edges - clocks - closes) < 0) | (vecmax(edges - clocks - closes) > 10n)
-  echo "error: a phase edge was not found within 10 ns of its clock edge"
+if (vecmin(edges - clocks - closes) < 0) | (vecmax(edges - clocks - closes) > 20n)
+  echo "error: a phase edge was not found within 20 ns of its clock edge"
   let failed = 1
 end
 

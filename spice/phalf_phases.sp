@@ -15,10 +15,26 @@ XMIN1N CKN  CLK VSS  VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 XMIN1M CKN  PD  VSS  VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 XMIN1Q NSIN PD  VDD  VDD sg13_lv_pmos w=2u   l=0.13u ng=1
 XMIN1P CKN  CLK NSIN VDD sg13_lv_pmos w=2u   l=0.13u ng=1
-XMIN2N CK  CKN VSS VSS sg13_lv_nmos w=1u   l=0.13u ng=1
-XMIN2P CK  CKN VDD VDD sg13_lv_pmos w=2u   l=0.13u ng=1
-XMIN3N CKB CK  VSS VSS sg13_lv_nmos w=1u   l=0.13u ng=1
-XMIN3P CKB CK  VDD VDD sg13_lv_pmos w=2u   l=0.13u ng=1
+
+* CK rises only once the delayed copy of CKN has fallen as well, so every P1
+* ends that delay later and every P2 starts that delay later. P1, integrator
+* 2's transfer into the 1 pF load, then lasts longer than P2, whose integrator
+* settles with far more margin. Four long-channel stages give about 4 ns at tt.
+XMSK1N SK1 CKN VSS VSS sg13_lv_nmos w=0.5u l=1.5u ng=1
+XMSK1P SK1 CKN VDD VDD sg13_lv_pmos w=1u   l=1.5u ng=1
+XMSK2N SK2 SK1 VSS VSS sg13_lv_nmos w=0.5u l=1.5u ng=1
+XMSK2P SK2 SK1 VDD VDD sg13_lv_pmos w=1u   l=1.5u ng=1
+XMSK3N SK3 SK2 VSS VSS sg13_lv_nmos w=0.5u l=1.5u ng=1
+XMSK3P SK3 SK2 VDD VDD sg13_lv_pmos w=1u   l=1.5u ng=1
+XMSK4N CKD SK3 VSS VSS sg13_lv_nmos w=0.5u l=1.5u ng=1
+XMSK4P CKD SK3 VDD VDD sg13_lv_pmos w=1u   l=1.5u ng=1
+
+XMIN2N CK  CKN VSS  VSS sg13_lv_nmos w=1u   l=0.13u ng=1
+XMIN2M CK  CKD VSS  VSS sg13_lv_nmos w=1u   l=0.13u ng=1
+XMIN2Q NSK CKD VDD  VDD sg13_lv_pmos w=4u   l=0.13u ng=1
+XMIN2P CK  CKN NSK  VDD sg13_lv_pmos w=4u   l=0.13u ng=1
+XMIN3N CKB CK  VSS  VSS sg13_lv_nmos w=1u   l=0.13u ng=1
+XMIN3P CKB CK  VDD  VDD sg13_lv_pmos w=2u   l=0.13u ng=1
 
 *------------------------------------------------------------------------------
 * Cross-coupled NOR latch

@@ -33,6 +33,20 @@ than the step. With the OTA and integrator 1 simulated from their schematics it 
 
 ## 3 Fix
 
-None yet. The design is unchanged, and switch_settle of the filter's configuration fails at ss_cold and
-85 C. A later P1, where V1 is larger still, reads higher again, so the row is exceeded by signals that
-stay within full scale.
+Two fixes were tried at ss_cold and 85 C, each with a copy of the bench run directly with ngspice under
+signoff's header and start-up file, the OTA and both integrators extracted.
+
+- More current in both OTAs: PB's mirror leg widened by 5 and 10 % read 0.052 and 0.040 %. At 10 % the
+  power bench read 1.4955 mW at tt against 1.5 mW, so the fix was not taken.
+- A longer P1: the phase generator's CK now rises only once a copy of CKN delayed by four long-channel
+  inverters has fallen as well. Every P1 ends and every P2 starts that delay later, while the falling
+  clock edge is not delayed, so P1 lasts about twice the delay longer than P2 (62.8 against 57.3 ns at
+  ff_hot and -40 C, 63.1 against 55.2 ns at 85 C). Integrator 1 transfers in P2 and keeps a wide
+  margin.
+
+With the longer P1 the bench read integrator 2's error as 0.0361 % at ss_cold and 85 C and integrator
+1's as 0.0194 %, the worst of every corner and temperature (`signoff sim signoff/phalf.toml settle`).
+The clock rows stayed met at every corner and temperature (gap at least 1.63 ns, advance at least
+0.64 ns), and the power is unchanged. The settle bench's windows for the phase edges grew from 10 to
+20 ns after the clock edge, because P2 now opens up to 11 ns after the rising clock edge at ss_cold and
+85 C.
