@@ -48,5 +48,5 @@ With the longer P1 the bench read integrator 2's error as 0.0361 % at ss_cold an
 1's as 0.0194 %, the worst of every corner and temperature (`signoff sim signoff/phalf.toml settle`).
 The clock rows stayed met at every corner and temperature (gap at least 1.63 ns, advance at least
 0.64 ns), and the power is unchanged. The settle bench's windows for the phase edges grew from 10 to
-20 ns after the clock edge, because P2 now opens up to 11 ns after the rising clock edge at ss_cold and
+20 ns after the clock edge, because P2 now rises up to 11 ns after the rising clock edge at ss_cold and
 85 C.
