@@ -15,7 +15,7 @@ PHALF power-down bench, supply current in power-down and wake-up
 *------------------------------------------------------------------------------
 * The clock keeps running at the pin through power-down. PD rises and falls
 * in the middle of a P2, which must still end before P2D.
-.param tramp=0.1u tpd=16.03u tup=36.13u
+.param tramp=0.1u tpd=16.03u tup=36.155u
 
 VSUP  vsup  0    PWL(0 0 {tramp} {vdd})
 RSUP  vsup  vdd  0.5
