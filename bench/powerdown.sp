@@ -15,11 +15,11 @@ PHALF power-down bench, supply current in power-down and wake-up
 *------------------------------------------------------------------------------
 * The clock keeps running at the pin through power-down. PD rises and falls
 * in the middle of a P2, which must still end before P2D.
-.param tramp=0.1u tpd=16.03u tup=36.155u
+.param tramp=1u tclk=100n tpd=16.005u tup=36.13u
 
 VSUP  vsup  0    PWL(0 0 {tramp} {vdd})
 RSUP  vsup  vdd  0.5
-VCLK  clks  0    PULSE(0 {vdd} 0 0.2n 0.2n 62.3n 125n)
+VCLK  clks  0    PULSE(0 {vdd} {tclk} 0.2n 0.2n 62.3n 125n)
 RCLK  clks  clk  200
 
 *------------------------------------------------------------------------------

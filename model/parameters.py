@@ -409,13 +409,18 @@ def phase_widths(header, netlist, folder):
                               stop=f"{PHASE_WINDOW[1] + 5e-9:g}")
     run_ngspice(deck, folder, "phases")
     wave = measure.read_wave(Path(folder) / "phases.txt", PHASE_COLUMNS)
-    widths = {}
+    # The generator gives P1 a longer share of the period than P2, so each
+    # phase may exceed half a period while both together stay within one
+    widths, longest = {}, {}
     for phase in PHASES:
         times = closed_times(wave, f"p{phase}")
-        if not 20e-9 < times.min() <= times.max() < 0.5 / CLOCK:
+        if not 20e-9 < times.min() <= times.max() < 1 / CLOCK:
             raise SimulationError(f"P{phase} switches are closed for {times.min() * 1e9:.2f} to "
-                                  f"{times.max() * 1e9:.2f} ns, outside 20 ns to half a period")
-        widths[phase] = float(times.min())
+                                  f"{times.max() * 1e9:.2f} ns, outside 20 ns to a period")
+        widths[phase], longest[phase] = float(times.min()), float(times.max())
+    if sum(longest.values()) >= 1 / CLOCK:
+        raise SimulationError(f"P1 and P2 switches are closed for {sum(longest.values()) * 1e9:.2f} ns together, "
+                              f"a whole period or more")
     return widths
 
 

@@ -178,6 +178,17 @@ def test_phase_widths_of_known_generator(tmp_path, header):
     assert widths["1"] == pytest.approx(51.0e-9, abs=0.05e-9)
 
 
+def test_phase_longer_than_half_a_period(tmp_path, header):
+    widths = parameters.phase_widths(header, CASES / "phases_long_p1.sp", tmp_path)
+    assert widths["1"] == pytest.approx(63.0e-9, abs=0.05e-9)
+    assert widths["2"] == pytest.approx(57.5e-9, abs=0.05e-9)
+
+
+def test_phases_filling_a_period_fail(tmp_path, header):
+    with pytest.raises(parameters.SimulationError, match="together"):
+        parameters.phase_widths(header, CASES / "phases_overlapping.sp", tmp_path)
+
+
 def pulse(time, rise, fall, period=125e-9, edge=0.2e-9, high=1.2):
     """Trapezoid pulses whose half levels fall at RISE and FALL, repeated every PERIOD."""
     wave = np.zeros_like(time)
