@@ -26,7 +26,7 @@ RCLK  clks  clk  200
 * Bias current on a supply of its own
 *------------------------------------------------------------------------------
 * The reference's output is a kit PMOS mirror on its own supply, whose
-* current is not counted. It gives 10.0 to 10.2 uA over the corners, and in
+* current is not counted. It gives 10.0 to 10.1 uA over the corners, and in
 * power-down, where the bias cell takes no current, its output rises no
 * higher than that supply. A bare current source would instead drive IBIAS
 * above VDD and push its current through the mirror's NMOS into PB.

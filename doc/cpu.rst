@@ -87,7 +87,7 @@ figures are compared in the table below, each the worst of its runs where a row 
 at trtol 7 come from ``signoff run signoff/phalf.toml`` in a clean clone of commit d5a519e (2026-12-25,
 01:28 UTC), whose rows all ran and whose faults check stopped on a build error that is mended since (the
 kit's PCell library shared one temporary file between concurrent KLayout runs). The runs at trtol 14 are
-the datasheet run of section 4.
+the clean-clone run of commit 7cff7c9 (2026-12-25, 02:20 UTC), before the power-down devices.
 
 ========================= ================= ============ ============ ============ ==================
 Figure                    Where             trtol 7      trtol 14     Limit        CPU s, 7 and 14
@@ -136,62 +136,74 @@ is one ngspice thread, so its wall time is close to its CPU time.
    * - psrr
      - 14 us
      - 16 mismatch samples at tt
-     - 127 s
-     - 1825 s
+     - 138 s
+     - 1804 s
      - 30 min
+   * - powerdown
+     - 48 us, of which 20 us in power-down
+     - 3 corners
+     - 272 s
+     - 745 s
+     - 45 min
    * - thd
      - 28 us
      - 3 corners
-     - 262 s
-     - 744 s
-     - 35 min
-   * - response
-     - 25 us
-     - 3 corners
-     - 235 s
-     - 661 s
+     - 247 s
+     - 711 s
      - 35 min
    * - startup
      - 2 copies of 12 us
      - 3 corners
-     - 202 s
-     - 590 s
+     - 221 s
+     - 650 s
      - 45 min
+   * - settle
+     - 2 copies of the whole filter for about 4.9 us
+     - 3 corners, 2 temperatures, in each of three configurations
+     - 115 s
+     - 648 s (filter), 577 s (integrator 1), 548 s (integrator 2)
+     - 20 min
+   * - response
+     - 25 us
+     - 3 corners
+     - 220 s
+     - 647 s
+     - 35 min
    * - model
      - 15 us, AC runs, and at tt twice 10.2 us (supply coupling with and without the tone)
      - 3 corners
-     - 286 s
-     - 523 s
+     - 308 s
+     - 598 s
      - 30 min
-   * - settle
-     - 4.7 us of two copies of integrator 1
-     - 3 corners, 2 temperatures
-     - 88 s
-     - 467 s
-     - 20 min
-   * - settle, integrator 2
-     - 4.7 us of two copies of integrator 2
-     - 3 corners, 2 temperatures
-     - 107 s
-     - 611 s
-     - 20 min
    * - clock
      - 0.48 us
      - 3 corners, 2 temperatures
-     - 14 s
-     - 78 s
+     - 16 s
+     - 90 s
      - 10 min
    * - power
      - 7 us
      - tt
-     - 57 s
-     - 57 s
+     - 55 s
+     - 55 s
      - 10 min
    * - loop
      - AC only
      - 3 corners at 3 temperatures
-     - 10 s
-     - 39 s in the filter, 62 s for the OTA alone
+     - 9 s
+     - 42 s in the filter, 41 s for the OTA alone
+     - 5 min
+   * - noise
+     - AC and .noise only
+     - tt
+     - 4 s
+     - 4 s
+     - 5 min
+   * - unswitched
+     - DC and AC only
+     - 3 corners
+     - 1 s
+     - 3 s
      - 5 min
    * - ota_start
      - DC only
@@ -199,61 +211,48 @@ is one ngspice thread, so its wall time is close to its CPU time.
      - 1 s
      - 1 s
      - 5 min
-   * - noise
-     - AC and .noise only
-     - tt
-     - 6 s
-     - 6 s
-     - 5 min
 
-The settle bench of integrator 1 runs in ``signoff/phalf.toml`` and again in
-``signoff/phalf_integrator1.toml``, where integrator 2 is its schematic (449 s). The planted faults of
-``signoff/phalf.toml`` rerun their rows: the response bench at tt for the damping fault (239 s), the model
-bench at tt for its second entry (350 s with its build), the clock bench at six points for the missing
-non-overlap (198 s), and the short loop and ota_start benches.
+The power-down bench steps up to 10 ns between clock edges, where the other whole-circuit transients
+step up to 4 ns. At tt the two settings gave the same power-down current, phase levels and wake-up, the
+output common mode 0.1 mV apart (2.15 and 2.26 mV), and 12 % fewer time points at 10 ns. Its 20 us in
+power-down take about a third of the time points of 20 us in operation, because no phase switches there.
+The settle bench keeps its steps at 1 ns, because at 2 and 4 ns integrator 2's error read 1.4 and 4.1
+times its value at 1 ns (design-failure note Settle bench misread with 2 and 4 ns time steps).
+
+The planted faults of ``signoff/phalf.toml`` rerun their rows: the response bench at tt for the damping
+fault, the model bench at tt for its second entry, both with their builds, the clock bench at six points
+for the missing non-overlap, and the short loop and ota_start benches. The faults check took 333 s of
+wall time.
 
 4. The whole run
 ================
 
-The datasheet run is every step of ``.ci/run``, each timed with ``/usr/bin/time``, in a clean clone of
-commit 7cff7c9 with an empty HOME, started at 02:20 UTC on 2026-12-25 on eight cores. Its steps are
-given in the table below.
+The datasheet run is ``.ci/run`` itself, run by ``bash .ci/run`` and timed with ``/usr/bin/time`` in a
+clean clone of commit 533154e in a fresh folder with an empty HOME, started at 07:29 UTC on 2026-12-25
+on eight cores. It printed the open items, installed its packages, drew and extracted the three blocks,
+passed the 259 unit tests and ran the four configurations. ``signoff/phalf.toml`` ended SIGNOFF OPEN with
+the noise row alone open, and the three drawn blocks' configurations SIGNOFF PASS. It took 24.3 minutes
+of wall time and 132.0 CPU minutes (7881 s user and 41 s system), under the 150 CPU minutes that CI
+allows for and the 30 minutes of wall time on eight cores. In ``signoff/phalf.toml`` the rows took 879 s
+of wall time and the six planted faults 333 s.
 
-==================================== ========= ============ =============================================
-Step                                 Wall      CPU          Verdict
-==================================== ========= ============ =============================================
-make setup                           2 s       1.7 s
-make layout (three GDS, extractions) 14 s      15.9 s
-make pytest                          11 s      22.2 s       230 passed
-signoff run signoff/phalf.toml       17.9 min  95.7 min     SIGNOFF OPEN, the noise row alone open
-signoff run phalf_integrator1.toml   1.5 min   7.8 min      SIGNOFF PASS
-signoff run phalf_integrator2.toml   1.8 min   10.4 min     SIGNOFF PASS
-signoff run phalf_ota.toml           0.3 min   1.3 min      SIGNOFF PASS
-Together                             21.9 min  116.0 min
-==================================== ========= ============ =============================================
-
-``.ci/run`` itself, run by ``bash .ci/run`` on a clean clone of commit bb61e5c in a fresh folder with
-an empty HOME (2026-12-25 from 04:27 UTC, eight cores), printed the open items, installed its packages,
-drew and extracted the three blocks, passed the 232 unit tests and ran the four configurations with the
-same verdicts. Every figure of their values.csv equals that of the datasheet run. It took 21.7 minutes of
-wall time and 122.8 CPU minutes (7324 s user and 45 s system), under the 150 CPU minutes that CI allows
-for. The same job on commit 3ee3dfd had taken 22.1 minutes and 120.9 CPU minutes.
-
-In ``signoff/phalf.toml`` the rows took 720 s of wall time and the five planted faults 350 s. The CPU
-time bounds the wall time on a machine with fewer cores: on 2 cores ``make test`` would take about
-60 minutes, within the 120 minutes of CI.
+Against the run of commit bb61e5c (122.8 CPU minutes), the power-down bench adds about 12 CPU minutes.
+The settle bench of the whole filter, run in three configurations, costs 1773 CPU s against 1527 s for
+the two single-integrator decks. The phase generator's new devices and the longer estimated phase-line
+wires added 3 to 7 % to the other whole-circuit transients. The CPU time bounds the wall time on a
+machine with fewer cores: on 2 cores ``make test`` would take about 66 minutes, within the 120 minutes
+of CI.
 
 At trtol 7 the rows of ``signoff/phalf.toml`` alone took 114.2 CPU minutes, summed over their runs in the
-run of section 2.2, against 83.2 in the datasheet run. The whole ``.ci/run`` had taken 127 CPU minutes
-while integrator 1 alone was drawn. The cost grew with the OTA and integrator 2 drawn, because the
-extracted OTA first came finger by finger (design-failure note Whole-circuit transients five times
-slower with the OTA extracted) and because the three extractions add wiring nodes to every transient.
+run of section 2.2, against 83.2 in the run of commit 7cff7c9. The whole ``.ci/run`` had taken 127 CPU
+minutes while integrator 1 alone was drawn.
 
 5. Supply-rejection floor
 =========================
 
 The supply-rejection figure is a tone of a few microvolts at the output, near the simulator's floor, so
-the two worst samples of the datasheet run were run once more outside CI with the supply tone off, with
+the two worst samples of the run of commit 7cff7c9 were run once more outside CI with the supply tone
+off, with
 the same deck, tolerance, 14 us run and fit over 4 to 14 us. The fitted differential output at 300 kHz
 is given in the table below, with the tone and without it.
 
@@ -295,5 +294,6 @@ Samples whose rejection is high read far lower at the sign-off tolerance (sample
 error of a few microvolts that follows the supply adds to their small tone. A single sample can also read
 high, by up to 3.1 dB at trtol 7 and 5.1 dB at trtol 14 (samples 11 and 14). The worst of 16, which the
 rows hold, reads 0.3 dB under that of the ``reltol=1e-4`` runs at trtol 14 and 0.1 dB under at trtol 7.
-It keeps 24.6 dB above the 45 dB row and 9.6 dB above the 60 dB stretch row, more than the largest error
-of a single sample.
+It kept 24.6 dB above the 45 dB row and 9.6 dB above the 60 dB stretch row, more than the largest error
+of a single sample. These comparisons belong to the circuit of commit 7cff7c9 and were not repeated
+after the power-down devices and the longer P1, where the worst of 16 reads 70.0 dB (sample 3).

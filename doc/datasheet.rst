@@ -18,7 +18,7 @@ capacitor K2. The output is held in P2 and is valid at its end. Signs are set by
 differential wires. The integrating and switched capacitors are cap_cmim units of 0.5 pF (18.2 um
 square), half units (12.86 um) or thirds (10.49 um), each a separate instance so that each piece draws
 its own mismatch. K1, K4 and K2 are split into three pieces a side, so that the pieces of both sides can
-share one centroid in the drawn arrays (section 9). The capacitors per side are listed in the table
+share one centroid in the drawn arrays (section 10). The capacitors per side are listed in the table
 below.
 
 ========================= ============ ===================================
@@ -51,7 +51,9 @@ OTA's hold phase. The bias (phalf_bias) sinks IBIAS in a cascoded NMOS diode, mi
 reference PB, and makes VCMO (VDD/2) and VCMI (VDD/4) from a string of eight equal rppd units, each
 reference decoupled by 7.5 pF. A transistor-level generator (phalf_phases) turns CLK into the four phases
 with a cross-coupled NOR latch, five-stage gap chains and two-stage advance chains, and gives every phase
-a complement for the transmission gates.
+a complement for the transmission gates. The rising clock edge reaches the latch 2.8 to 5.1 ns later than
+the falling edge, through four long-channel stages, so P1, in which integrator 2 transfers into the 1 pF
+load, lasts 62.7 to 63.1 ns and P2 52.8 to 57.3 ns (clock bench at -40 and 85 C of every corner).
 
 A PD input turns the filter off between readout frames (section 8). In power-down the bias cuts off both
 of its mirror legs, pulls PB to VDD and opens its divider string, both CMFBs pull CMC to VDD, and the
@@ -78,7 +80,7 @@ The blocks and their connections are shown below.
     IBIAS --> bias            --> PB, VCMO (VDD/2), VCMI (VDD/4)
     PD    --> bias, both CMFBs, phase generator
 
-The OTA and both integrators are drawn (section 9), and every bench simulates their extractions. The
+The OTA and both integrators are drawn (section 10), and every bench simulates their extractions. The
 CMFB, the phase generator and the bias are simulated from their schematics, with junction areas and
 estimated wire loads. PHALF has no synthesised logic, so there is no Icarus reset test and no OpenROAD
 flow.
@@ -142,13 +144,13 @@ ff_hot     ff         1.26 V  85 C        bcs
 4. Results
 ==========
 
-The figures of this section come from ``signoff run`` on every configuration in signoff/, as ``.ci/run``
-makes them, in a clean clone of commit 7cff7c9 started at 02:20 UTC on 2026-12-25, called the datasheet
-run below. ``signoff/phalf.toml`` ended SIGNOFF OPEN, with the noise row as its only failing item, which
-stands in ``signoff/pending``, and the three configurations of the drawn blocks ended SIGNOFF PASS. In
-every bench of ``signoff/phalf.toml`` the OTA (both instances) and both integrators are simulated as
-extracted from their layouts (capacitance only, parallel fingers merged), and the CMFBs, the phase
-generator and the bias as schematics with junction areas and estimated wire loads. The tool's table
+The figures of this section come from ``.ci/run``, which runs ``signoff run`` on every configuration in
+signoff/, in a clean clone of commit 533154e with an empty HOME, started at 07:29 UTC on 2026-12-25 and
+called the datasheet run below. ``signoff/phalf.toml`` ended SIGNOFF OPEN, with the noise row as its only
+failing item, which stands in ``signoff/pending``, and the three configurations of the drawn blocks ended
+SIGNOFF PASS. In every bench of ``signoff/phalf.toml`` the OTA (both instances) and both integrators are
+simulated as extracted from their layouts (capacitance only, parallel fingers merged), and the CMFBs, the
+phase generator and the bias as schematics with junction areas and estimated wire loads. The tool's table
 calls such figures "met on the schematic", because some blocks of each deck are schematics. The Source
 column of the results names what was simulated, with the keys of the table below.
 
@@ -156,12 +158,15 @@ column of the results names what was simulated, with the keys of the table below
 Source   Kind                             Simulated
 ======== ================================ ====================================================================
 circuit  extracted layout and schematics  The whole filter with the OTAs and both integrators extracted
-                                          (response, thd, psrr, startup, power and clock benches).
+                                          (response, thd, psrr, startup, power, powerdown and clock
+                                          benches).
 loop     extracted layout and schematics  Both OTAs and CMFBs with both integrators and the bias, phases held
                                           static, each loop broken by the Tian method, the OTAs and
                                           integrators extracted (loop bench).
-int1     extracted layout and schematics  Integrator 1 and its OTA extracted, with its CMFB, phase generator
-                                          and bias, loaded by the extracted integrator 2 (settle bench).
+settle   extracted layout and schematics  Two copies of the whole filter with the OTAs and integrators
+                                          extracted, one whose read phases last 500 ns (settle bench).
+cells    schematic                        The bias and the CMFB against copies without their power-down
+                                          devices (unswitched bench, DC and AC).
 OTA      extracted layout and schematics  One extracted OTA with the bias, its inputs at VDD (ota_start
                                           bench, DC).
 noise    extracted layout                 .noise of the extracted OTA in each phase, and kT/C, with the
@@ -183,21 +188,21 @@ samples are run at tt only, so their other cells read not run.
 =============== =============== ================== =============== =============== ================ =======
 Row             Limit           tt                 ss_cold         ff_hot          Status           Source
 =============== =============== ================== =============== =============== ================ =======
-gain_50k        -0.3 to 0.3 dB  -0.0367            -0.0250         -0.0455         met              circuit
-gain_200k       -3.5 to -2.5 dB -3.0388            -3.0436         -3.0385         met              circuit
+gain_50k        -0.3 to 0.3 dB  -0.0347            -0.0258         -0.0431         met              circuit
+gain_200k       -3.5 to -2.5 dB -3.0388            -3.0448         -3.0395         met              circuit
 function_tt     -3.5 to -2.5 dB -3.0388            not run         not run         met              circuit
-thd_100k        -60 dBc at most -90.7              -68.8           -88.6           met              circuit
-psrr            45 dB at least  69.6 / 76.0 / 83.7 not run         not run         met              circuit
-psrr_60         60 dB at least  69.6 / 76.0 / 83.7 not run         not run         met, stretch     circuit
+thd_100k        -60 dBc at most -91.0              -67.3           -90.2           met              circuit
+psrr            45 dB at least  70.0 / 75.1 / 92.1 not run         not run         met              circuit
+psrr_60         60 dB at least  70.0 / 75.1 / 92.1 not run         not run         met, stretch     circuit
 ota_pm          60 deg at least 66.9               74.0            61.6            met              loop
-cmfb_pm         60 deg at least 120.7              119.2           112.6           met              loop
-startup         30 mV at most   0.2                9.3             12.4            met              circuit
+cmfb_pm         60 deg at least 120.6              119.2           112.6           met              loop
+startup         30 mV at most   2.0                10.4            14.8            met              circuit
 noise           150 uV at most  179.5              not run         not run         not met, pending noise
-power           1.5 mW at most  1.361              not run         not run         met              circuit
-model_gain_200k 0.3 dB at most  0.0437             0.0306          0.0551          met              model
-clock_gap       1 ns at least   1.843 / 2.596      2.171 / 3.057   1.596 / 2.250   met              circuit
-clock_advance   0.5 ns at least 0.739 / 0.981      0.865 / 1.168   0.631 / 0.855   met              circuit
-switch_settle   0.05 % at most  0.0050 / 0.0046    0.0046 / 0.0073 0.0041 / 0.0024 met              int1
+power           1.5 mW at most  1.362              not run         not run         met              circuit
+model_gain_200k 0.3 dB at most  0.0438             0.0295          0.0535          met              model
+clock_gap       1 ns at least   1.892 / 2.666      2.256 / 3.128   1.628 / 2.334   met              circuit
+clock_advance   0.5 ns at least 0.740 / 0.993      0.880 / 1.180   0.641 / 0.864   met              circuit
+switch_settle   0.05 % at most  0.0032 / 0.0044    0.0250 / 0.0361 0.0014 / 0.0118 met              settle
 =============== =============== ================== =============== =============== ================ =======
 
 The rows hold the gain at 50 and 200 kHz (gain_200k at every corner, function_tt at tt alone), THD at
@@ -206,10 +211,9 @@ the differential output, the OTA and CMFB phase margins of both OTAs in both pha
 common-mode error of both OTAs 10 us after the supply ramp, the output noise to 4 MHz, the supply power
 with the bias current, the model's gain error at 200 kHz against a whole-circuit transient at the same
 corner, the non-overlap gap, the advance of each phase before its delayed phase, and the settling error
-of integrator 1's input branch at the end of its phase.
+of both integrators at the end of their transfer phases (section 4.2 gives the settle bench).
 
-THD is worst at ss_cold, where integrator 1 swings 0.616 Vppd at full scale (0.616 Vppd at tt and
-ff_hot as well). The output spectrum of the thd bench is shown below.
+THD is worst at ss_cold, where integrator 1 swings 0.616 Vppd at full scale. The output spectrum of the thd bench is shown below.
 
 .. figure:: thd_spectrum.png
 
@@ -221,44 +225,66 @@ ff_hot as well). The output spectrum of the thd bench is shown below.
 ----------------
 
 The project's own rows of ``signoff/phalf.toml`` are given in the table below, from the same run. Cells
-with a range give the least and the greatest figure of the corner. The model_own_gain_200k row is set at
-tt alone.
+with a range give the least and the greatest figure of the corner, and cells with two figures the worst
+at -40 and at 85 C. The model_own_gain_200k and pd_current_tt rows are set at tt alone.
 
 ====================== ================= ================= ================= ================= ====== =======
 Row                    Limit             tt                ss_cold           ff_hot            Status Source
 ====================== ================= ================= ================= ================= ====== =======
-startup_summing_cm     0.25 to 0.45 V    0.296 to 0.299    0.289 to 0.292    0.301 to 0.303    met    circuit
-loop_input_cm          0.25 to 0.45 V    0.304             0.288             0.322 to 0.324    met    loop
-loop_output_cm         0.35 to 0.85 V    0.593             0.504             0.682             met    loop
-loop_cmfb_control      0.3 to 0.9 V      0.602             0.507             0.709             met    loop
-ota_pm_temps           60 deg at least   72.7 / 62.3       74.0 / 63.1       71.6 / 61.6       met    loop
-cmfb_pm_temps          60 deg at least   120.7 / 119.8     119.2 / 120.0     113.5 / 112.6     met    loop
-settle_hold_cm         30 mV at most     10.4 / 0.2        15.7 / 4.1        12.6 / 10.2       met    int1
+startup_summing_cm     0.25 to 0.45 V    0.297 to 0.300    0.290 to 0.292    0.303 to 0.304    met    circuit
+loop_input_cm          0.25 to 0.45 V    0.304             0.287             0.322 to 0.324    met    loop
+loop_output_cm         0.35 to 0.85 V    0.593             0.504             0.673 to 0.674    met    loop
+loop_cmfb_control      0.3 to 0.9 V      0.602             0.507             0.710             met    loop
+ota_pm_temps           60 deg at least   72.6 / 62.3       74.0 / 63.1       71.6 / 61.6       met    loop
+cmfb_pm_temps          60 deg at least   120.6 / 119.8     119.2 / 120.0     113.6 / 112.6     met    loop
+settle_hold_cm         30 mV at most     7.6 / 5.3         16.0 / 14.4       11.3 / 11.1       met    settle
 ota_start_current      100 uA at least   194.6             120.8             269.5             met    OTA
-ota_start_pair_cut_off 0 V at least      0.068             0.032             0.118             met    OTA
-model_own_gain_200k    -3.5 to -2.5 dB   -3.0812           not run           not run           met    model
+ota_start_pair_current 100 nA at most    0.083             0.0005            4.40              met    OTA
+pd_pb_current          0.5 % at most     0.070             0.091             0.064             met    cells
+pd_divider_ratio       0.1 % at most     0.055             0.058             0.049             met    cells
+pd_added_load          5 fF at most      0.380             0.383             0.385             met    cells
+pd_current_tt          1 uA at most      0.0144            not run           not run           met    circuit
+pd_current             5 uA at most      0.0144            0.0020            0.577             met    circuit
+pd_wake_up             10 us at most     2.53              2.41              2.66              met    circuit
+pd_low_output_cm       30 mV at most     0.5               6.9               11.9              met    circuit
+pd_phases_off          0.1 V at most     0.000003          0.000003          0.000005          met    circuit
+model_own_gain_200k    -3.5 to -2.5 dB   -3.0817           not run           not run           met    model
 ====================== ================= ================= ================= ================= ====== =======
 
 These rows hold the summing-node common mode 10 us after the supply ramp, the loop bench's operating point
 (OTA input and output common mode, CMFB control), both loop margins at both ends of the temperature range,
-the output common mode of integrator 1 at the end of the settle bench's 500 ns phase, the output-stage
-current and the pair's gate-source voltage of one OTA with both inputs at the supply, and the model's own
-gain at 200 kHz, which a capacitor fault must move.
+the output common mode of both integrators at the end of the settle bench's 500 ns phases, the
+output-stage current and the pair's current of one OTA with both inputs at the supply, the power-down
+devices' effect on the bias and CMFB in operation, the power-down figures of section 8, and the model's
+own gain at 200 kHz, which a capacitor fault must move.
+
+The settle bench runs two copies of the whole filter, whose input steps from -0.3 to +0.3 V differential
+behind 1 kOhm, the largest step of a full-scale signal. One copy is clocked normally. In the other the
+first P2 after the step and the seventh P1 after it last 500 ns, and its steps are the settled
+references. Integrator 1 is read across that P2 (V1 steps by about 68 mV) and integrator 2 across that
+P1, where its step is largest (about 44 mV), each from 1 ns before the phase ahead of it closes to 1 ns
+before the read phase closes. The reference's slow drift in its long phase, a few microvolts per 100 ns
+with its common mode, is read back to the fast copy's read time. Every branch is driven by the block
+before it, so integrator 2's reading includes OTA1's recovery from the charge that K5 takes in P1. The
+filter's configuration and both integrators' configurations run this bench, each with its own blocks
+extracted, and each judges both integrators' errors.
 
 4.3 Planted faults
 ------------------
 
-Each planted fault is a patch applied to a copy, and must fail its row. The five faults of
+Each planted fault is a patch applied to a copy, and must fail its row. The six faults of
 ``signoff/phalf.toml`` were caught in the datasheet run, with the figures below.
 
 ============================ ================================= ==================== ============================
 Fault                        Slip                              Fails                Figure
 ============================ ================================= ==================== ============================
-damping_one_half_unit        K6 of one half unit instead of 3  function_tt          6.060 dB at tt
+damping_one_half_unit        K6 of one half unit instead of 3  function_tt          6.052 dB at tt
 damping_one_half_unit_model  the same patch                    model_own_gain_200k  6.347 dB at tt
 half_miller                  Miller capacitors halved          ota_pm               43.6 deg at ff_hot
-no_nonoverlap                no non-overlap delay              clock_gap            -1.263 ns, ss_cold, 85 C
+no_nonoverlap                no non-overlap delay              clock_gap            -1.213 ns, ss_cold, 85 C
 no_startup                   start-up devices removed          ota_start_current    0.0004 to 0.90 uA, 3 corners
+cmc_pull_up_polarity         CMC pull-up driven from PD, not   loop_output_cm       0.039 to 0.050 V, 3 corners
+                             from its inverse
 ============================ ================================= ==================== ============================
 
 The layout scripts read their device sizes from the schematics, so a fault that changes a drawn block's
@@ -280,8 +306,8 @@ Verdict                    SIGNOFF PASS                SIGNOFF PASS             
 drc                        no violation                no violation                no violation
 lvs                        25 devices, 8 ports match   48 devices, 20 ports match  50 devices, 20 ports match
 pex                        1009.1 fF of wiring         1271.5 fF of wiring         1268.1 fF of wiring
-Locked row                 ota_pm 62.3 deg at least,   switch_settle 0.0022 to     switch_settle 0.0038 to
-                           ff_hot, 85 C                0.0054 %                    0.0078 %
+Locked row                 ota_pm 62.2 deg at least,   switch_settle 0.0007 to     switch_settle 0.0005 to
+                           ff_hot, 85 C                0.0150 %                    0.0271 %
 Operating-point rows       loop windows, met           none                        none
 Rule check (five counts)   0 at every corner           0 at every corner           0 at every corner
 Layout fault               pair_gate_to_other_input,   unit_in_wrong_group,        none
@@ -290,9 +316,10 @@ Area                       20715 um2                   33930 um2                
 ========================== =========================== =========================== ===========================
 
 The OTA's row runs the loop bench at -40 and 85 C of every corner (60 deg at least). Its thinnest margin
-with the OTA alone extracted is 62.3 degrees at ff_hot and 85 C, against 61.6 degrees in the filter's
-loop bench, where both integrators are extracted too. Each integrator's row runs the settle bench of that
-integrator at -40 and 85 C of every corner (0.05 % at most). The layout fault pair_gate_to_other_input
+with the OTA alone extracted is 62.2 degrees at ff_hot and 85 C, against 61.6 degrees in the filter's
+loop bench, where both integrators are extracted too. Each integrator's row runs the filter's settle
+bench (section 4.2) at -40 and 85 C of every corner (0.05 % at most), with that integrator alone
+extracted, and holds both integrators' errors. Both worst figures fall at ss_cold and 85 C. The layout fault pair_gate_to_other_input
 joins the gate of one input-pair finger to the other input, and unit_in_wrong_group moves one C_A unit of
 the P side into K1's group. Each must fail lvs, and each did.
 
@@ -339,8 +366,8 @@ integrators extracted).
 Parameter                           tt        ss_cold   ff_hot    Run
 =================================== ========= ========= ========= ======================================
 OTA DC gain (dB)                    63.38     64.87     61.06     OTA AC, transfer load
-OTA1 unity-gain bandwidth (MHz)     32.29     34.21     32.25     OTA AC, transfer load
-OTA2 unity-gain bandwidth (MHz)     31.76     33.80     31.53     OTA AC, transfer load
+OTA1 unity-gain bandwidth (MHz)     32.28     34.19     32.24     OTA AC, transfer load
+OTA2 unity-gain bandwidth (MHz)     31.75     33.78     31.52     OTA AC, transfer load
 OTA input, 100 Hz (pF per side)     4.33      4.80      3.70      OTA AC
 OTA input, 3 MHz (pF per side)      1.60      1.62      1.60      OTA AC
 Integrator 1 summing node (fF)      101.5     101.5     101.4     integrator 1 AC
@@ -350,7 +377,8 @@ Integrator 2 summing node (fF)      88.7      88.7      88.6      integrator 2 A
 Integrator 2 wiring beside C_B (fF) 9.2       9.2       9.2       integrator 2 AC
 Integrator 2 plates in P1 (fF)      82.4      80.3      82.6      integrator 2 AC
 Input branch time constant (ns)     1.42      4.72      1.02      integrator 1 AC
-Transfer phase width (ns)           59.2      59.1      59.2      phase generator transient
+P2 closed time, integrator 1 (ns)   55.3      55.4      55.1      phase generator transient
+P1 closed time, integrator 2 (ns)   62.8      62.6      63.1      phase generator transient
 CMFB load, refresh (fF)             75.8      83.2      68.5      CMFB AC
 CMFB load, transfer (fF)            153.8     167.4     139.3     CMFB AC
 =================================== ========= ========= ========= ======================================
@@ -369,14 +397,14 @@ specification allows 0.3 dB.
 ============================================ ========= ========= =========
 Figure                                       tt        ss_cold   ff_hot
 ============================================ ========= ========= =========
-Model gain at 200 kHz (dB)                   -3.0812   -3.0774   -3.0895
-Transistor gain at 200 kHz (dB)              -3.0375   -3.0468   -3.0345
-Difference (dB)                              0.0437    0.0306    0.0551
-Model gain at 50 kHz (dB)                    -0.0348   -0.0326   -0.0391
-Transistor gain at 50 kHz, response bench    -0.0367   -0.0250   -0.0455
+Model gain at 200 kHz (dB)                   -3.0817   -3.0781   -3.0902
+Transistor gain at 200 kHz (dB)              -3.0380   -3.0486   -3.0367
+Difference (dB)                              0.0438    0.0295    0.0535
+Model gain at 50 kHz (dB)                    -0.0348   -0.0326   -0.0392
+Transistor gain at 50 kHz, response bench    -0.0347   -0.0258   -0.0431
 ============================================ ========= ========= =========
 
-The model reads 0.03 to 0.06 dB low at 200 kHz. The gain and the settled feedback factor of the OTAs are
+The model reads 0.03 to 0.05 dB low at 200 kHz. The gain and the settled feedback factor of the OTAs are
 treated as static, which the Miller OTA, with its dominant pole near 22 kHz, only approaches. The
 model's frequency response from 1 kHz to 4 MHz, written by the model bench at each corner, is plotted
 below with the transistor points.
@@ -399,9 +427,9 @@ also draw the MOS devices' mismatch, which the model's draws do not.
 Figure, 4000 capacitor draws                 tt        ss_cold   ff_hot
 ============================================ ========= ========= =========
 Gain at 50 kHz, standard deviation (dB)      0.0047    0.0047    0.0047
-Gain at 50 kHz, worst draw (dB)              -0.0522   -0.0500   -0.0566
+Gain at 50 kHz, worst draw (dB)              -0.0523   -0.0501   -0.0567
 Gain at 200 kHz, standard deviation (dB)     0.0052    0.0052    0.0052
-Gain at 200 kHz, worst draw (dB)             -3.1015   -3.0977   -3.1099
+Gain at 200 kHz, worst draw (dB)             -3.1021   -3.0985   -3.1106
 ============================================ ========= ========= =========
 
 At tt the worst draw moves the gain by 0.017 dB at 50 kHz and 0.020 dB at 200 kHz, against margins of
@@ -484,26 +512,28 @@ each.
 ====== ========= ======== ====== ========= ========
 Sample Rejection Offset   Sample Rejection Offset
 ====== ========= ======== ====== ========= ========
-1      69.6 dB   -0.30 mV 9      71.2 dB   -2.65 mV
-2      74.0 dB   0.27 mV  10     71.9 dB   1.24 mV
-3      82.2 dB   -0.75 mV 11     76.4 dB   0.00 mV
-4      69.6 dB   0.78 mV  12     82.5 dB   -0.83 mV
-5      79.3 dB   -0.78 mV 13     81.8 dB   1.86 mV
-6      76.8 dB   -2.70 mV 14     81.7 dB   -0.35 mV
-7      83.7 dB   2.46 mV  15     71.4 dB   0.10 mV
-8      75.5 dB   -0.19 mV 16     74.8 dB   0.62 mV
+1      73.7 dB   -0.30 mV 9      72.2 dB   -1.11 mV
+2      81.5 dB   0.08 mV  10     84.9 dB   0.59 mV
+3      70.0 dB   2.84 mV  11     75.6 dB   1.53 mV
+4      73.5 dB   -0.27 mV 12     73.1 dB   -0.11 mV
+5      75.9 dB   0.13 mV  13     73.6 dB   1.33 mV
+6      70.3 dB   -3.54 mV 14     75.6 dB   -0.69 mV
+7      92.1 dB   0.94 mV  15     79.0 dB   1.88 mV
+8      74.6 dB   0.57 mV  16     76.9 dB   0.52 mV
 ====== ========= ======== ====== ========= ========
 
-The worst sample (1) keeps 24.6 dB above the 45 dB row and 9.6 dB above the 60 dB stretch row, and the
-median is 76.0 dB. Both integrators are drawn so that every coefficient's P and N pieces share a centroid
+The worst sample (3) keeps 25.0 dB above the 45 dB row and 10.0 dB above the 60 dB stretch row, and the
+median is 75.1 dB. Both integrators are drawn so that every coefficient's P and N pieces share a centroid
 and each side's wiring is the other's image under a half turn, and their extracted P and N capacitances
 agree in pairs. The figure is therefore set by mismatch.
 
-The floor of the measurement is recorded in PHALF simulation cost, section 5. Run without the tone, the
-two worst samples held 0.056 and 0.168 uV at 300 kHz, 41.5 and 31.9 dB under their figures. At the
-bench's tolerance single samples read from 22 dB lower to 5.1 dB higher than at ``reltol=1e-4``, because
-an error of a few microvolts that follows the supply tone adds to the output, and the worst of 16 read
-0.3 dB under that of the ``reltol=1e-4`` runs (69.6 against 69.9 dB).
+The floor of the measurement is recorded in PHALF simulation cost, section 5, from the run of commit
+7cff7c9, before the power-down devices and the longer P1. Run without the tone, the two worst samples of
+that run held 0.056 and 0.168 uV at 300 kHz, 41.5 and 31.9 dB under their figures. At the bench's
+tolerance single samples read from 22 dB lower to 5.1 dB higher than at ``reltol=1e-4``, because an error
+of a few microvolts that follows the supply tone adds to the output, and the worst of 16 read 0.3 dB
+under that of the ``reltol=1e-4`` runs (69.6 against 69.9 dB). Those comparisons were not repeated on
+this run.
 
 7.1 Model supply rejection
 --------------------------
@@ -515,14 +545,14 @@ table below, beside the transistors' 16 samples. The worst of 16 draws is the me
 ============================================== ========= =========================
 Figure at tt                                   Rejection Source
 ============================================== ========= =========================
-Model, worst of 4000 draws                     71.3 dB   model bench
-Model, worst of 16 draws                       76.5 dB   model bench
+Model, worst of 4000 draws                     71.5 dB   model bench
+Model, worst of 16 draws                       76.6 dB   model bench
 Model, median                                  83.8 dB   model bench
-Transistors, worst of 16 samples               69.6 dB   psrr bench, circuit
-Transistors, median of 16 samples              76.0 dB   psrr bench, circuit
+Transistors, worst of 16 samples               70.0 dB   psrr bench, circuit
+Transistors, median of 16 samples              75.1 dB   psrr bench, circuit
 ============================================== ========= =========================
 
-The model's worst of 16 lies 6.9 dB above the transistors' worst sample, and its median 7.9 dB above
+The model's worst of 16 lies 6.6 dB above the transistors' worst sample, and its median 8.7 dB above
 theirs. The model's draws hold only capacitor mismatch, while the transistor samples also draw every MOS
 device and resistor, whose mismatch adds supply paths that the model leaves out (switch charge that
 follows the supply, the OTAs' and CMFBs' own supply rejection). The gap is put down to those paths, which
@@ -534,10 +564,10 @@ coefficient, as the change of its capacitor's voltage over one charge step.
 ================================== ======= ======= ======= ======= ======= ======= =======
 Integrator 1, then 2               C_A     K1      K4      C_B     K2      K5      K6
 ================================== ======= ======= ======= ======= ======= ======= =======
-Voltage change (mV per V)          21.3    98.8    115.4   35.3    75.0    48.7    70.8
+Voltage change (mV per V)          21.8    98.5    120.6   34.4    74.7    47.9    68.8
 ================================== ======= ======= ======= ======= ======= ======= =======
 
-Integrator 1 moves 25.9 fC per volt of supply and transfer on each side, and integrator 2 26.6 fC. Their
+Integrator 1 moves 26.3 fC per volt of supply and transfer on each side, and integrator 2 26.5 fC. Their
 held outputs follow the supply by -8.0 and -8.3 dB on each side, which cancels in the differential
 output of the nominal circuit, so the model's direct supply gain to the held output is zero.
 
@@ -573,7 +603,72 @@ the median, equal to the draws without it. The gain at 200 kHz stays at -3.0812 
 of integrator 1, with its P units below the axis and its N units above it, would have left 2.1 fF of
 C_A imbalance under the same gradient (tests/test_gradient.py).
 
-8. Crossings
+8. Power-down mode
+==================
+
+PD turns the filter off between readout frames. It is a CMOS-level input from the chip's logic, high for
+power-down, and must be low in normal operation. Every block but the OTA takes it, as the table below
+gives. The bias and both CMFBs make its inverse with an inverter of their own, and no device is added at
+the top level.
+
+=============== ============================================ ===================================================
+Block           In power-down                                Devices
+=============== ============================================ ===================================================
+bias            both mirror legs cut off, IBIAS not sunk     NMOS switch (XPDS, 4 um) in the source node that
+                                                             XMN1 and XMN2 share
+bias            PB at VDD, every PMOS source of PB off       PMOS pull-up (XPDPB, 0.5/0.5 um)
+bias            divider string open, VCMO and VCMI fall      PMOS (XPDR, 32 um) in series with the string's top
+                to VSS                                       unit
+CMFB, both      CMC at VDD, the OTA's CMC-driven sources off PMOS pull-up (XPDC, 0.5/0.5 um)
+phase generator clock buffer stopped, both latch sides low,  NOR with PD as the buffer's first gate, and PD as a
+                every phase low and every complement high    third input of both latch NORs
+OTA             nothing; its nodes fall to VSS               none
+=============== ============================================ ===================================================
+
+The switch in the shared source node drops the same voltage in both mirror legs, so the mirror ratio
+is kept. In power-down the bias takes no current at IBIAS, so the reference that feeds it must not drive
+IBIAS above VDD: an output that rises higher would push its current backwards through the mirror's NMOS
+devices into PB, which the pull-up holds at VDD (design-failure note Power-down current read negative
+with a bare bias current). A PD edge in the middle of a phase ends that phase in its normal order, the
+phase before its delayed phase. The outputs are undefined, near VSS, in power-down.
+
+The power-down bench (bench/powerdown.sp) runs the whole filter once at each corner, with the OTA and
+both integrators extracted. The supply ramps in 1 us and the clock runs from 100 ns to the end, through
+power-down as well. The input carries a 100 kHz tone of 0.3 Vppd behind 1 kOhm per side. IBIAS comes
+from a kit PMOS mirror on a supply of its own, which gives 10.0 to 10.1 uA over the corners and is not
+counted. PD rises at 16.005 us, 30 ns after a rising clock edge and so inside a P2, through 200 Ohm with
+0.2 ns edges, and falls 20.125 us later at the same point of another period. The bench (model/powerdown.py) reads the output common mode over the tone
+period before PD rises, the supply current averaged over the microsecond that ends 20 us after PD rises,
+the level of every phase and complement over that microsecond, and the time from the fall of PD after
+which every end-of-P2 output sample stays within 6 mV (1 % of full scale) of the sample a whole number of
+tone periods earlier, in the period before PD rose. The run goes on 11.9 us after PD falls, and a figure
+that is not decided by then fails. The switch check (model/unswitched.py) compares the bias and the CMFB
+at each corner with copies of themselves from which every power-down device is removed and each series
+switch is replaced by a short. The figures of the datasheet run are given in the table below, with the
+project row that holds each.
+
+============================================== ====================== ====== ======= =======
+Figure                                         Limit, row             tt     ss_cold ff_hot
+============================================== ====================== ====== ======= =======
+Supply current 20 us into power-down (uA)      1 at tt, pd_current_tt 0.0144 not run not run
+Supply current 20 us into power-down (uA)      5, pd_current          0.0144 0.0020  0.577
+Wake-up after PD falls (us)                    10, pd_wake_up         2.53   2.41    2.66
+Output common-mode error with PD low (mV)      30, pd_low_output_cm   0.5    6.9     11.9
+Largest phase distance from its off level (uV) 0.1 V, pd_phases_off   2.8    2.7     5.1
+Delayed phase after its phase at PD entry (ns) printed                0.94   0.97    0.90
+PB current against the unswitched cell (%)     0.5, pd_pb_current     0.070  0.091   0.064
+Divider ratio against the unswitched cell (%)  0.1, pd_divider_ratio  0.055  0.058   0.049
+Largest load added on PB, VCMO, VCMI, CMC (fF) 5, pd_added_load       0.380  0.383   0.385
+============================================== ====================== ====== ======= =======
+
+In power-down the supply current is leakage, 40 times higher at ff_hot than at tt. The wake-up is set by
+the filter's own poles once the bias and the CMFBs have returned, and the output is back within 6 mV 2.4
+to 2.7 us after PD falls. A planted fault (``cmc_pull_up_polarity``) drives the CMFBs'
+pull-ups from PD instead of its inverse, which holds CMC at VDD in operation. It fails
+``loop_output_cm`` at every corner, and outside CI the power-down bench at tt read 560 mV of output
+common-mode error with it.
+
+9. Crossings
 ============
 
 The crossings of the specification's operating ranges that no sign-off corner visits were run once,
@@ -602,8 +697,8 @@ ff_cold_high), which the power row, set at tt, does not cover. Over the input co
 moved by at most 0.001 dB and THD by 2.1 dB. The startup bench at ff_hot with a 1.14 V supply gave an
 output common-mode error of 8.0 mV, with the summing nodes at 0.275 V.
 
-9. Layout
-=========
+10. Layout
+==========
 
 The OTA and both integrators are drawn, each by its own KLayout script from the kit's PCells (cmim,
 nmos, pmos, rppd, rhigh, ptap1 and ntap1), with the device sizes read from its schematic. ``make gds``
@@ -626,8 +721,8 @@ to Metal5, 0.6 um on Metal1 to Metal5 where width and run pass 10 um, and 5 um o
 fails unless every drawn MOS finger and MIM plate of the checked GDS matches a device, by kind and size,
 of the extracted netlist that the benches simulate. Every count was zero in the datasheet run.
 
-9.1 OTA
--------
+10.1 OTA
+--------
 
 The OTA's N half is the mirror image of its P half about the vertical axis, with every P net exchanged
 for its N partner. The input pair is a two-dimensional common centroid in its own n-well, tied to TAIL,
@@ -647,8 +742,8 @@ labelled on metal in the top cell.
    start-up devices, the NMOS loads, cascodes and drivers, the folded sense resistors between their
    bypass capacitors with the nulling resistors, and the Miller capacitors.
 
-9.2 Integrators
----------------
+10.2 Integrators
+----------------
 
 Each integrator holds its capacitor array, its switches (the transmission gates on the signal side, the
 summing-node, VCMI and reset switches) and substrate ties. The array places every coefficient's P and N
@@ -676,7 +771,7 @@ drawing with the common-centroid one.
    Layout of integrator 2 as drawn by layout/phalf_integrator2.py, plotted by layout/plot_layout.py from
    the GDS of the datasheet run, in the same arrangement as integrator 1.
 
-10. Pending items and why
+11. Pending items and why
 =========================
 
 The noise row is the only open item of ``signoff/pending``. It is given in the table below, with its
@@ -694,14 +789,17 @@ reason.
        Output noise, attempts 1 to 3, the locked limits mark the row out of reach, and the floor is
        analysed in the note Output noise over its limit (section 6).
 
-The other rows of the list are the project's own. They come from the release run below, which names
-what the sign-off left out.
+The other rows of the list are the project's own. Five come from the release run below, which names
+what the sign-off left out. The sixth, ``fourth_order_cascade``, stands for the specification's
+fourth-order cascade, which comes later, and for the parts of the design review that wait for it (P5 and
+the cascade's share of P4).
 
-10.1 Release run
+11.1 Release run
 ----------------
 
 ``make release`` ran ``signoff run --release`` on every configuration in the working tree of commit
-52e66cd, started at 03:07 UTC on 2026-12-25, on eight cores. It took 20.0 minutes of wall time and
+52e66cd, started at 03:07 UTC on 2026-12-25, on eight cores, before the power-down mode and the longer
+P1. It was not run again on this landing. It took 20.0 minutes of wall time and
 109.6 CPU minutes. The lock check there compared the copies with the locked files and passed. The
 verdicts were SIGNOFF OPEN for ``signoff/phalf.toml``, whose only failing item was the noise row, noted
 as unmet and out of reach with its three attempt records, and SIGNOFF PASS for ``signoff/phalf_ota.toml``,
@@ -737,7 +835,7 @@ no block is handed over with a LEF; no           drawn blocks    none, not appli
 [[rebuilt]] view; no [[goal]] has a bound
 ================================================ =============== ==========================================
 
-11. Design review in short
+12. Design review in short
 ==========================
 
 The findings of PHALF design review table are summarised in the table below, one line each. The record
@@ -773,48 +871,59 @@ V12  minor    settling time, CMFB load and wiring taken from runs            mod
 V13  minor    rule check tied to the extracted devices                       tests/test_rule_check.py, rules benches
 V14  moderate merged fingers, trtol 14                                       PHALF simulation cost
 V15  moderate bcs passives at ff_hot in the drawn blocks' locked limits      OTA and integrator 2 configurations
+V16  serious  one settle bench of the whole filter, P1 longer than P2        settle bench, switch_settle, three configs
+V17  moderate wire loads of the undrawn blocks between blocks alone          every whole-circuit row
+V18  minor    merged fingers keep both sides of a one-net device             tests/test_merge_fingers.py
+V19  moderate pair current held in place of its gate-source voltage          ota_start_pair_current
+V20  minor    XN1S of integrator 1 given its two drawn fingers               lvs of integrator 1
+P1   serious  one power-down switch in the mirror's shared source node       unswitched bench, powerdown bench
+P2   moderate PD into the clock buffer's first gate and both latch NORs      clock rows, pd_phases_off
+P3   moderate CMC pull-up fault aimed at the loop bench                      cmc_pull_up_polarity on loop_output_cm
+P4   serious  one power-down bench a corner, short fault, one settle bench   PHALF simulation cost
+P5   moderate cascade noise as one output figure, not built                  pending fourth_order_cascade
 ==== ======== ============================================================== ===========================================
 
 The bandwidth budget of R6 and R8 is not met as planned. The model bench reads each OTA's unity-gain
 bandwidth, open loop with its transfer-phase load, at 31.5 to 34.2 MHz over the corners (section 5.1),
-under the 35 MHz floor and the 45 MHz aim. These are budgets of the plan, not rows, and the settling row
-that they serve is met with a worst error of 0.0073 % against 0.05 %.
+under the 35 MHz floor and the 45 MHz aim. These are budgets of the plan, not rows. The settling row
+that they serve is met with a worst error of 0.0361 % against 0.05 %, read with the whole filter and with
+P1 longer than P2 (design-failure note Integrator 2 misses its settling row in the whole filter).
 
-12. Simulation cost
+13. Simulation cost
 ===================
 
 Every bench runs with ``method=gear reltol=1e-3 trtol=14``, chosen by comparing each bench's figures at
 the default settings (PHALF simulation cost, section 2). A whole-circuit transient at tt with the three
-drawn blocks extracted takes about 9.4 CPU seconds per simulated microsecond, with most time points on
-the clock edges. Each bench's runs in the datasheet run on eight cores are given in the table below, as
-wall time with one ngspice thread a run, from the times of each run's deck and log. The same figures are
-kept in PHALF simulation cost, section 3.
+drawn blocks extracted takes about 9 CPU seconds per simulated microsecond, with most time points on the
+clock edges. Each bench's runs in the datasheet run on eight cores are given in the table below, as wall
+time with one ngspice thread a run, from the times of each run's deck and log. The same figures are kept
+in PHALF simulation cost, section 3.
 
 ===================== =================================== ============================ ============ =========
 Bench                 Simulated per run                   Runs                         Longest run  All runs
 ===================== =================================== ============================ ============ =========
-psrr                  14 us                               16 mismatch samples at tt    127 s        1825 s
-thd                   28 us                               3 corners                    262 s        744 s
-response              25 us                               3 corners                    235 s        661 s
-startup               2 copies of 12 us                   3 corners                    202 s        590 s
-model                 15 us, AC runs, at tt 2 x 10.2 us   3 corners                    286 s        523 s
-settle                4.7 us of integrator 1              3 corners, 2 temperatures    88 s         467 s
-settle, integrator 2  4.7 us of integrator 2              3 corners, 2 temperatures    107 s        611 s
-clock                 0.48 us                             3 corners, 2 temperatures    14 s         78 s
-power                 7 us                                tt                           57 s         57 s
-loop                  AC only                             3 corners at 3 temperatures  10 s         39 s
+psrr                  14 us                               16 mismatch samples at tt    138 s        1804 s
+powerdown             48 us, 20 us of it in power-down    3 corners                    272 s        745 s
+thd                   28 us                               3 corners                    247 s        711 s
+startup               2 copies of 12 us                   3 corners                    221 s        650 s
+settle                2 copies of the filter, 4.9 us      6 in each of 3 configs       115 s        1773 s
+response              25 us                               3 corners                    220 s        647 s
+model                 15 us, AC runs, at tt 2 x 10.2 us   3 corners                    308 s        598 s
+clock                 0.48 us                             3 corners, 2 temperatures    16 s         90 s
+power                 7 us                                tt                           55 s         55 s
+loop                  AC only                             3 corners at 3 temperatures  9 s          83 s
+noise                 AC and .noise only                  tt                           4 s          4 s
+unswitched            DC and AC only                      3 corners                    1 s          3 s
 ota_start             DC only                             3 corners                    1 s          1 s
-noise                 AC and .noise only                  tt                           6 s          6 s
 ===================== =================================== ============================ ============ =========
 
-The whole datasheet run took 21.9 minutes of wall time and 116.0 CPU minutes on eight cores:
-``signoff/phalf.toml`` 17.9 minutes and 95.7 CPU minutes, the three drawn blocks' configurations 3.6
-minutes and 19.6 CPU minutes together, and the layout and unit tests under a minute. The CPU time bounds
-the wall time on a machine with two cores, where ``make test`` would take about 60 minutes, within the
-120 minutes of CI. ``.ci/run`` itself on a clean clone of commit bb61e5c took 21.7 minutes and 122.8 CPU
-minutes, with the same figures.
+The whole datasheet run, ``.ci/run`` on a clean clone with an empty HOME, took 24.3 minutes of wall time
+and 132.0 CPU minutes on eight cores, under the 150 CPU minutes and 30 minutes allowed. In
+``signoff/phalf.toml`` the rows took 879 s of wall time and the six planted faults 333 s. The CPU time
+bounds the wall time on a machine with two cores, where ``make test`` would take about 66 minutes, within
+the 120 minutes of CI.
 
-13. How to run
+14. How to run
 ==============
 
 PHALF needs ngspice (45 or later), the IHP SG13G2 kit under ``$PDK_ROOT/ihp-sg13g2``, KLayout with its
@@ -852,7 +961,7 @@ The sign-off tool is run from the project's root, one configuration at a time.
    signoff run signoff/phalf_integrator1.toml
    signoff run signoff/phalf_integrator2.toml
 
-A whole run of the four takes about 22 minutes on eight cores. Each writes build/signoff/NAME/, which
+A whole run of the four takes about 24 minutes on eight cores. Each writes build/signoff/NAME/, which
 holds report.json and the run folder spec/ with values.csv, table.md and each bench's logs. The last line
 of the run is its verdict. Only SIGNOFF PASS is signed off. It means that every check passed, or had
 nothing to judge and says why. SIGNOFF OPEN means that every item that failed stands in

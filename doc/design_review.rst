@@ -281,10 +281,11 @@ section 4, with the OTA and both integrators extracted.
 5. Review of the third landing
 ==============================
 
-One finding of the review of the drawn OTA and integrator 2 is taken up so far. The others (one settle
-bench of the whole filter, the wire loads of the undrawn blocks, the merge of a device whose drain and
-source are one net, the start-up pair row and the finger count of one switch of integrator 1) are not
-yet built.
+The drawn OTA and integrator 2, the redrawn integrator 1, the merged extractions, the whole-integral
+noise estimate and the settle benches were read against the specification, and one independent reading
+checked the layouts and reran the noise and start-up benches on the three extractions. The table keeps
+each finding with the fix taken and the run that covers it. The figures come from the clean-clone run of
+``.ci/run`` recorded in PHALF simulation cost, section 4, with the OTA and both integrators extracted.
 
 .. list-table::
    :header-rows: 1
@@ -300,6 +301,104 @@ yet built.
      - The locked limits of the OTA and integrator 2 gave ff_hot no res, cap and hbt, so their own
        configurations simulated the fast corner with typical capacitors.
      - The locked limits now give ff_hot bcs passives, and the project's copies follow them.
-     - ``signoff run`` of both configurations in the datasheet run (PHALF simulation cost, section 4):
-       ota_pm at least 62.3 degrees and switch_settle at most 0.0078 %, at ff_hot with bcs passives
-       among the others.
+     - ``signoff run`` of both configurations at ff_hot with bcs passives: ota_pm 62.2 degrees at 85 C,
+       integrator 2's switch_settle at most 0.0065 % there.
+   * - V16
+     - serious
+     - The settle benches drove integrator 1's fed-back input and integrator 2's V1 from PWL sources
+       through 200 Ohm, so an ideal source stood between two blocks, and OTA1's recovery from the charge
+       that K5 takes in P1 was never simulated.
+     - One settle bench of the whole filter replaces both. Two copies step the filter's input behind
+       1 kOhm from -0.3 to +0.3 V differential, and one copy stretches the read phases to 500 ns as its
+       reference. Integrator 1 is read at the end of the first P2 after the step and integrator 2 at the
+       end of the seventh P1, where its step is largest (44 mV). The filter's and both integrators'
+       configurations run this bench. It showed integrator 2 at 0.0677 % at ss_cold and 85 C, so the phase
+       generator now delays the rising clock edge, which makes P1 5.5 to 10.2 ns longer than P2.
+     - ``switch_settle`` of the three configurations and ``settle_hold_cm`` at -40 and 85 C of every
+       corner: at most 0.0361 % in the filter's configuration, 0.0150 % in integrator 1's and 0.0271 %
+       in integrator 2's, each at ss_cold and 85 C, and a hold common mode of at most 16.0 mV;
+       design-failure notes Integrator 2 misses its settling row in the whole
+       filter, Settle bench started integrator 2's step inside the switching transient, Settle reference
+       drifted with its output common mode, and Settle bench misread with 2 and 4 ns time steps.
+   * - V17
+     - moderate
+     - The undrawn blocks' wire loads counted wiring that the extractions already hold.
+     - Each estimate is now the stretch between blocks alone, from the floorplan of the plan: 75 fF on
+       each phase line (320 um of Metal3 from the generator to both integrators, 0.23 fF/um beside
+       neighbours 0.5 um apart), 23 fF on PB (350 um), 26 fF on VCMO and on VCMI (400 um each) and 3 fF on
+       CMC (50 um), at 0.065 fF/um for a lone track.
+     - Every whole-circuit row at every corner in the same run.
+   * - V18
+     - minor
+     - layout/merge_fingers.py lost ad and counted as twice when a device's drain and source are one net.
+     - Both sides of each finger are summed and split evenly between ad and as of the merged device.
+     - ``tests/test_merge_fingers.py``, whose case has fingers with unequal sides and fails on the old code.
+   * - V19
+     - moderate
+     - ota_start_pair_cut_off held a gate-source voltage that cannot go negative in its bench.
+     - The row ``ota_start_pair_current`` holds the magnitude of both halves' current at 100 nA at most,
+       0.06 % of the 175 uA tail.
+     - ``ota_start`` bench at every corner: 0.083 nA at tt, 0.0005 nA at ss_cold, 4.40 nA at ff_hot.
+   * - V20
+     - minor
+     - XN1S in integrator 1 was w=3u ng=1 in the schematic and two fingers in the drawing.
+     - ng=2 in the schematic.
+     - ``lvs`` of integrator 1's configuration.
+
+6. Review of the plan for the power-down mode
+=============================================
+
+The plan's sections on the power-down mode and the fourth-order cascade were read against the circuits
+as built. The table keeps the power-down findings with their fixes and covering runs. The cascade is not
+built yet, so P5 and the cascade's part of P4 stand as a project row in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 10 34 26 24
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - P1
+     - serious
+     - A switch in one mirror leg of the bias alone either leaves the other leg conducting in power-down
+       or moves PB's current by about 12 % per kOhm in operation.
+     - One NMOS switch (XPDS) in the source node that both legs share, a PMOS pulling PB to VDD, and a
+       32 um PMOS in series with the divider's top. The power-down bench feeds IBIAS from a kit PMOS
+       mirror on a supply of its own, because a bare current source drove IBIAS above VDD and through the
+       mirror into PB (design-failure note Power-down current read negative with a bare bias current).
+     - ``unswitched`` bench at every corner: PB current within 0.091 %, divider within 0.058 %, added
+       load 0.385 fF at most; ``powerdown`` bench at every corner: 0.0144 uA at tt, 0.577 uA at ff_hot.
+   * - P2
+     - moderate
+     - Gating only the clock buffer leaves one side of the latch open, so P2 and P2D stay high with CLK
+       held high.
+     - PD is the second input of the buffer's first gate (a NOR) and a third input of both latch NORs.
+     - ``clock_gap`` and ``clock_advance`` at -40 and 85 C of every corner with the gated latch: gap at
+       least 1.628 ns, advance at least 0.641 ns, both at ff_hot and -40 C; ``pd_phases_off`` on the
+       powerdown bench: every phase within 5.1 uV of its off level.
+   * - P3
+     - moderate
+     - With PB at VDD no path conducts in power-down whatever CMC does, so a CMC switch of the wrong
+       polarity could not fail the power-down current.
+     - The fault ``cmc_pull_up_polarity`` drives the pull-up from PD instead of its inverse. It is aimed
+       at the loop bench, whose output common mode it pulls under the 0.35 V bound. The loop bench lists
+       its crossing measures as may_fail, so a loop with no crossing no longer voids the operating-point
+       figures of its run.
+     - Fault ``cmc_pull_up_polarity`` on ``loop_output_cm`` at every corner: 0.039 to 0.050 V; outside
+       CI, the powerdown bench at tt with the same patch read 560 mV against the 30 mV of
+       ``pd_low_output_cm``.
+   * - P4
+     - serious
+     - The new runs would take the sign-off run over 150 CPU minutes.
+     - One power-down bench a corner with its steps up to 10 ns between clock edges, a fault aimed at the
+       short loop bench, and one settle bench in place of two.
+     - PHALF simulation cost, section 4: 132.0 CPU minutes and 24.3 minutes of wall time for the whole
+       ``.ci/run``.
+   * - P5
+     - moderate
+     - Two sections' noise reported apart gives no output figure.
+     - Not built. The cascade comes later in the specification.
+     - ``fourth_order_cascade`` in ``signoff/pending``.

@@ -7,7 +7,8 @@ corner, runs from the 1.2 V supply that the chip's logic shares (1.14 to 1.26 V,
 bilinear transform. Each integrator has its own two-stage Miller OTA with a PMOS input pair and a
 switched-capacitor CMFB, a mirror bias is fed by a 10 uA bench current, and a transistor-level generator
 makes the four clock phases. Every switched branch samples on its bottom plate with delayed clocks, so
-the sampled charge does not depend on the signal.
+the sampled charge does not depend on the signal. A PD input turns the filter off between readout frames,
+and it is back within 10 us.
 
 ```
             +------------------------- K4 -------------------------+
@@ -17,6 +18,7 @@ the sampled charge does not depend on the signal.
     +------------------------------ K2 (unswitched) -------------+      +K6-+
  CLK --> phase generator --> P1 P1D P2 P2D and complements (every switch)
  IBIAS --> bias --> PB, VCMO (VDD/2), VCMI (VDD/4, the OTA input common mode)
+ PD --> bias, both CMFBs, phase generator (power-down)
 ```
 
 ## 1 Results
@@ -30,50 +32,66 @@ and every bench of the filter simulates their extractions (capacitance only, par
 place of their schematics. The CMFBs, the phase generator and the bias are schematics with junction areas
 and estimated wire loads. Rows that are not met stand in `signoff/pending` with their figure.
 
-The figures below come from `signoff run` on every configuration, as `.ci/run` makes them, in a clean
-clone of commit 7cff7c9 started at 02:20 UTC on 2026-12-25 (the datasheet run), at tt (1.2 V, 27 C),
-ss_cold (ss, 1.14 V, -40 C) and ff_hot (ff, 1.26 V, 85 C). The worst value over the corners is given,
-with the corner where it falls. The source column names what was simulated: the whole circuit with the
-OTAs and integrators extracted, a block with its neighbours, or the Python model.
+The figures below come from `.ci/run`, which runs `signoff run` on every configuration, in a clean
+clone of commit 533154e with an empty HOME, started at 07:29 UTC on 2026-12-25 (the datasheet run), at
+tt (1.2 V, 27 C), ss_cold (ss, 1.14 V, -40 C) and ff_hot (ff, 1.26 V, 85 C). The worst value over the
+corners is given, with the corner where it falls. The source column names what was simulated: the whole
+circuit with the OTAs and integrators extracted, a block with its neighbours, or the Python model.
 
 | Row | Limit | Worst | Where | Source | Status |
 |---|---|---|---|---|---|
-| Gain at 50 kHz | -0.3 to 0.3 dB | -0.046 dB | ff_hot | whole circuit, OTAs and integrators extracted (response bench) | met |
-| Gain at 200 kHz | -3.5 to -2.5 dB | -3.044 dB | ss_cold | whole circuit, OTAs and integrators extracted (response bench) | met |
+| Gain at 50 kHz | -0.3 to 0.3 dB | -0.043 dB | ff_hot | whole circuit, OTAs and integrators extracted (response bench) | met |
+| Gain at 200 kHz | -3.5 to -2.5 dB | -3.045 dB | ss_cold | whole circuit, OTAs and integrators extracted (response bench) | met |
 | Gain at 200 kHz at tt alone (function_tt) | -3.5 to -2.5 dB | -3.039 dB | tt | whole circuit, OTAs and integrators extracted (response bench) | met |
-| THD at 100 kHz, 0.6 Vppd | -60 dBc at most | -68.8 dBc | ss_cold | whole circuit, OTAs and integrators extracted (thd bench) | met |
-| Supply rejection, 20 mV at 300 kHz, 16 mismatch samples | 45 dB at least | 69.6 dB | tt, sample 1 | whole circuit, OTAs and integrators extracted (psrr bench) | met |
-| Supply rejection, stretch | 60 dB at least | 69.6 dB | tt, sample 1 | whole circuit, OTAs and integrators extracted (psrr bench) | met |
+| THD at 100 kHz, 0.6 Vppd | -60 dBc at most | -67.3 dBc | ss_cold | whole circuit, OTAs and integrators extracted (thd bench) | met |
+| Supply rejection, 20 mV at 300 kHz, 16 mismatch samples | 45 dB at least | 70.0 dB | tt, sample 3 | whole circuit, OTAs and integrators extracted (psrr bench) | met |
+| Supply rejection, stretch | 60 dB at least | 70.0 dB | tt, sample 3 | whole circuit, OTAs and integrators extracted (psrr bench) | met |
 | OTA phase margin, both OTAs and phases | 60 deg at least | 61.6 deg | ff_hot | both OTAs and integrators extracted, CMFBs and bias schematics (loop bench) | met |
 | CMFB phase margin, both OTAs and phases | 60 deg at least | 112.6 deg | ff_hot | the same (loop bench) | met |
-| Output common-mode error 10 us after the ramp | 30 mV at most | 12.4 mV | ff_hot | whole circuit, OTAs and integrators extracted (startup bench) | met |
+| Output common-mode error 10 us after the ramp | 30 mV at most | 14.8 mV | ff_hot | whole circuit, OTAs and integrators extracted (startup bench) | met |
 | Output noise to 4 MHz, estimate | 150 uV at most | 179.5 uV | tt | extracted OTA .noise with the extracted integrators' capacitors, and kT/C (noise bench) | not met, out of reach, pending |
-| Power | 1.5 mW at most | 1.361 mW | tt | whole circuit, OTAs and integrators extracted (power bench) | met |
-| Model against transistors, gain at 200 kHz | 0.3 dB at most | 0.055 dB | ff_hot | model with every parameter from block runs, against the whole circuit, OTAs and integrators extracted (model bench) | met |
-| Non-overlap gap, -40 and 85 C | 1 ns at least | 1.60 ns | ff_hot, -40 C | whole circuit, OTAs and integrators extracted (clock bench) | met |
-| Advance of P1 before P1D, -40 and 85 C | 0.5 ns at least | 0.63 ns | ff_hot, -40 C | whole circuit, OTAs and integrators extracted (clock bench) | met |
-| Input branch settling error, -40 and 85 C | 0.05 % at most | 0.0073 % | ss_cold, 85 C | integrator 1 and its OTA extracted, loaded by the extracted integrator 2 (settle bench) | met |
+| Power | 1.5 mW at most | 1.362 mW | tt | whole circuit, OTAs and integrators extracted (power bench) | met |
+| Model against transistors, gain at 200 kHz | 0.3 dB at most | 0.054 dB | ff_hot | model with every parameter from block runs, against the whole circuit, OTAs and integrators extracted (model bench) | met |
+| Non-overlap gap, -40 and 85 C | 1 ns at least | 1.63 ns | ff_hot, -40 C | whole circuit, OTAs and integrators extracted (clock bench) | met |
+| Advance of P1 before P1D, -40 and 85 C | 0.5 ns at least | 0.64 ns | ff_hot, -40 C | whole circuit, OTAs and integrators extracted (clock bench) | met |
+| Settling error of both integrators, -40 and 85 C | 0.05 % at most | 0.0361 % | ss_cold, 85 C | two copies of the whole filter, OTAs and integrators extracted, after a full-scale input step (settle bench) | met |
 
-The project's own rows held the summing nodes at 0.289 to 0.303 V 10 us after the ramp, the loop bench's
+The power-down mode is held by project rows on the powerdown bench, one run of the whole filter a
+corner with the OTAs and integrators extracted, given in the table below.
+
+| Figure | Limit | tt | ss_cold | ff_hot | Status |
+|---|---|---|---|---|---|
+| Supply current 20 us after PD rises, clock running | 1 uA at tt, 5 uA at every corner | 0.014 uA | 0.002 uA | 0.577 uA | met |
+| Wake-up: output within 6 mV of its earlier value after PD falls, 100 kHz at 0.3 Vppd | 10 us at most | 2.53 us | 2.41 us | 2.66 us | met |
+| Output common-mode error with PD low | 30 mV at most | 0.5 mV | 6.9 mV | 11.9 mV | met |
+| Largest phase distance from its off level in power-down | 0.1 V at most | 2.8 uV | 2.7 uV | 5.1 uV | met |
+
+The other project rows held the summing nodes at 0.290 to 0.304 V 10 us after the ramp, the loop bench's
 operating point inside its windows, both loops' margins at -40 and 85 C of every corner (OTA at least
 61.6 degrees, CMFB at least 112.6 degrees), the output-stage current of an OTA with both inputs at the
-supply at 120.8 uA or more (row 100 uA), and integrator 1's output common mode at the end of the settle
-bench's 500 ns phase within 15.7 mV of VCMO (row 30 mV). The five planted faults were caught. The
-sign-off tool's table calls these rows "met on the schematic", because the CMFBs, the phase generator and
-the bias are not drawn. One run deck of every bench was checked by script for the extracted
-subcircuits, and each holds the three extractions with their wiring capacitors, the ota_start bench the
-OTA's alone.
+supply at 120.8 uA or more (row 100 uA) with its pair carrying 4.4 nA at most (row 100 nA), both
+integrators' output common mode at the end of the settle bench's 500 ns phases within 16.0 mV of VCMO
+(row 30 mV), and PB's current and the divider ratios within 0.091 and 0.058 % of the cells without their
+power-down devices (rows 0.5 and 0.1 %), which add 0.385 fF at most to any node (row 5 fF). The six
+planted faults were caught. The sign-off tool's table calls these rows "met on the schematic", because
+the CMFBs, the phase generator and the bias are not drawn.
 
 The noise estimate is the only row not met. It is dominated by OTA2's wideband noise in its hold phase,
 and after three recorded attempts it is marked out of reach in the locked limits and stays pending.
 Supply rejection is set by mismatch, because both integrators are drawn with every coefficient's P and N
-pieces about one centroid and with each side's wiring the other's image under a half turn. The worst of 16 samples reads 0.3 dB under that of a
-run of all 16 at reltol 1e-4, while single samples move by more (PHALF simulation cost, section 5). The
-runs at the crossings of the operating ranges are recorded in PHALF block crossings.
+pieces about one centroid and with each side's wiring the other's image under a half turn. On the
+circuit before the power-down mode, the worst of 16 samples read 0.3 dB under that of a run of all 16
+at reltol 1e-4, while single samples moved by more (PHALF simulation cost, section 5). The runs at the
+crossings of the operating ranges are recorded in PHALF block crossings.
+
+Integrator 2 transfers into the 1 pF load in P1. Read in the whole filter after a full-scale input step,
+it settled to 0.068 % at ss_cold and 85 C with equal phases, so the phase generator delays the rising
+clock edge by 2.8 to 5.1 ns, and P1 now lasts 5.5 to 10.2 ns longer than P2 (design-failure note
+Integrator 2 misses its settling row in the whole filter).
 
 The model takes every parameter from block runs at the corner that it judges (PHALF datasheet, section
-5). Over 4000 capacitor draws its supply rejection at 300 kHz is 76.5 dB for the worst of 16 draws at tt
-(a printed model figure, not a row), 6.9 dB above the transistors' worst of 16 samples, whose mismatch
+5). Over 4000 capacitor draws its supply rejection at 300 kHz is 76.6 dB for the worst of 16 draws at tt
+(a printed model figure, not a row), 6.6 dB above the transistors' worst of 16 samples, whose mismatch
 also holds the MOS devices. A capacitance gradient of 0.1 % per 100 um across each array leaves no P-N
 imbalance in either direction and the model's rejection unchanged (`make gradient`).
 
@@ -81,7 +99,7 @@ Each drawn block has its own configuration of kind analog, `signoff/phalf_ota.to
 `signoff/phalf_integrator1.toml` and `signoff/phalf_integrator2.toml`, which runs DRC, LVS, the
 capacitance-only extraction, the project's own rule check, its locked row on the extraction and, for the
 OTA and integrator 1, a layout fault. All three ended SIGNOFF PASS in the datasheet run. The release run
-is recorded in the datasheet, section 10.
+is recorded in the datasheet, section 11.
 
 ## 2 Ports
 
@@ -91,7 +109,8 @@ is recorded in the datasheet, section 10.
 | INP, INN | input | differential input, 0.6 Vppd full scale, common mode 0.5 to 0.7 V |
 | OUTP, OUTN | output | differential output, common mode VDD/2, held in P2 and read at its end |
 | CLK | input | 8 MHz, 50 % duty cycle, CMOS levels |
-| IBIAS | input | 10 uA reference current, sunk by an NMOS diode inside |
+| IBIAS | input | 10 uA reference current, sunk by an NMOS diode inside; not sunk in power-down, and must then not be driven above VDD |
+| PD | input | power-down, high to turn the filter off, CMOS levels; low in normal operation |
 
 ## 3 Files
 
@@ -99,10 +118,10 @@ is recorded in the datasheet, section 10.
 |---|---|
 | spice/ | one leaf subcircuit a file, and the top level phalf.sp that only wires them |
 | bench/ | one ngspice testbench a bench, listed in signoff/phalf.toml, and bench/crossings.toml for the crossings |
-| model/ | the z-domain model, its block parameter runs, the measurement code, the noise estimate, the datasheet plots and the model's tests |
+| model/ | the z-domain model, its block parameter runs, the measurement code, the noise estimate, the power-down figures, the switch check against the cells without their power-down devices, the datasheet plots and the model's tests |
 | layout/ | one KLayout script for each drawn block (the OTA and both integrators), their shared array module and kit layer table, the finger merge of the extractions, the project's own rule check, and the script that plots a layout |
 | signoff/ | the sign-off configurations of the filter and of each drawn block, the copied locked limits, the pending list and the fault patches |
-| tests/ | unit tests of the measurement, noise, parameter, gradient, plot, array map, finger merge and rule-check code, with hand-written stand-in circuits in tests/cases; the rule-check tests draw their small layouts as they run |
+| tests/ | unit tests of the measurement, power-down, switch-check, noise, parameter, gradient, plot, array map, finger merge and rule-check code, with hand-written stand-in circuits in tests/cases; the rule-check tests draw their small layouts as they run |
 | doc/ | the datasheet with its plots, the design review table, the cost and crossings records, and design-failure notes |
 
 ## 4 Use
@@ -131,7 +150,7 @@ transistors' on planted capacitor imbalances, and `make gradient` runs the model
 gradient across each array. `make plots` redraws the layout plots and the datasheet plots from the last
 run in build/signoff/phalf (it installs matplotlib from doc/requirements-plots.txt). CI runs `.ci/run`,
 which installs the packages that the tests use, prints the open items of signoff/pending and calls
-`make test`. On a clean clone of commit bb61e5c with an empty HOME it took 21.7 minutes and 122.8 CPU
+`make test`. On a clean clone of commit 533154e with an empty HOME it took 24.3 minutes and 132.0 CPU
 minutes on eight cores (PHALF simulation cost, section 4).
 
 ## 5 Records

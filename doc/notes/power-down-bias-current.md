@@ -19,6 +19,6 @@ this path carries nothing.
 ## 3 Fix
 
 The bench models the reference's output as a kit PMOS mirror on its own supply, fed by the 10 uA
-source. It gives 10.0 to 10.2 uA over the corners in operation, and its output rises no higher than
+source. It gives 10.0 to 10.1 uA over the corners in operation, and its output rises no higher than
 that supply in power-down. The power-down current then read 12.8 nA at tt, 1.7 nA at ss_cold and
 0.56 uA at ff_hot. The datasheet states that IBIAS must not be driven above VDD in power-down.
