@@ -19,7 +19,8 @@ XMIN1P CKN  CLK NSIN VDD sg13_lv_pmos w=2u   l=0.13u ng=1
 * CK rises only once the delayed copy of CKN has fallen as well, so every P1
 * ends that delay later and every P2 starts that delay later. P1, integrator
 * 2's transfer into the 1 pF load, then lasts longer than P2, whose integrator
-* settles with far more margin. Four long-channel stages give about 4 ns at tt.
+* settles with far more margin. Four long-channel stages give 2.8 to 5.1 ns
+* over the corners at -40 and 85 C.
 XMSK1N SK1 CKN VSS VSS sg13_lv_nmos w=0.5u l=1.5u ng=1
 XMSK1P SK1 CKN VDD VDD sg13_lv_pmos w=1u   l=1.5u ng=1
 XMSK2N SK2 SK1 VSS VSS sg13_lv_nmos w=0.5u l=1.5u ng=1
@@ -101,7 +102,7 @@ XMQBPA NBD  B    NSQB VDD sg13_lv_pmos w=3u l=0.13u ng=1
 * Gap chains
 *------------------------------------------------------------------------------
 * Five long-channel stages, an odd count for the feedback polarity, giving
-* 1.9 to 2.7 ns at tt over -40 to 85 C and 1.66 ns at ff, -40 C
+* 1.9 to 2.7 ns at tt over -40 to 85 C and 1.63 ns at ff, -40 C
 XMGA1N GA1  NAD  VSS  VSS sg13_lv_nmos w=0.5u l=1u ng=1
 XMGA1P GA1  NAD  VDD  VDD sg13_lv_pmos w=1u   l=1u ng=1
 XMGA2N GA2  GA1  VSS  VSS sg13_lv_nmos w=0.5u l=1u ng=1
