@@ -16,5 +16,5 @@ near 0.4 V, which forward-biases the input devices' junctions, at the moment the
 ## 3 Fix
 
 The bench now ramps its supply in 1 us and starts the clock at 100 ns, as the response, thd, psrr and
-power benches do. Its ss_cold run then finished in 270 s with the same figures as before within 0.1 us
-of wake-up, and the whole datasheet run passed at every corner.
+power benches do. Its ss_cold run then finished in 270 s, with a wake-up of 2.41 us and 2.0 nA in
+power-down, and the power-down rows of the datasheet run were met at every corner.
