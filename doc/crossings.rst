@@ -7,13 +7,14 @@ PHALF block crossings
 
 The sign-off corners visit slow and cold at low supply (ss_cold) and fast and hot at high supply
 (ff_hot). The other crossings that the specification's ranges allow were run once, outside CI, by
-``make crossings`` in the working tree of commit 52e66cd (2026-12-25 from 03:31 UTC, about 14 minutes on
-eight cores), with the OTA and both integrators extracted as in ``signoff/phalf.toml`` and every bench at
-``method=gear reltol=1e-3 trtol=14``. It runs each block's shortest bench through ``signoff sim
-bench/crossings.toml`` at seven corners, and the response and thd benches at tt with input common modes of
-0.5 and 0.7 V. Nothing there is judged by the tool, so each figure below was read from the run logs and
-compared with the rows of the sign-off configuration. The first run of the crossings (2026-12-24, with the
-OTA a schematic and integrator 1 in its mirrored first drawing) is summarised in section 5.
+``make crossings`` in the folder of the datasheet run, a clean clone of commit 533154e (2026-12-25 from
+07:57 UTC, about 20 minutes on eight cores), with the OTA and both integrators extracted as in
+``signoff/phalf.toml`` and every bench at ``method=gear reltol=1e-3 trtol=14``. It runs each block's
+shortest bench through ``signoff sim bench/crossings.toml`` at seven corners, each at its own
+temperature, and the response and thd benches at tt with input common modes of 0.5 and 0.7 V. Nothing
+there is judged by the tool, so each figure below was read from the run logs and compared with the rows
+of the sign-off configuration. The power-down bench is not among them. Section 5 keeps what the earlier
+runs of the crossings found.
 
 The corners are listed in the table below. Passives at bcs are fast (low resistance and capacitance),
 at wcs slow.
@@ -66,9 +67,9 @@ at wcs slow.
 ================
 
 The OTA and CMFB are read on the loop bench (both OTAs in both phases, worst of the four), the start-up
-path on the ``ota_start`` DC bench, the phase generator on the clock bench, integrator 1's input branch on
-the settle bench, and the supply on the power bench. The table gives the worst value at each corner,
-with the row that holds it in sign-off.
+path on the ``ota_start`` DC bench, the phase generator on the clock bench, both integrators on the settle
+bench of the whole filter (integrator 1 / integrator 2), and the supply on the power bench. The table
+gives the worst value at each corner, with the row that holds it in sign-off.
 
 .. list-table::
    :header-rows: 1
@@ -87,77 +88,77 @@ with the row that holds it in sign-off.
      - 75.3 deg
      - 117.0 deg
      - 66.3 dB
-     - 186.6 uA
-     - 1.848 ns
-     - 0.737 ns
-     - 0.0062 %
-     - 22.5 mV
+     - 186.5 uA
+     - 1.920 ns
+     - 0.744 ns
+     - 0.0010 / 0.0009 %
+     - 21.9 mV
      - 1.453 mW
    * - ff_cold_high
      - 71.6 deg
-     - 113.5 deg
+     - 113.6 deg
      - 64.7 dB
      - 301.1 uA
-     - 1.596 ns
-     - 0.631 ns
-     - 0.0041 %
-     - 12.6 mV
-     - 1.525 mW
+     - 1.628 ns
+     - 0.641 ns
+     - 0.0014 / 0.0003 %
+     - 11.3 mV
+     - 1.528 mW
    * - ff_hot_low
      - 60.9 deg
      - 119.5 deg
      - 59.8 dB
      - 209.9 uA
-     - 2.550 ns
-     - 0.958 ns
-     - 0.0033 %
-     - 5.5 mV
-     - 1.317 mW
+     - 2.603 ns
+     - 0.968 ns
+     - 0.0102 / 0.0149 %
+     - 6.6 mV
+     - 1.320 mW
    * - ss_fast_passives
      - 66.5 deg
      - 122.9 deg
      - 64.9 dB
      - 120.9 uA
-     - 2.149 ns
-     - 0.866 ns
-     - 0.0027 %
-     - 13.4 mV
-     - 1.205 mW
+     - 2.251 ns
+     - 0.877 ns
+     - 0.0018 / 0.0003 %
+     - 14.0 mV
+     - 1.207 mW
    * - ff_slow_passives
-     - 67.9 deg
+     - 67.8 deg
      - 119.2 deg
      - 61.3 dB
-     - 269.3 uA
-     - 2.250 ns
-     - 0.855 ns
-     - 0.0033 %
-     - 27.4 mV
-     - 1.522 mW
+     - 269.2 uA
+     - 2.333 ns
+     - 0.863 ns
+     - 0.0004 / 0.0078 %
+     - 25.3 mV
+     - 1.526 mW
    * - sf
      - 66.4 deg
-     - 120.1 deg
+     - 120.0 deg
      - 62.7 dB
      - 195.4 uA
-     - 2.231 ns
+     - 2.304 ns
      - 0.852 ns
-     - 0.0057 %
-     - 0.8 mV
-     - 1.349 mW
+     - 0.0026 / 0.0050 %
+     - 5.4 mV
+     - 1.351 mW
    * - fs
      - 67.5 deg
      - 121.4 deg
      - 63.8 dB
      - 194.3 uA
-     - 2.223 ns
-     - 0.886 ns
-     - 0.0037 %
-     - 8.9 mV
+     - 2.286 ns
+     - 0.898 ns
+     - 0.0011 / 0.0003 %
+     - 8.0 mV
      - 1.375 mW
 
 The loop bench's operating point stayed inside the windows of its project rows at every corner: OTA input
-common mode 0.288 to 0.324 V (row 0.25 to 0.45 V), output common mode 0.504 to 0.682 V (0.35 to 0.85 V)
-and CMFB control 0.507 to 0.709 V (0.3 to 0.9 V). With both inputs at the supply, the pair was cut off at
-every corner (gate-source voltage 0.032 to 0.118 V, current under 8 nA) and the output stage was on.
+common mode 0.287 to 0.324 V (row 0.25 to 0.45 V), output common mode 0.504 to 0.676 V (0.35 to 0.85 V)
+and CMFB control 0.507 to 0.710 V (0.3 to 0.9 V). With both inputs at the supply, the pair's current
+stayed at 7.6 nA or less (row 100 nA) and the output stage was on.
 
 3. Input common mode
 ====================
@@ -174,22 +175,25 @@ table gives their figures beside those of the datasheet run at 0.6 V.
      - THD at 100 kHz
      - Peak of V1
    * - 0.5 V
-     - -0.036 dB
+     - -0.035 dB
      - -3.039 dB
-     - -88.6 dBc
+     - -89.4 dBc
      - 0.616 Vppd
    * - 0.6 V (datasheet run)
-     - -0.037 dB
+     - -0.035 dB
      - -3.039 dB
-     - -90.7 dBc
+     - -91.0 dBc
      - 0.616 Vppd
    * - 0.7 V
-     - -0.037 dB
+     - -0.035 dB
      - -3.039 dB
-     - -89.6 dBc
-     - 0.616 Vppd
+     - not decided
+     - not decided
 
-The gains moved by at most 0.001 dB and THD by 2.1 dB over the input common-mode range.
+The gains moved by at most 0.001 dB over the input common-mode range. The thd run at 0.7 V stopped at
+3.98 us with "Timestep too small" on node vdd, so THD at 0.7 V input common mode is not decided on this
+run. It stands in ``signoff/pending`` as ``crossing_thd_cm07``. The run of commit 52e66cd, before the
+power-down devices and the longer P1, had read -89.6 dBc there.
 
 4. Output common mode at low supply
 ===================================
@@ -198,25 +202,28 @@ The startup bench is not among the blocks' shortest benches, but it was also run
 supply at 1.14 V (``signoff sim signoff/phalf.toml startup --corner ff_hot --at vdd=1.14``, 2026-12-25,
 the three blocks extracted). It gave an output common-mode error of 8.0 mV (row 30 mV), and the summing
 nodes sat at 0.275 V (row 0.25 to 0.45 V). The first run of the crossings had read 7.9 mV and 0.274 V.
+Both runs came before the power-down devices and the longer P1, and this one was not repeated since.
 
 5. Findings
 ===========
 
-On the first run of the crossings one bench failed, and was mended:
+The first run of the crossings (2026-12-24, with the OTA a schematic and integrator 1 in its mirrored
+first drawing) found one bench failing, and it was mended:
 
 - The settle bench read 35.3 % at ss_fast_passives, because its reference copy's output common mode ran
   away in its 500 ns phase, started before the summing nodes had settled from the supply ramp. The step
   now comes 3 us after the ramp, and the project row ``settle_hold_cm`` keeps the case (see the
   design-failure note Settle bench reference lost at ss with fast passives).
 
-With the three blocks extracted every row read at the crossings is met. Three figures are thin or outside
-their own scope, and are recorded here rather than mended:
+On this run, with the power-down devices, the longer P1 and the whole-filter settle bench, every figure
+that was decided meets its row. Four results are thin, outside their own scope or undecided, and are
+recorded here rather than mended:
 
-- The OTA phase margin falls to 60.9 degrees at ff_hot_low (ff, 1.14 V, 85 C), against 61.7 degrees with
-  the OTA a schematic on the first run, and against 61.6 degrees at ff_hot in sign-off. The OTA's DC gain
-  is also lowest there (59.8 dB).
-- The output common mode of integrator 1 at the end of the settle bench's 500 ns phase reaches 27.4 mV
-  at ff_slow_passives (row 30 mV), against 23.1 mV on the first run.
-- Power reaches 1.525 mW at ff_cold_high and 1.522 mW at ff_slow_passives, both at 1.26 V. The power row
-  of the specification is set at the typical corner, where it reads 1.361 mW, so neither is a miss of that
+- The OTA phase margin falls to 60.9 degrees at ff_hot_low (ff, 1.14 V, 85 C), against 61.6 degrees at
+  ff_hot in sign-off. The OTA's DC gain is also lowest there (59.8 dB).
+- The output common mode at the end of the settle bench's 500 ns phases reaches 25.3 mV at
+  ff_slow_passives (row 30 mV).
+- Power reaches 1.528 mW at ff_cold_high and 1.526 mW at ff_slow_passives, both at 1.26 V. The power row
+  of the specification is set at the typical corner, where it reads 1.362 mW, so neither is a miss of that
   row.
+- THD at 0.7 V input common mode is not decided (section 3).

@@ -577,17 +577,18 @@ output of the nominal circuit, so the model's direct supply gain to the held out
 The coupling that the model uses was checked against the transistors with one piece of one side grown by
 40 um2 (about 60 fF) and no other mismatch. ``make supply-check`` (outside CI) ran the psrr deck on each
 such netlist and the model on the same imbalance, on the netlists of the datasheet run's model bench at
-tt, with the OTA and both integrators extracted. The figures are given in the table below.
+tt, with the OTA and both integrators extracted, in the datasheet run's folder after it ended. The
+figures are given in the table below.
 
 ================ ========== ================ ===========
 Widened piece    Model (dB) Transistors (dB) Apart (dB)
 ================ ========== ================ ===========
-K4, side P       44.83      43.89            0.94
-C_A, side P      59.71      58.64            1.07
-C_B, side P      52.26      52.20            0.07
+K4, side P       44.45      43.70            0.75
+C_A, side P      59.50      58.57            0.93
+C_B, side P      52.49      52.42            0.07
 ================ ========== ================ ===========
 
-The model agrees with the transistors within 1.1 dB on each planted imbalance.
+The model agrees with the transistors within 0.95 dB on each planted imbalance.
 
 7.3 Capacitor gradient
 ----------------------
@@ -598,8 +599,8 @@ Each piece is scaled by its distance from its array's centre, read from the arra
 layout/capacitor_array.py. Every coefficient's P and N pieces share the array's centre as their centroid,
 so the gradient leaves no imbalance in either direction (0 aF in all seven coefficients) and opens no
 supply path of its own. Over the model's 4000 capacitor draws with the gradient added, the supply
-rejection at 300 kHz stays at 71.3 dB for the worst draw, 76.5 dB for the worst of 16 and 83.8 dB for
-the median, equal to the draws without it. The gain at 200 kHz stays at -3.0812 dB. The first drawing
+rejection at 300 kHz stays at 71.5 dB for the worst draw, 76.6 dB for the worst of 16 and 83.8 dB for
+the median, equal to the draws without it. The gain at 200 kHz stays at -3.0817 dB. The first drawing
 of integrator 1, with its P units below the axis and its N units above it, would have left 2.1 fF of
 C_A imbalance under the same gradient (tests/test_gradient.py).
 
@@ -672,30 +673,33 @@ common-mode error with it.
 ============
 
 The crossings of the specification's operating ranges that no sign-off corner visits were run once,
-outside CI, by ``make crossings`` with the OTA and both integrators extracted, as recorded in PHALF block
-crossings. Each block's shortest bench ran at seven corners, and the response and thd benches at tt with
-input common modes of 0.5 and 0.7 V. Nothing there is judged by the tool. The figures of the record that
-sign-off rows hold are given in the table below, the margins as the worst of both OTAs in both phases, in
-degrees.
+outside CI, by ``make crossings`` in the folder of the datasheet run, with the OTA and both integrators
+extracted, as recorded in PHALF block crossings. Each block's shortest bench ran at seven corners, and the
+response and thd benches at tt with input common modes of 0.5 and 0.7 V. Nothing there is judged by the
+tool. The figures of the record that sign-off rows hold are given in the table below, the margins as the
+worst of both OTAs in both phases, in degrees, and the settling as the worse of both integrators.
 
 ================ ======= ====== ===== ======== ====== ======= ======== ======== ======== ======== ======= ========
 Corner           Process Supply Temp. Passives OTA PM CMFB PM Start-up Gap      Advance  Settling Hold CM Power
 ================ ======= ====== ===== ======== ====== ======= ======== ======== ======== ======== ======= ========
-ss_cold_high     ss      1.26 V -40 C wcs      75.3   117.0   186.6 uA 1.848 ns 0.737 ns 0.0062 % 22.5 mV 1.453 mW
-ff_cold_high     ff      1.26 V -40 C bcs      71.6   113.5   301.1 uA 1.596 ns 0.631 ns 0.0041 % 12.6 mV 1.525 mW
-ff_hot_low       ff      1.14 V 85 C  bcs      60.9   119.5   209.9 uA 2.550 ns 0.958 ns 0.0033 % 5.5 mV  1.317 mW
-ss_fast_passives ss      1.14 V -40 C bcs      66.5   122.9   120.9 uA 2.149 ns 0.866 ns 0.0027 % 13.4 mV 1.205 mW
-ff_slow_passives ff      1.26 V 85 C  wcs      67.9   119.2   269.3 uA 2.250 ns 0.855 ns 0.0033 % 27.4 mV 1.522 mW
-sf               sf      1.2 V  27 C  typical  66.4   120.1   195.4 uA 2.231 ns 0.852 ns 0.0057 % 0.8 mV  1.349 mW
-fs               fs      1.2 V  27 C  typical  67.5   121.4   194.3 uA 2.223 ns 0.886 ns 0.0037 % 8.9 mV  1.375 mW
+ss_cold_high     ss      1.26 V -40 C wcs      75.3   117.0   186.5 uA 1.920 ns 0.744 ns 0.0010 % 21.9 mV 1.453 mW
+ff_cold_high     ff      1.26 V -40 C bcs      71.6   113.6   301.1 uA 1.628 ns 0.641 ns 0.0014 % 11.3 mV 1.528 mW
+ff_hot_low       ff      1.14 V 85 C  bcs      60.9   119.5   209.9 uA 2.603 ns 0.968 ns 0.0149 % 6.6 mV  1.320 mW
+ss_fast_passives ss      1.14 V -40 C bcs      66.5   122.9   120.9 uA 2.251 ns 0.877 ns 0.0018 % 14.0 mV 1.207 mW
+ff_slow_passives ff      1.26 V 85 C  wcs      67.8   119.2   269.2 uA 2.333 ns 0.863 ns 0.0078 % 25.3 mV 1.526 mW
+sf               sf      1.2 V  27 C  typical  66.4   120.0   195.4 uA 2.304 ns 0.852 ns 0.0050 % 5.4 mV  1.351 mW
+fs               fs      1.2 V  27 C  typical  67.5   121.4   194.3 uA 2.286 ns 0.898 ns 0.0011 % 8.0 mV  1.375 mW
 ================ ======= ====== ===== ======== ====== ======= ======== ======== ======== ======== ======= ========
 
-Every row read at the crossings is met. The OTA margin is thinnest at ff_hot_low (60.9 degrees), where
-the OTA's DC gain is also lowest (59.8 dB), and the hold common mode of the settle bench reaches 27.4 mV
-of its 30 mV at ff_slow_passives. The power exceeds 1.5 mW at 1.26 V with fast transistors (1.525 mW at
-ff_cold_high), which the power row, set at tt, does not cover. Over the input common-mode range the gains
-moved by at most 0.001 dB and THD by 2.1 dB. The startup bench at ff_hot with a 1.14 V supply gave an
-output common-mode error of 8.0 mV, with the summing nodes at 0.275 V.
+Every figure read at the crossings meets its row, except one that was not decided. The OTA margin is
+thinnest at ff_hot_low (60.9 degrees), where the OTA's DC gain is also lowest (59.8 dB), and the hold
+common mode of the settle bench reaches 25.3 mV of its 30 mV at ff_slow_passives. The power exceeds
+1.5 mW at 1.26 V with fast transistors (1.528 mW at ff_cold_high), which the power row, set at tt, does
+not cover. Over the input common-mode range the gains moved by at most 0.001 dB. THD at 0.5 V read
+-89.4 dBc, and the thd run at 0.7 V stopped with "Timestep too small", so that crossing is not decided
+and stands in ``signoff/pending`` (``crossing_thd_cm07``). The startup bench at ff_hot with a 1.14 V
+supply gave an output common-mode error of 8.0 mV, with the summing nodes at 0.275 V, on the circuit
+before the power-down devices.
 
 10. Layout
 ==========
@@ -790,9 +794,9 @@ reason.
        analysed in the note Output noise over its limit (section 6).
 
 The other rows of the list are the project's own. Five come from the release run below, which names
-what the sign-off left out. The sixth, ``fourth_order_cascade``, stands for the specification's
-fourth-order cascade, which comes later, and for the parts of the design review that wait for it (P5 and
-the cascade's share of P4).
+what the sign-off left out. ``crossing_thd_cm07`` holds the crossing that was not decided (section 9).
+``fourth_order_cascade`` stands for the specification's fourth-order cascade, which comes later, and for
+the parts of the design review that wait for it (P5 and the cascade's share of P4).
 
 11.1 Release run
 ----------------
