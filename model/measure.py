@@ -246,6 +246,15 @@ def figures(kind, wave, tones, start, stop, offset=1e-9):
 #------------------------------------------------------------------------------
 # Command line
 #------------------------------------------------------------------------------
+def wave_path(given):
+    """GIVEN, or wave.txt in the run folder $SIGNOFF_DIR."""
+    if given:
+        return given
+    if not os.environ.get("SIGNOFF_DIR"):
+        raise MeasureError("SIGNOFF_DIR is not set and no --wave given")
+    return os.path.join(os.environ["SIGNOFF_DIR"], "wave.txt")
+
+
 def main(arguments=None):
     parser = argparse.ArgumentParser(prog="python3 -m model.measure",
                                      description="Figures of a PHALF whole-circuit bench from wave.txt.")
@@ -263,15 +272,8 @@ def main(arguments=None):
     if options.kind != "response" and len(tones) != 1:
         parser.error(f"{options.kind} takes exactly one tone")
 
-    path = options.wave
-    if path is None:
-        if not os.environ.get("SIGNOFF_DIR"):
-            print("measure: error: SIGNOFF_DIR is not set and no --wave given", file=sys.stderr)
-            return 1
-        path = os.path.join(os.environ["SIGNOFF_DIR"], "wave.txt")
-
     try:
-        wave = read_wave(path, COLUMNS[options.kind])
+        wave = read_wave(wave_path(options.wave), COLUMNS[options.kind])
         results = figures(options.kind, wave, tones, start, stop, options.offset)
     except MeasureError as error:
         print(f"measure: error: {error}", file=sys.stderr)

@@ -3,12 +3,11 @@
 #------------------------------------------------------------------------------
 import argparse
 import math
-import os
 import sys
 
 import numpy as np
 
-from model.measure import MeasureError, falling_crossings, read_wave
+from model.measure import MeasureError, falling_crossings, read_wave, wave_path
 
 COLUMNS   = ["vdd", "supply", "pd", "outd", "outcm", "p1", "p1b", "p1d", "p1db", "p2", "p2b", "p2d", "p2db"]
 PHASES    = ["p1", "p1d", "p2", "p2d"]
@@ -23,10 +22,15 @@ SETTLED   = 16
 #------------------------------------------------------------------------------
 # Edges and windows
 #------------------------------------------------------------------------------
+def half_supply(wave):
+    time = wave["time"]
+    return 0.5 * np.median(wave["vdd"][time > time[-1] / 2])
+
+
 def pd_edges(wave):
     """Times at which PD rises and falls through half the supply, exactly one each."""
     time, level = wave["time"], wave["pd"]
-    half = 0.5 * np.median(wave["vdd"][time > time[-1] / 2])
+    half = half_supply(wave)
     rises = falling_crossings(time, -level, -half)
     falls = falling_crossings(time, level, half)
     if len(rises) != 1 or len(falls) != 1 or falls[0] <= rises[0]:
@@ -44,8 +48,7 @@ def mean_over(time, signal, start, stop):
 def p2_samples(wave, start, stop, offset=1e-9):
     """Instants OFFSET before each fall of P2 in [START, STOP), and the output there."""
     time = wave["time"]
-    half = 0.5 * np.median(wave["vdd"][time > time[-1] / 2])
-    instants = falling_crossings(time, wave["p2"], half) - offset
+    instants = falling_crossings(time, wave["p2"], half_supply(wave)) - offset
     instants = instants[(instants >= start) & (instants < stop)]
     return instants, np.interp(instants, time, wave["outd"])
 
@@ -83,8 +86,7 @@ def wake_up(wave, rise, fall, period=1 / TONE, bound=BOUND):
 
 def entry_advance(wave, rise):
     """Time from the fall of the phase that is high when PD rises to the fall of its delayed phase."""
-    time = wave["time"]
-    half = 0.5 * np.median(wave["vdd"][time > time[-1] / 2])
+    time, half = wave["time"], half_supply(wave)
     for phase in ("p1", "p2"):
         if np.interp(rise - 1e-9, time, wave[phase]) > half:
             early = falling_crossings(time, wave[phase], half)
@@ -131,15 +133,8 @@ def main(arguments=None):
     parser.add_argument("--wave", help="waveform file (default $SIGNOFF_DIR/wave.txt)")
     options = parser.parse_args(arguments)
 
-    path = options.wave
-    if path is None:
-        if not os.environ.get("SIGNOFF_DIR"):
-            print("powerdown: error: SIGNOFF_DIR is not set and no --wave given", file=sys.stderr)
-            return 1
-        path = os.path.join(os.environ["SIGNOFF_DIR"], "wave.txt")
-
     try:
-        results = figures(read_wave(path, COLUMNS))
+        results = figures(read_wave(wave_path(options.wave), COLUMNS))
     except MeasureError as error:
         print(f"powerdown: error: {error}", file=sys.stderr)
         return 1
