@@ -187,13 +187,14 @@ table gives their figures beside those of the datasheet run at 0.6 V.
    * - 0.7 V
      - -0.035 dB
      - -3.039 dB
-     - not decided
-     - not decided
+     - -92.0 dBc, steps up to 2 ns
+     - 0.616 Vppd
 
-The gains moved by at most 0.001 dB over the input common-mode range. The thd run at 0.7 V stopped at
-3.98 us with "Timestep too small" on node vdd, so THD at 0.7 V input common mode is not decided on this
-run. It stands in ``signoff/pending`` as ``crossing_thd_cm07``. The run of commit 52e66cd, before the
-power-down devices and the longer P1, had read -89.6 dBc there.
+The gains moved by at most 0.001 dB and THD by 2.6 dB over the input common-mode range. With the thd
+bench's steps of up to 4 ns, the run at 0.7 V stopped at 3.98 us with "Timestep too small" on node vdd.
+Its deck was run once more with steps of up to 2 ns (``signoff sim bench/crossings.toml thd_cm07 --corner
+tt``, in the same folder), and read -92.0 dBc. The run of commit 52e66cd, before the power-down devices
+and the longer P1, had read -89.6 dBc there with 4 ns steps.
 
 4. Output common mode at low supply
 ===================================
@@ -216,8 +217,8 @@ first drawing) found one bench failing, and it was mended:
   design-failure note Settle bench reference lost at ss with fast passives).
 
 On this run, with the power-down devices, the longer P1 and the whole-filter settle bench, every figure
-that was decided meets its row. Four results are thin, outside their own scope or undecided, and are
-recorded here rather than mended:
+meets its row. Four results are thin, outside their own scope or needed a finer step, and are recorded
+here rather than mended:
 
 - The OTA phase margin falls to 60.9 degrees at ff_hot_low (ff, 1.14 V, 85 C), against 61.6 degrees at
   ff_hot in sign-off. The OTA's DC gain is also lowest there (59.8 dB).
@@ -226,4 +227,5 @@ recorded here rather than mended:
 - Power reaches 1.528 mW at ff_cold_high and 1.526 mW at ff_slow_passives, both at 1.26 V. The power row
   of the specification is set at the typical corner, where it reads 1.362 mW, so neither is a miss of that
   row.
-- THD at 0.7 V input common mode is not decided (section 3).
+- The thd bench stopped on its time step at 0.7 V input common mode and ran with steps of up to 2 ns
+  (section 3). The sign-off thd runs, at 0.6 V, ran at every corner with 4 ns steps.

@@ -691,13 +691,13 @@ sf               sf      1.2 V  27 C  typical  66.4   120.0   195.4 uA 2.304 ns 
 fs               fs      1.2 V  27 C  typical  67.5   121.4   194.3 uA 2.286 ns 0.898 ns 0.0011 % 8.0 mV  1.375 mW
 ================ ======= ====== ===== ======== ====== ======= ======== ======== ======== ======== ======= ========
 
-Every figure read at the crossings meets its row, except one that was not decided. The OTA margin is
+Every figure read at the crossings meets its row. The OTA margin is
 thinnest at ff_hot_low (60.9 degrees), where the OTA's DC gain is also lowest (59.8 dB), and the hold
 common mode of the settle bench reaches 25.3 mV of its 30 mV at ff_slow_passives. The power exceeds
 1.5 mW at 1.26 V with fast transistors (1.528 mW at ff_cold_high), which the power row, set at tt, does
-not cover. Over the input common-mode range the gains moved by at most 0.001 dB. THD at 0.5 V read
--89.4 dBc, and the thd run at 0.7 V stopped with "Timestep too small", so that crossing is not decided
-and stands in ``signoff/pending`` (``crossing_thd_cm07``). The startup bench at ff_hot with a 1.14 V
+not cover. Over the input common-mode range the gains moved by at most 0.001 dB. THD read -89.4 dBc at
+0.5 V. At 0.7 V the thd run stopped with "Timestep too small" at its 4 ns step limit, and read -92.0 dBc
+when run again with steps of up to 2 ns. The startup bench at ff_hot with a 1.14 V
 supply gave an output common-mode error of 8.0 mV, with the summing nodes at 0.275 V, on the circuit
 before the power-down devices.
 
@@ -794,8 +794,7 @@ reason.
        analysed in the note Output noise over its limit (section 6).
 
 The other rows of the list are the project's own. Five come from the release run below, which names
-what the sign-off left out. ``crossing_thd_cm07`` holds the crossing that was not decided (section 9).
-``fourth_order_cascade`` stands for the specification's fourth-order cascade, which comes later, and for
+what the sign-off left out. ``fourth_order_cascade`` stands for the specification's fourth-order cascade, which comes later, and for
 the parts of the design review that wait for it (P5 and the cascade's share of P4).
 
 11.1 Release run
