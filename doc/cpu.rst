@@ -236,6 +236,13 @@ of wall time and 132.0 CPU minutes (7881 s user and 41 s system), under the 150 
 allows for and the 30 minutes of wall time on eight cores. In ``signoff/phalf.toml`` the rows took 879 s
 of wall time and the six planted faults 333 s.
 
+``.ci/run`` was run once more in the same way on commit e5ce684, which adds the records, the crossing
+notes and a shared waveform path in the measurement commands to commit 533154e (2026-12-25 from 08:24
+UTC). Every configuration ended with the same verdict, and every figure of the four values.csv files
+equals that of the datasheet run. It took 25.7 minutes of wall time and 139.3 CPU minutes (8315 s user
+and 45 s system). The 7.3 CPU minutes between the two runs of the same benches are the machine's own
+spread.
+
 Against the run of commit bb61e5c (122.8 CPU minutes), the power-down bench adds about 12 CPU minutes.
 The settle bench of the whole filter, run in three configurations, costs 1773 CPU s against 1527 s for
 the two single-integrator decks. The phase generator's new devices and the longer estimated phase-line

@@ -153,7 +153,8 @@ gradient across each array. `make plots` redraws the layout plots and the datash
 run in build/signoff/phalf (it installs matplotlib from doc/requirements-plots.txt). CI runs `.ci/run`,
 which installs the packages that the tests use, prints the open items of signoff/pending and calls
 `make test`. On a clean clone of commit 533154e with an empty HOME it took 24.3 minutes and 132.0 CPU
-minutes on eight cores (PHALF simulation cost, section 4).
+minutes on eight cores, and on commit e5ce684 25.7 minutes and 139.3 CPU minutes with the same figures
+(PHALF simulation cost, section 4).
 
 ## 5 Records
 
