@@ -9,6 +9,7 @@ PHALF clock bench, phase gap, advance, edges and power
 .include spice/phalf_integrator2.sp
 .include spice/phalf_ota.sp
 .include spice/phalf_cmfb.sp
+.include spice/phalf_wires.sp
 
 *------------------------------------------------------------------------------
 * Supply, bias current and clock

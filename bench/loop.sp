@@ -7,6 +7,7 @@ PHALF loop bench, OTA and CMFB return ratios in both phases
 .include spice/phalf_integrator1.sp
 .include spice/phalf_integrator2.sp
 .include spice/phalf_bias.sp
+.include spice/phalf_wires.sp
 
 *------------------------------------------------------------------------------
 * Both integrators, phase 1 high at the start

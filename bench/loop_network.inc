@@ -18,6 +18,7 @@ VPD   PDS 0  0
 RPD   PDS PD 200
 
 XBIAS VDD 0 IBIAS PB VCMO VCMI PD phalf_bias
+XWIRES 0 P1 P1B P1D P1DB P2 P2B P2D P2DB PB VCMO VCMI CMC1 CMC2 phalf_wires
 
 *------------------------------------------------------------------------------
 * Static phases

@@ -7,6 +7,7 @@ PHALF OTA2 small-step response in its hold phase
 .include spice/phalf_integrator1.sp
 .include spice/phalf_integrator2.sp
 .include spice/phalf_bias.sp
+.include spice/phalf_wires.sp
 
 *------------------------------------------------------------------------------
 * Both integrators, phase 2 high

@@ -9,6 +9,7 @@ PHALF power bench, supply power with the bias current
 .include spice/phalf_integrator2.sp
 .include spice/phalf_ota.sp
 .include spice/phalf_cmfb.sp
+.include spice/phalf_wires.sp
 
 *------------------------------------------------------------------------------
 * Supply, bias current and clock

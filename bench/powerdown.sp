@@ -9,6 +9,7 @@ PHALF power-down bench, supply current in power-down and wake-up
 .include spice/phalf_integrator2.sp
 .include spice/phalf_ota.sp
 .include spice/phalf_cmfb.sp
+.include spice/phalf_wires.sp
 
 *------------------------------------------------------------------------------
 * Supply and clock

@@ -9,6 +9,7 @@ PHALF psrr bench, 20 mV supply tone at 300 kHz
 .include spice/phalf_integrator2.sp
 .include spice/phalf_ota.sp
 .include spice/phalf_cmfb.sp
+.include spice/phalf_wires.sp
 
 *------------------------------------------------------------------------------
 * Supply with its tone, bias current and clock

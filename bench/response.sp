@@ -9,6 +9,7 @@ PHALF response bench, two tones of 0.2 Vppd at 50 kHz and 200 kHz
 .include spice/phalf_integrator2.sp
 .include spice/phalf_ota.sp
 .include spice/phalf_cmfb.sp
+.include spice/phalf_wires.sp
 
 *------------------------------------------------------------------------------
 * Supply, bias current and clock

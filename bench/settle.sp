@@ -9,6 +9,7 @@ PHALF settle bench, both integrators in the whole filter after an input step
 .include spice/phalf_integrator2.sp
 .include spice/phalf_ota.sp
 .include spice/phalf_cmfb.sp
+.include spice/phalf_wires.sp
 
 *------------------------------------------------------------------------------
 * Timing

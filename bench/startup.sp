@@ -9,6 +9,7 @@ PHALF startup bench, common modes 10 us after the supply ramp
 .include spice/phalf_integrator2.sp
 .include spice/phalf_ota.sp
 .include spice/phalf_cmfb.sp
+.include spice/phalf_wires.sp
 
 *------------------------------------------------------------------------------
 * Two copies, each with its own supply, bias current and clock

@@ -9,6 +9,7 @@ PHALF thd bench, 100 kHz at 0.6 Vppd
 .include spice/phalf_integrator2.sp
 .include spice/phalf_ota.sp
 .include spice/phalf_cmfb.sp
+.include spice/phalf_wires.sp
 
 *------------------------------------------------------------------------------
 * Supply, bias current and clock

@@ -12,7 +12,8 @@ from model import measure
 from model.phalf_model import CLOCK
 from model.runner import ROOT, SimulationError, printed, run_ngspice
 
-LEAVES = ["phalf_ota", "phalf_cmfb", "phalf_integrator1", "phalf_integrator2", "phalf_phases", "phalf_bias"]
+LEAVES = ["phalf_ota", "phalf_cmfb", "phalf_integrator1", "phalf_integrator2", "phalf_phases", "phalf_bias",
+          "phalf_wires"]
 
 
 def includes(netlist):

@@ -27,4 +27,9 @@ XINT2 VDD VSS INP INN V1P V1N S2P S2N OUTP OUTN VCMO VCMI
 XOTA2 VDD VSS S2N S2P OUTP OUTN CMC2 PB phalf_ota
 XCMFB2 VDD VSS OUTP OUTN CMC2 VCMO PB P2 P2B P1 P1B PD phalf_cmfb
 
+*------------------------------------------------------------------------------
+* Wires between the blocks
+*------------------------------------------------------------------------------
+XWIRES VSS P1 P1B P1D P1DB P2 P2B P2D P2DB PB VCMO VCMI CMC1 CMC2 phalf_wires
+
 .ends phalf

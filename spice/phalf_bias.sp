@@ -58,12 +58,4 @@ XC4    VCMI  VSS  cap_cmim w=50u l=50u
 * PB decoupled to VDD, so the PMOS gate drive stays put when the supply moves
 XC5    PB    VDD  cap_cmim w=20u l=20u
 
-* Estimated wire loads
-* Stretches between the blocks alone, as the drawn blocks hold their own
-* wiring: PB about 350 um to both OTAs and both CMFBs, VCMO and VCMI about
-* 400 um each to both integrators, all Metal3 at 0.065 fF/um.
-CW1    PB    VSS  23f
-CW2    VCMO  VSS  26f
-CW3    VCMI  VSS  26f
-
 .ends phalf_bias

@@ -54,11 +54,4 @@ XPDIN PDB   PD    VSS   VSS  sg13_lv_nmos w=0.5u l=0.13u ng=1
 XPDIP PDB   PD    VDD   VDD  sg13_lv_pmos w=1u   l=0.13u ng=1
 XPDC  CMC   PDB   VDD   VDD  sg13_lv_pmos w=0.5u l=0.5u  ng=1
 
-*------------------------------------------------------------------------------
-* Estimated wire loads
-*------------------------------------------------------------------------------
-* CMC, about 50 um of Metal3 from the CMFB to the OTA's pin beside it; the
-* OTA's extraction holds the rest
-CWC   CMC   VSS   3f
-
 .ends phalf_cmfb

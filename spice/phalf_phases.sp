@@ -176,19 +176,4 @@ XMC2DAP C2DA NBD  VDD  VDD sg13_lv_pmos w=3u   l=0.13u ng=1
 XMC2DBN P2DB C2DA VSS  VSS sg13_lv_nmos w=5u   l=0.13u ng=1
 XMC2DBP P2DB C2DA VDD  VDD sg13_lv_pmos w=10u  l=0.13u ng=1
 
-*------------------------------------------------------------------------------
-* Estimated wire loads
-*------------------------------------------------------------------------------
-* The integrators' extractions hold their own phase wiring, so this is the
-* stretch between the blocks alone: about 320 um of Metal3 from the generator
-* to both integrators' pins, 0.23 fF/um beside neighbours 0.5 um apart.
-CWP1   P1    VSS  75f
-CWP1B  P1B   VSS  75f
-CWP1D  P1D   VSS  75f
-CWP1DB P1DB  VSS  75f
-CWP2   P2    VSS  75f
-CWP2B  P2B   VSS  75f
-CWP2D  P2D   VSS  75f
-CWP2DB P2DB  VSS  75f
-
 .ends phalf_phases
