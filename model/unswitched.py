@@ -3,7 +3,7 @@
 #------------------------------------------------------------------------------
 import math
 import sys
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 from pathlib import Path
 
 from model.runner import SimulationError, printed, run_ngspice, signoff_environment
@@ -16,20 +16,32 @@ class CellError(Exception):
 #------------------------------------------------------------------------------
 # Power-down devices of each cell
 #------------------------------------------------------------------------------
-# Every power-down device is named XPD... A series switch opens a node, which
-# the cell without it joins to the supply that the switch reaches.
+# A power-down device is a MOS whose gate is PD or PDB. Each is known by its
+# gate and the two nets of its channel, not by its name, so that a schematic
+# and an extraction give the same cell. A series switch opens a node, which
+# the cell without it joins to the supply at the switch's other end.
 @dataclass(frozen=True)
-class Switches:
-    devices: tuple
-    joins:   dict = field(default_factory=dict)     # switch: (node it opens, supply it reaches)
+class Switch:
+    gate:    str
+    channel: frozenset
+    opens:   str = ""
+
+
+def switch(gate, first, second, opens=""):
+    return Switch(gate, frozenset((first, second)), opens)
 
 
 SWITCHES = {
-    "phalf_bias": Switches(("XPDIN", "XPDIP", "XPDS", "XPDPB", "XPDR"),
-                           {"XPDS": ("NSS", "VSS"), "XPDR": ("NTOP", "VDD")}),
-    "phalf_cmfb": Switches(("XPDIN", "XPDIP", "XPDC")),
+    "phalf_bias": {"inverter_n":     switch("PD", "PDB", "VSS"),
+                   "inverter_p":     switch("PD", "PDB", "VDD"),
+                   "mirror_sources": switch("PDB", "NSS", "VSS", opens="NSS"),
+                   "pb_pull_up":     switch("PDB", "PB", "VDD"),
+                   "divider_top":    switch("PD", "NTOP", "VDD", opens="NTOP")},
+    "phalf_cmfb": {"inverter_n":     switch("PD", "PDB", "VSS"),
+                   "inverter_p":     switch("PD", "PDB", "VDD"),
+                   "cmc_pull_up":    switch("PDB", "CMC", "VDD")},
 }
-PREFIX = "XPD"
+GATES = {"PD", "PDB"}
 SUFFIX = "_unswitched"
 
 # Node count of each primitive device (an X line ends in its subckt name)
@@ -103,55 +115,78 @@ def nodes(tokens):
     return [token.upper() for token in tokens[first:last]]
 
 
+def is_mos(tokens):
+    return tokens[0][0].upper() == "X" and tokens[node_span(tokens)[1]].lower().endswith("mos")
+
+
+def role(cell, name, tokens):
+    """Name of the power-down switch of CELL that device NAME is, or None for any other device."""
+    if not is_mos(tokens):
+        return None
+    drain, gate, source = nodes(tokens)[:3]
+    if gate not in GATES:
+        return None
+    for role_name, device in SWITCHES[cell].items():
+        if gate == device.gate and frozenset((drain, source)) == device.channel:
+            return role_name
+    raise CellError(f"{cell}: power-down device {name} (gate {gate}, channel {drain} to {source}) is not "
+                    f"listed, so it is not known whether it is a series switch")
+
+
+def roles(text, cell):
+    """Ports, body and devices of CELL, and the names of the devices that fill each switch's role."""
+    if cell not in SWITCHES:
+        raise CellError(f"{cell}: no power-down devices are listed for it")
+    ports, body = subckt(text, cell)
+    found = devices(body)
+    filled = {role_name: [] for role_name in SWITCHES[cell]}
+    for name, tokens in found.items():
+        role_name = role(cell, name, tokens)
+        if role_name:
+            filled[role_name].append(name)
+    for role_name, names in filled.items():
+        if not names:
+            device = SWITCHES[cell][role_name]
+            raise CellError(f"{cell}: no power-down device {role_name} (gate {device.gate}, channel "
+                            f"{' to '.join(sorted(device.channel))})")
+    return ports, body, found, filled
+
+
 #------------------------------------------------------------------------------
 # Cell without its switches
 #------------------------------------------------------------------------------
 def unswitched(text, cell):
     """Subckt CELL of TEXT without its power-down devices, renamed CELL_unswitched."""
-    if cell not in SWITCHES:
-        raise CellError(f"{cell}: no power-down devices are listed for it")
-    switches = SWITCHES[cell]
-    ports, body = subckt(text, cell)
+    ports, body, found, filled = roles(text, cell)
     upper_ports = [port.upper() for port in ports]
-    found = devices(body)
-
-    # Power-down devices, exactly as listed
-    present = {name for name in found if name.startswith(PREFIX)}
-    missing = sorted(set(switches.devices) - present)
-    if missing:
-        raise CellError(f"{cell}: no power-down device {missing[0]}")
-    unknown = sorted(present - set(switches.devices))
-    if unknown:
-        raise CellError(f"{cell}: power-down device {unknown[0]} is not listed, so it is not known "
-                        f"whether it is a series switch")
-
-    kept = {name: tokens for name, tokens in found.items() if not name.startswith(PREFIX)}
-    used = {node for tokens in kept.values() for node in nodes(tokens)}
+    present = {name for names in filled.values() for name in names}
+    kept = {name: tokens for name, tokens in found.items() if name not in present}
+    wired = {node for tokens in kept.values() if tokens[0][0].upper() != "C" for node in nodes(tokens)}
 
     # Series switches and the nodes that they open
     joins = {}
-    for switch, (node, supply) in switches.joins.items():
-        terminals = nodes(found[switch])
-        if len(terminals) != 4 or sorted((terminals[0], terminals[2])) != sorted((node, supply)):
-            raise CellError(f"{cell}: {switch} does not join {node} to {supply}")
-        if supply not in upper_ports:
-            raise CellError(f"{cell}: {supply} is not a port")
-        if node not in used:
-            raise CellError(f"{cell}: node {node} reaches no device but {switch}")
-        joins[node] = supply
+    for role_name, device in SWITCHES[cell].items():
+        if device.opens:
+            supply, = device.channel - {device.opens}
+            if supply not in upper_ports:
+                raise CellError(f"{cell}: {supply} is not a port")
+            if device.opens not in wired:
+                raise CellError(f"{cell}: node {device.opens} reaches no device but {role_name}")
+            joins[device.opens] = supply
 
-    # A node that only the power-down devices drive would float
-    removed = {node for name in present for node in nodes(found[name])}
-    for node in sorted(removed - set(upper_ports) - set(joins)):
-        if node in used:
-            raise CellError(f"{cell}: node {node} of the power-down devices reaches other devices")
+    # A node that only the power-down devices drive would float, and the
+    # wiring capacitors of such a node go with it
+    removed = {node for name in present for node in nodes(found[name])} - set(upper_ports) - set(joins)
+    for node in sorted(removed & wired):
+        raise CellError(f"{cell}: node {node} of the power-down devices reaches other devices")
+    dropped = {name for name, tokens in kept.items() if set(nodes(tokens)) & removed}
 
     lines = [f".subckt {cell}{SUFFIX} {' '.join(ports)}"]
     for line in body:
         tokens = line.split()
-        if tokens[0].upper().startswith(PREFIX):
-            continue
         if not tokens[0].startswith("."):
+            if tokens[0].upper() in present | dropped:
+                continue
             first, last = node_span(tokens)
             tokens = tokens[:first] + [joins.get(token.upper(), token) for token in tokens[first:last]] + tokens[last:]
         lines.append(" ".join(tokens))
@@ -238,7 +273,7 @@ print pb_current pb_current_reference vcmo_ratio vcmi_ratio pb_leakage cmc_leaka
 # at 1 MHz, under 0.01 fF from 10 MHz on at tt).
 FREQUENCY = 10e6
 PROBES = {"pb": ("pbs", "pbu"), "vcmo": ("vcmos", "vcmou"), "vcmi": ("vcmis", "vcmiu"), "cmc": ("cmcs", "cmcu")}
-LEAKAGE = {"pb": ("xbs", "phalf_bias", "XPDPB"), "cmc": ("xcs", "phalf_cmfb", "XPDC")}
+LEAKAGE = {"pb": ("xbs", "phalf_bias", "pb_pull_up"), "cmc": ("xcs", "phalf_cmfb", "cmc_pull_up")}
 
 
 def probe_lines():
@@ -258,24 +293,24 @@ def ac_runs():
     return "\n".join(runs)
 
 
-def device(text, cell, name):
-    """Tokens of device NAME of CELL, and the index of its subckt or model name."""
-    tokens = devices(subckt(text, cell)[1]).get(name)
-    if tokens is None:
-        raise CellError(f"{cell}: no device {name}")
-    return tokens, node_span(tokens)[1]
-
-
-def drain_current(text, instance, cell, name):
-    """ngspice vector of the drain current of kit MOS NAME of CELL, placed as INSTANCE."""
-    tokens, model = device(text, cell, name)
-    return f"@n.{instance}.{name.lower()}.n{tokens[model].lower()}[ide]"
+def drain_current(text, instance, cell, role_name):
+    """ngspice vector of the drain current of the one kit MOS that fills ROLE_NAME of CELL, placed as INSTANCE."""
+    found, filled = roles(text, cell)[2:]
+    if len(filled[role_name]) != 1:
+        raise CellError(f"{cell}: {role_name} is {len(filled[role_name])} devices, not one")
+    name = filled[role_name][0]
+    tokens = found[name]
+    return f"@n.{instance}.{name.lower()}.n{tokens[node_span(tokens)[1]].lower()}[ide]"
 
 
 def replica(text):
-    """Model and size of XMP1, the PB reference device."""
-    tokens, model = device(text, "phalf_bias", "XMP1")
-    return " ".join(tokens[model:])
+    """Model and size of the PB reference, the bias cell's PMOS diode from PB to VDD."""
+    found = devices(subckt(text, "phalf_bias")[1])
+    diodes = [tokens for tokens in found.values() if is_mos(tokens) and nodes(tokens)[:3] == ["PB", "PB", "VDD"]]
+    if len(diodes) != 1:
+        raise CellError(f"phalf_bias: {len(diodes)} PMOS diodes from PB to VDD, not one")
+    tokens = diodes[0]
+    return " ".join(tokens[node_span(tokens)[1]:])
 
 
 def bench_deck(header, netlist, reference):

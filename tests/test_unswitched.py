@@ -58,35 +58,47 @@ def test_project_schematics_lose_exactly_their_switches():
         assert set(after) <= set(before)
 
 
+def test_switches_are_found_by_their_nets_not_their_names():
+    renamed = unswitched.unswitched((CASES / "unswitched_renamed.sp").read_text(), "phalf_bias")
+    named = unswitched.unswitched(CELLS[:CELLS.index(".subckt phalf_cmfb")], "phalf_bias")
+    assert renamed == named
+
+
+def test_wiring_capacitors_of_a_removed_node_go_with_it():
+    text = CELLS.replace("CWC   CMC   VSS   3f", "CWC   CMC   VSS   3f\nC12   PDB   OUTP  0.2f")
+    found = device_lines(unswitched.unswitched(text, "phalf_cmfb"))
+    assert "C12" not in found and "CWC" in found
+
+
 #------------------------------------------------------------------------------
 # Netlists that cannot give a reference
 #------------------------------------------------------------------------------
-def test_renamed_switch_fails():
-    text = (CASES / "unswitched_renamed.sp").read_text()
-    with pytest.raises(CellError, match="no power-down device XPDS"):
+def test_missing_switch_fails():
+    text = CELLS.replace("xpds  NSS   PDB   VSS", "xpds  NSS   VDD   VSS")
+    with pytest.raises(CellError, match="no power-down device mirror_sources"):
         unswitched.unswitched(text, "phalf_bias")
 
 
 def test_unlisted_power_down_device_fails():
     text = CELLS.replace("CWC   CMC   VSS   3f", "XPDX  CMC   PD    VSS  VSS sg13_lv_nmos w=1u l=0.13u ng=1")
-    with pytest.raises(CellError, match="XPDX is not listed"):
+    with pytest.raises(CellError, match="XPDX .gate PD, channel CMC to VSS. is not listed"):
         unswitched.unswitched(text, "phalf_cmfb")
 
 
 def test_switch_on_another_node_fails():
     text = CELLS.replace("XPDR  NTOP  PD    VDD", "XPDR  NTOP  PD    VCMO")
-    with pytest.raises(CellError, match="XPDR does not join NTOP to VDD"):
+    with pytest.raises(CellError, match="XPDR .gate PD, channel NTOP to VCMO. is not listed"):
         unswitched.unswitched(text, "phalf_bias")
 
 
 def test_opened_node_that_nothing_else_uses_fails():
     text = CELLS.replace("XR1   NTOP  VCMO", "XR1   VDD   VCMO")
-    with pytest.raises(CellError, match="node NTOP reaches no device but XPDR"):
+    with pytest.raises(CellError, match="node NTOP reaches no device but divider_top"):
         unswitched.unswitched(text, "phalf_bias")
 
 
 def test_power_down_node_used_elsewhere_fails():
-    text = CELLS.replace("XNR3  BP    R ", "XNR3  BP    PDB ")
+    text = CELLS.replace("XNR3  BP    R     PB ", "XNR3  PDB   R     PB ")
     with pytest.raises(CellError, match="node PDB"):
         unswitched.unswitched(text, "phalf_cmfb")
 
@@ -102,11 +114,13 @@ def test_missing_or_doubled_cell_fails():
 
 
 def test_missing_reference_device_fails(tmp_path):
-    with pytest.raises(CellError, match="no device XMP1"):
-        unswitched.replica(CELLS.replace("XMP1 ", "XMP9 "))
+    with pytest.raises(CellError, match="0 PMOS diodes from PB to VDD"):
+        unswitched.replica(CELLS.replace("XMP1  PB    PB ", "XMP1  PB    IBIAS "))
     netlist = tmp_path / "cells.sp"
-    netlist.write_text(CELLS.replace("XPDC ", "XPDD "))
-    with pytest.raises(CellError, match="no device XPDC"):
+    netlist.write_text(CELLS.replace("XPDC  CMC   PDB   VDD  VDD sg13_lv_pmos w=0.5u l=0.5u ng=1 ; pull-up",
+                                     "XPDC  CMC   PDB   VDD  VDD sg13_lv_pmos w=0.5u l=0.5u ng=1\n"
+                                     "XPDD  CMC   PDB   VDD  VDD sg13_lv_pmos w=0.5u l=0.5u ng=1"))
+    with pytest.raises(CellError, match="cmc_pull_up is 2 devices, not one"):
         unswitched.bench_deck("header.spice", netlist, "reference.spice")
 
 

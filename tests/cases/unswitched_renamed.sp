@@ -1,8 +1,8 @@
 *------------------------------------------------------------------------------
 * unswitched_renamed.sp  bias stand-in whose source switch was renamed
 *------------------------------------------------------------------------------
-* Never simulated. The source switch is named XSW1, so the cell without
-* its switches cannot be derived.
+* Never simulated. The source switch is named XSW1, as an extraction names
+* its devices, and must still be found by its gate and channel.
 
 .subckt phalf_bias VDD VSS IBIAS PB VCMO VCMI PD
 XMN1  IBIAS IBIAS nss  VSS sg13_lv_nmos w=4u l=1u ng=2
