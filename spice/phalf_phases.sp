@@ -131,49 +131,49 @@ XMGB5P FB2  GB4  VDD  VDD sg13_lv_pmos w=1u   l=1u ng=1
 * The true phase is three stages from its NOR and the complement two, with
 * the first complement stage sized up, so the complement leads by less than
 * 0.1 ns. The 5/10 um last stages give 0.28 ns edges into 0.3 pF at ss,
-* 1.14 V.
+* 1.14 V. They are drawn as two fingers each.
 XMO1AN O1A  NA   VSS  VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 XMO1AP O1A  NA   VDD  VDD sg13_lv_pmos w=1u   l=0.13u ng=1
 XMO1BN O1B  O1A  VSS  VSS sg13_lv_nmos w=1.5u l=0.13u ng=1
 XMO1BP O1B  O1A  VDD  VDD sg13_lv_pmos w=3u   l=0.13u ng=1
-XMO1CN P1   O1B  VSS  VSS sg13_lv_nmos w=5u   l=0.13u ng=1
-XMO1CP P1   O1B  VDD  VDD sg13_lv_pmos w=10u  l=0.13u ng=1
+XMO1CN P1   O1B  VSS  VSS sg13_lv_nmos w=5u   l=0.13u ng=2
+XMO1CP P1   O1B  VDD  VDD sg13_lv_pmos w=10u  l=0.13u ng=2
 XMC1AN C1A  NA   VSS  VSS sg13_lv_nmos w=1.5u l=0.13u ng=1
 XMC1AP C1A  NA   VDD  VDD sg13_lv_pmos w=3u   l=0.13u ng=1
-XMC1BN P1B  C1A  VSS  VSS sg13_lv_nmos w=5u   l=0.13u ng=1
-XMC1BP P1B  C1A  VDD  VDD sg13_lv_pmos w=10u  l=0.13u ng=1
+XMC1BN P1B  C1A  VSS  VSS sg13_lv_nmos w=5u   l=0.13u ng=2
+XMC1BP P1B  C1A  VDD  VDD sg13_lv_pmos w=10u  l=0.13u ng=2
 
 XMO1DAN O1DA NAD  VSS  VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 XMO1DAP O1DA NAD  VDD  VDD sg13_lv_pmos w=1u   l=0.13u ng=1
 XMO1DBN O1DB O1DA VSS  VSS sg13_lv_nmos w=1.5u l=0.13u ng=1
 XMO1DBP O1DB O1DA VDD  VDD sg13_lv_pmos w=3u   l=0.13u ng=1
-XMO1DCN P1D  O1DB VSS  VSS sg13_lv_nmos w=5u   l=0.13u ng=1
-XMO1DCP P1D  O1DB VDD  VDD sg13_lv_pmos w=10u  l=0.13u ng=1
+XMO1DCN P1D  O1DB VSS  VSS sg13_lv_nmos w=5u   l=0.13u ng=2
+XMO1DCP P1D  O1DB VDD  VDD sg13_lv_pmos w=10u  l=0.13u ng=2
 XMC1DAN C1DA NAD  VSS  VSS sg13_lv_nmos w=1.5u l=0.13u ng=1
 XMC1DAP C1DA NAD  VDD  VDD sg13_lv_pmos w=3u   l=0.13u ng=1
-XMC1DBN P1DB C1DA VSS  VSS sg13_lv_nmos w=5u   l=0.13u ng=1
-XMC1DBP P1DB C1DA VDD  VDD sg13_lv_pmos w=10u  l=0.13u ng=1
+XMC1DBN P1DB C1DA VSS  VSS sg13_lv_nmos w=5u   l=0.13u ng=2
+XMC1DBP P1DB C1DA VDD  VDD sg13_lv_pmos w=10u  l=0.13u ng=2
 
 XMO2AN O2A  NB   VSS  VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 XMO2AP O2A  NB   VDD  VDD sg13_lv_pmos w=1u   l=0.13u ng=1
 XMO2BN O2B  O2A  VSS  VSS sg13_lv_nmos w=1.5u l=0.13u ng=1
 XMO2BP O2B  O2A  VDD  VDD sg13_lv_pmos w=3u   l=0.13u ng=1
-XMO2CN P2   O2B  VSS  VSS sg13_lv_nmos w=5u   l=0.13u ng=1
-XMO2CP P2   O2B  VDD  VDD sg13_lv_pmos w=10u  l=0.13u ng=1
+XMO2CN P2   O2B  VSS  VSS sg13_lv_nmos w=5u   l=0.13u ng=2
+XMO2CP P2   O2B  VDD  VDD sg13_lv_pmos w=10u  l=0.13u ng=2
 XMC2AN C2A  NB   VSS  VSS sg13_lv_nmos w=1.5u l=0.13u ng=1
 XMC2AP C2A  NB   VDD  VDD sg13_lv_pmos w=3u   l=0.13u ng=1
-XMC2BN P2B  C2A  VSS  VSS sg13_lv_nmos w=5u   l=0.13u ng=1
-XMC2BP P2B  C2A  VDD  VDD sg13_lv_pmos w=10u  l=0.13u ng=1
+XMC2BN P2B  C2A  VSS  VSS sg13_lv_nmos w=5u   l=0.13u ng=2
+XMC2BP P2B  C2A  VDD  VDD sg13_lv_pmos w=10u  l=0.13u ng=2
 
 XMO2DAN O2DA NBD  VSS  VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 XMO2DAP O2DA NBD  VDD  VDD sg13_lv_pmos w=1u   l=0.13u ng=1
 XMO2DBN O2DB O2DA VSS  VSS sg13_lv_nmos w=1.5u l=0.13u ng=1
 XMO2DBP O2DB O2DA VDD  VDD sg13_lv_pmos w=3u   l=0.13u ng=1
-XMO2DCN P2D  O2DB VSS  VSS sg13_lv_nmos w=5u   l=0.13u ng=1
-XMO2DCP P2D  O2DB VDD  VDD sg13_lv_pmos w=10u  l=0.13u ng=1
+XMO2DCN P2D  O2DB VSS  VSS sg13_lv_nmos w=5u   l=0.13u ng=2
+XMO2DCP P2D  O2DB VDD  VDD sg13_lv_pmos w=10u  l=0.13u ng=2
 XMC2DAN C2DA NBD  VSS  VSS sg13_lv_nmos w=1.5u l=0.13u ng=1
 XMC2DAP C2DA NBD  VDD  VDD sg13_lv_pmos w=3u   l=0.13u ng=1
-XMC2DBN P2DB C2DA VSS  VSS sg13_lv_nmos w=5u   l=0.13u ng=1
-XMC2DBP P2DB C2DA VDD  VDD sg13_lv_pmos w=10u  l=0.13u ng=1
+XMC2DBN P2DB C2DA VSS  VSS sg13_lv_nmos w=5u   l=0.13u ng=2
+XMC2DBP P2DB C2DA VDD  VDD sg13_lv_pmos w=10u  l=0.13u ng=2
 
 .ends phalf_phases
