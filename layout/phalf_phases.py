@@ -403,7 +403,7 @@ def draw_channel(row, landings):
         net_label("Metal1", net, point)
 
 
-def line3(net, x, y_from, y_to, width=0.3):
+def line3(x, y_from, y_to, width=0.3):
     box("Metal3", x - width / 2, min(y_from, y_to) - 0.25, x + width / 2, max(y_from, y_to) + 0.25)
 
 
@@ -421,7 +421,7 @@ for net, x in RISERS.items():
         name = net if side == 1 else partner(net)
         y_low = global_y(bottom, TRACKS[bottom.route(net)[1]])
         y_high = global_y(upper, TRACKS[upper.route(net)[1]])
-        line3(name, side * x, y_low, y_high)
+        line3(side * x, y_low, y_high)
         square("Via2", side * x, y_low, 0.19)
         square("Via2", side * x, y_high, 0.19)
         landings[id(bottom)].append((name, side * x))
@@ -442,8 +442,8 @@ start_y = global_y(upper, TRACKS[1])
 end_y = global_y(bottom, Y_CONTACT)
 for net, side, cross_y in (("FB2", 1, ntap_y - 1.0), ("FB1", -1, ntap_y + 1.0)):
     source, target = side * source_x, side * target_x
-    line3(net, source, start_y, cross_y)
-    line3(net, target, cross_y, end_y)
+    line3(source, start_y, cross_y)
+    line3(target, cross_y, end_y)
     box("Metal4", min(source, target) - 0.25, cross_y - 0.25, max(source, target) + 0.25, cross_y + 0.25)
     square("Via3", source, cross_y, 0.19)
     square("Via3", target, cross_y, 0.19)
@@ -497,7 +497,7 @@ for y_tie, height in ((y_ptap_bottom, 0.5), (y_ptap_top, 0.5), (ntap_y, 0.8)):
 # VSS: a Metal3 strap at each end joins the two rows' ties; the left one
 # continues to the pin, which the ring reaches by its own stack
 for side in (1, -1):
-    line3("VSS", side * strap_x, y_ptap_bottom, y_ptap_top, SUPPLY_WIDTH)
+    line3(side * strap_x, y_ptap_bottom, y_ptap_top, SUPPLY_WIDTH)
     supply_stack(side * strap_x, y_ptap_bottom, "Metal1", "Metal3")
     supply_stack(side * strap_x, y_ptap_top, "Metal1", "Metal3")
 pins = {}
@@ -526,10 +526,10 @@ for net, (x, y) in pins.items():
 #------------------------------------------------------------------------------
 # The eight phases leave at the top edge side by side, P1 group left and P2
 # group right, each 0.5 um wide in Metal3 and Metal4. A driver's edge into
-# its 0.3 pF moves 0.36 pC in about 0.3 ns, 1.2 mA at its peak and about
-# 0.1 mA rms at 8 MHz, well within a 0.5 um line. The width is set by
-# resistance: 0.5 um keeps the 320 um run to each integrator near 60 ohms,
-# 20 ps into 0.3 pF.
+# its 0.3 pF moves 0.36 pC in about 0.3 ns, 1.2 mA at its peak and under
+# 0.1 mA rms at 8 MHz, far below what a 0.5 um line carries. The width is
+# set by resistance instead: at 88 mohm a square, 0.5 um keeps the 320 um
+# run to each integrator near 60 ohms, 20 ps into 0.3 pF.
 PHASE_WIDTH = 0.5
 PHASE_PITCH = 1.5
 BUS = ["P2DB", "P2D", "P2B", "P2"]
@@ -549,6 +549,7 @@ for index, net in enumerate(BUS):
         label("Metal4", name, pin_x, cell_top - 0.15)
         labelled.add(name)
 
+# Every schematic net carries its name in the drawing
 labelled.update(pins)
 nets = set()
 for device_line in instances.values():
