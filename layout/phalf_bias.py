@@ -74,14 +74,14 @@ def square(name, x, y, size):
 
 
 def label(name, net, x, y):
-    size = 0.1
+    x, y, size = round(x, 3), round(y, 3), 0.1
     top.shapes(layer(name, "pin")).insert(pya.DBox(x - size, y - size, x + size, y + size))
     top.shapes(layer(name, "label")).insert(pya.DText(net, x, y))
 
 
 def name_net(name, net, x, y):
     # Text alone, so that the extraction keeps the schematic's name of an inner net
-    top.shapes(layer(name, "label")).insert(pya.DText(net, x, y))
+    top.shapes(layer(name, "label")).insert(pya.DText(net, round(x, 3), round(y, 3)))
 
 
 def device(kind, **parameters):
@@ -211,7 +211,7 @@ def join(net, y, x):
 
 
 def draw_tracks():
-    for key in set(tracks) | set(joins):
+    for key in sorted(set(tracks) | set(joins)):
         y, net = key
         for x in tracks.get(key, []):
             via1(x, y)
@@ -232,9 +232,10 @@ def pin_down(net, y_from):
 #------------------------------------------------------------------------------
 # Decoupling capacitors
 #------------------------------------------------------------------------------
-# Two columns of two: VCMO's pair left, under the channel, and VCMI's right.
-# The bottom plates (Metal5) are all VSS and joined across the gaps; each top
-# plate is reached by a TopMetal2 strap from a stack in the gap above them.
+# Two columns of two, VCMO's pair left under the channel and VCMI's pair
+# right. The bottom plates (Metal5) are all VSS and are joined across the
+# gaps. Each column's top plates take a TopMetal2 strap from a stack in the
+# gap above the capacitors.
 side = cap_side("XC1")
 for name in ("XC2", "XC3", "XC4"):
     if cap_side(name) != side:
@@ -247,7 +248,6 @@ for column in range(2):
     for row in range(2):
         place(cap, 0.6 + column * cap_pitch, 0.6 + row * cap_pitch)
 caps_top = cap_pitch + PLATE
-caps_right = cap_pitch + PLATE
 for row in range(2):
     middle = row * cap_pitch + PLATE / 2
     box("Metal5", PLATE - 0.5, middle - 2.0, cap_pitch + 0.5, middle + 2.0)
@@ -256,7 +256,7 @@ for column in range(2):
     box("Metal5", middle - 2.0, PLATE - 0.5, middle + 2.0, cap_pitch + 0.5)
 
 
-def strap_down(x, y_from, y_to, column):
+def strap_down(x, y_from, y_to):
     """TopMetal2 strap from y_from down to y_to at x, with TopVia2 over both top plates of a column."""
     box("TopMetal2", x - 1.0, y_to, x + 1.0, y_from + 1.0)
     for row in range(2):
@@ -270,13 +270,13 @@ def strap_down(x, y_from, y_to, column):
 stack_low  = caps_top + 2.3
 stack_high = stack_low + 4.5
 stack(line_x["VCMO"], stack_low, "Metal3", "TopMetal2")
-strap_down(line_x["VCMO"], stack_low, 1.0, 0)
+strap_down(line_x["VCMO"], stack_low, 1.0)
 reach["VCMO"].append(stack_low)
 
 stack(line_x["VCMI"], stack_high, "Metal3", "TopMetal2")
 vcmi_x = cap_pitch + PLATE / 2
 box("TopMetal2", line_x["VCMI"] - 1.0, stack_high - 1.0, vcmi_x + 1.0, stack_high + 1.0)
-strap_down(vcmi_x, stack_high, 1.0, 1)
+strap_down(vcmi_x, stack_high, 1.0)
 reach["VCMI"].append(stack_high)
 
 stack(line_x["VSS"], stack_low, "Metal3", "Metal5")
@@ -317,8 +317,7 @@ block_left = line_x["VDD"] + 2.5
 centre_x = block_left + row_width / 2
 
 x = block_left
-dummy_strips, dummy_gates = mos("nmos", finger, length, 1, x, casc_y)
-dummies = [(dummy_strips, dummy_gates)]
+dummies = [mos("nmos", finger, length, 1, x, casc_y)]
 x += dummy_width + UNIT_GAP
 cascode_gates = []
 diode_strips = []
@@ -356,6 +355,7 @@ if fingers != 2:
 switch_length, switch_finger, switch_fingers = mos_size("XPDS")
 if switch_finger != finger:
     raise ValueError("XPDS must share the legs' finger width")
+LOWER_TRACKS = {"NS1": 0.35, "NSS": 1.0, "NS2": 1.65}
 pair_width = 2 * (length + 0.38) + 0.3
 switch_width = switch_fingers * (switch_length + 0.38) + 0.3
 dummy_width = length + 0.68
@@ -370,16 +370,15 @@ for order in ("AB", "S", "BA"):
         for strip in strips[0::2]:
             strip_to(strip, lower_y + 0.1, tap_low)
         for strip in strips[1::2]:
-            track("NSS", lower_y + 1.0, strip)
+            track("NSS", lower_y + LOWER_TRACKS["NSS"], strip)
         bar = gate_bar(gates, lower_y + finger, False)
         track("PDB", bar, strips[1])
         x += switch_width + UNIT_GAP
         continue
     strips, gates = mos("nmos", finger, length, 2, x, lower_y)
-    first, second = ("NS1", "NS2") if order == "AB" else ("NS2", "NS1")
-    track(first, lower_y + (0.35 if first == "NS1" else 1.65), strips[0])
-    track("NSS", lower_y + 1.0, strips[1])
-    track(second, lower_y + (0.35 if second == "NS1" else 1.65), strips[2])
+    nets = ("NS1", "NSS", "NS2") if order == "AB" else ("NS2", "NSS", "NS1")
+    for strip, net in zip(strips, nets):
+        track(net, lower_y + LOWER_TRACKS[net], strip)
     bar = gate_bar(gates, lower_y, True)
     track("IBIAS", bar, (gates[0][0] + gates[0][1]) / 2)
     x += pair_width + UNIT_GAP
