@@ -63,7 +63,10 @@ set wr_singlescale
 set wr_vecnames
 * Steps up to 10 ns between the clock edges. Against 4 ns at tt the output
 * common mode moved by 0.1 mV and the other figures by less, with 12 % fewer
-* time points.
+* time points. With every block extracted the run at ff_hot stopped on a
+* time step too small, at 4 ns as well, unless abstol is 10 pA; the
+* smallest current read here is 2 nA.
+option abstol=1e-11
 tran 1n 48u 0 10n
 let supply = -i(vsup)
 let outd = v(outp) - v(outn)
