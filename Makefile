@@ -21,11 +21,24 @@ test: setup layout pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q
 
+# The filter's configuration runs on every core, and the drawn blocks' ones
+# after another on two more beside it, so that no core waits out the filter's
+# last runs. Each keeps its own log, printed in order once all have ended.
+BLOCK_CONFIGS := $(filter-out signoff/phalf.toml,$(CONFIGS))
+
 signoff:
-	@for config in $(CONFIGS); do \
+	@mkdir -p build/logs; \
+	$(SIGNOFF) run -j 8 signoff/phalf.toml > build/logs/phalf.log 2>&1 & filter=$$!; \
+	status=0; \
+	for config in $(BLOCK_CONFIGS); do \
+	  $(SIGNOFF) run -j 2 $$config > build/logs/$$(basename $$config .toml).log 2>&1 || status=1; \
+	done; \
+	wait $$filter || status=1; \
+	for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
-	  $(SIGNOFF) run $$config || exit 1; \
-	done
+	  cat build/logs/$$(basename $$config .toml).log; \
+	done; \
+	exit $$status
 
 # Release bars on every configuration, outside CI; each keeps its own report
 release: setup layout
