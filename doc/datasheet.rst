@@ -80,10 +80,9 @@ The blocks and their connections are shown below.
     IBIAS --> bias            --> PB, VCMO (VDD/2), VCMI (VDD/4)
     PD    --> bias, both CMFBs, phase generator
 
-The OTA and both integrators are drawn (section 10), and every bench simulates their extractions. The
-CMFB, the phase generator and the bias are simulated from their schematics, with junction areas and
-estimated wire loads. PHALF has no synthesised logic, so there is no Icarus reset test and no OpenROAD
-flow.
+Every block is drawn (section 10), and every bench of the filter simulates the six extractions. The
+wires between the blocks are estimated stretches of stated length (spice/phalf_wires.sp) until the filter
+is drawn whole. PHALF has no synthesised logic, so there is no Icarus reset test and no OpenROAD flow.
 
 2. Ports
 ========
@@ -288,8 +287,11 @@ cmc_pull_up_polarity         CMC pull-up driven from PD, not   loop_output_cm   
 ============================ ================================= ==================== ============================
 
 The layout scripts read their device sizes from the schematics, so a fault that changes a drawn block's
-schematic changes its drawing too. The copies of those faults are drawn and extracted again (``make
-layout``) before the rows run.
+sizes changes its drawing too. The copies of those faults are drawn and extracted again (``make
+layout``) before the rows run. A scripted drawing does not follow a change of a gate's net, so the builds
+of no_nonoverlap and cmc_pull_up_polarity make the same change in the block's merged extraction, as a
+drawing wired as the patched schematic would match it (design-failure note Schematic faults lost once
+their blocks were extracted).
 
 4.4 Drawn blocks
 ----------------
@@ -704,11 +706,15 @@ before the power-down devices.
 10. Layout
 ==========
 
-The OTA and both integrators are drawn, each by its own KLayout script from the kit's PCells (cmim,
-nmos, pmos, rppd, rhigh, ptap1 and ntap1), with the device sizes read from its schematic. ``make gds``
-writes them to build/gds/, which is not committed, and ``make layout`` extracts each with Magic
-(capacitance only) and merges its parallel MOS fingers into one device for the benches. The drawn
-blocks and their figures from the datasheet run are listed in the table below.
+Every block of the filter is drawn, each by its own KLayout script from the kit's PCells (cmim, nmos,
+pmos, rppd, rhigh, ptap1 and ntap1), with the device sizes read from its schematic. ``make gds`` writes
+them to build/gds/, which is not committed, and ``make layout`` extracts each with Magic (capacitance
+only) and merges its parallel MOS fingers into one device for the benches. The CMFB, the phase
+generator and the bias have every port on their cell's edge, ready for the wires between the blocks. The
+integrators' OUTP, OUTN, INP and INN pins still lie inside their VSS Metal4 bars, which design review T1
+moves out before the filter is drawn whole. The drawn blocks and their figures from the
+datasheet run are listed in the table below, and the filter's six cells (two OTAs and two CMFBs among
+them) add up to TOTAL_AREA um2 before any wiring between them.
 
 ================== ===================== =============== ============ ================ ==========
 Block              Script in layout/     Size (um)       Area (um2)   Extracted wiring LVS
@@ -774,6 +780,68 @@ drawing with the common-centroid one.
 
    Layout of integrator 2 as drawn by layout/phalf_integrator2.py, plotted by layout/plot_layout.py from
    the GDS of the datasheet run, in the same arrangement as integrator 1.
+
+10.3 CMFB
+---------
+
+The CMFB's N half is the mirror image of its P half about the vertical axis, with every P net exchanged
+for its partner. The four 7 um capacitors sit along the top edge, which faces the OTA's outputs: the
+sensing pair either side of the axis and the refresh pair outside it, with the OUTP, CMC and OUTN pins on
+that edge. Each transmission gate is an NMOS and a PMOS finger pair that share the AP or BP strip, each
+P pair the image of its N partner. The power-down inverter and the CMC pull-up are single fingers turned
+to lie along the axis, with their gates contacted at both ends, so that they load both halves alike. The
+shared nets (PB, VCMO, the four phases, PD and the supplies) cross the cell on Metal2 buses that end in
+Metal3 pins on both side edges. In the extraction each wiring capacitance of a P net equals that of its
+N partner (CMC to OUTP and to OUTN 1.233 fF each).
+
+.. figure:: layout_cmfb.png
+
+   Layout of the CMFB as drawn by layout/phalf_cmfb.py, plotted by layout/plot_layout.py from the GDS of
+   the datasheet run. The capacitors are along the top, over the switch rows, and the power-down devices
+   on the axis.
+
+10.4 Phase generator
+--------------------
+
+The P2 half lies right of the vertical axis and the P1 half is its mirror image, so both phase groups
+see the same gap and advance chains and the same wiring. The bottom row holds the input buffer and its
+delay chain on the axis, then each half's latch NOR, advance chain and NOR copies outward. The top row
+holds each half's gap chain, running in to the axis, then the output drivers outward. The two rows'
+PMOS devices share one n-well about the VDD tie between them. The latch's feedback wires FB1 and FB2
+cross the axis on Metal4 at two heights, each the other's image, so each runs the same length of each
+layer. The buffer is drawn once, so CK reaches NOR A over 12.8 um and CKB reaches NOR B over 11.5 um,
+and CK and CKB are the only partner nets whose extracted wiring differs by more than 0.05 fF.
+
+The eight phase lines leave at the top edge as 0.5 um Metal4 lines at a 1.5 um pitch, P1 to P1DB and
+P2 to P2DB side by side. The width is set by resistance: about 60 Ohm over the 320 um run to the
+integrators, or 20 ps into 0.3 pF, for a peak edge current of 1.2 mA. CLK, PD, VDD and VSS leave at the
+bottom edge on Metal4. A ring of substrate ties surrounds the block and reaches the VSS pin by a strap of
+its own, so that the drivers' ground current does not flow through it. The layout fault
+feedback_wires_crossed turns each feedback wire down on its own side of the axis, so that NOR A takes FB1
+and NOR B FB2, and LVS must fail on it.
+
+.. figure:: layout_phases.png
+
+   Layout of the phase generator as drawn by layout/phalf_phases.py, plotted by layout/plot_layout.py
+   from the GDS of the datasheet run. The phase lines leave at the top, inside the substrate ring.
+
+10.5 Bias
+---------
+
+The mirror's cascode row holds XMN1C and XMN2C as two-finger units in ABBA groups, with a dummy at each
+end. The lower row holds XMN1 and XMN2 one finger each side of the power-down switch XPDS (A B S S B A),
+their sources on NSS between them, so both legs and the switch share one centroid. The eight divider
+units lie in one row in the order R1 R5 R7 R2 R3 R8 R6 R4, between two dummy units with both heads on
+VSS, so the top four, the middle two and the bottom two units each have their centroid at the row's
+centre, and the series switch XPDR sits over the NTOP end. The four 50 um decoupling capacitors form a
+2 by 2 block, VCMO's pair left and VCMI's pair right, and XC5 decouples PB to VDD under the mirror.
+Substrate ties run above and below the mirror rows, within the 20 um of LU.b everywhere. PB, VCMO and
+VCMI leave at the top edge, and IBIAS, PD, VDD and VSS at the bottom edge, all on Metal4.
+
+.. figure:: layout_bias.png
+
+   Layout of the bias as drawn by layout/phalf_bias.py, plotted by layout/plot_layout.py from the GDS of
+   the datasheet run. The mirror and the divider are at the top, over the four decoupling capacitors.
 
 11. Pending items and why
 =========================
@@ -884,6 +952,12 @@ P2   moderate PD into the clock buffer's first gate and both latch NORs      clo
 P3   moderate CMC pull-up fault aimed at the loop bench                      cmc_pull_up_polarity on loop_output_cm
 P4   serious  one power-down bench a corner, short fault, one settle bench   PHALF simulation cost
 P5   moderate cascade noise as one output figure, not built                  pending fourth_order_cascade
+W1   serious  wires between the blocks in a cell of their own                lvs of three blocks, every bench's deck
+W2   moderate power-down devices found by their gates and channels            unswitched bench, tests
+W3   serious  schematic faults carried into the merged extractions           faults of signoff/phalf.toml
+W4   moderate advance, loaded edge and power held on the drawn generator     signoff/phalf_phases.toml
+W5   minor    the generator's last drivers given their two drawn fingers     lvs of the phase generator
+W6   moderate short benches alone in the new configurations                  PHALF simulation cost
 ==== ======== ============================================================== ===========================================
 
 The bandwidth budget of R6 and R8 is not met as planned. The model bench reads each OTA's unity-gain
@@ -937,7 +1011,7 @@ listed in the table below.
 Target                              Action
 =================================== ===================================================================
 ``make setup``                      installs the Python packages of requirements.txt
-``make gds``                        draws the OTA and both integrators into build/gds/
+``make gds``                        draws the six blocks into build/gds/
 ``make layout``                     draws and extracts them, with parallel fingers merged
 ``make response``                   draws and extracts the blocks and runs the response bench at tt,
                                     printing both gains
@@ -961,8 +1035,11 @@ The sign-off tool is run from the project's root, one configuration at a time.
 
    signoff run signoff/phalf.toml
    signoff run signoff/phalf_ota.toml
+   signoff run signoff/phalf_cmfb.toml
    signoff run signoff/phalf_integrator1.toml
    signoff run signoff/phalf_integrator2.toml
+   signoff run signoff/phalf_phases.toml
+   signoff run signoff/phalf_bias.toml
 
 A whole run of the four takes about 24 minutes on eight cores. Each writes build/signoff/NAME/, which
 holds report.json and the run folder spec/ with values.csv, table.md and each bench's logs. The last line

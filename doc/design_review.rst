@@ -402,3 +402,64 @@ built yet, so P5 and the cascade's part of P4 stand as a project row in ``signof
      - Two sections' noise reported apart gives no output figure.
      - Not built. The cascade comes later in the specification.
      - ``fourth_order_cascade`` in ``signoff/pending``.
+
+7. Review of the fourth landing
+===============================
+
+The drawn CMFB, phase generator and bias, the move of the estimated wires between the blocks into a cell
+of their own, and every bench on six extractions were read against the specification and the plan. The
+table keeps each finding with the fix taken and the run that covers it. The figures come from the
+datasheet run of this landing (PHALF datasheet, section 4), with every block of the filter extracted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 10 34 26 24
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - W1
+     - serious
+     - The estimated loads of the wires between the blocks were capacitors inside the CMFB, phase
+       generator and bias schematics. A drawing holds no such capacitor, so LVS of those blocks would
+       fail, and a bench simulating their extractions would lose the loads.
+     - The loads moved, with the length of each stretch, into spice/phalf_wires.sp, which phalf.sp and
+       the loop bench instantiate. The leaf schematics hold devices alone.
+     - LVS of the three blocks; the run deck of every bench of ``signoff/phalf.toml`` at tt, read for the
+       six extracted cells and phalf_wires.
+   * - W2
+     - moderate
+     - The unswitched bench found the power-down devices by their schematic names, which an extraction
+       does not keep, so it would stop once the bias and CMFB were extracted.
+     - The devices are found by their gate (PD or PDB) and the two nets of their channel, and the
+       drawings label PDB, NSS and NTOP, which the extraction keeps.
+     - tests/test_unswitched.py; ``pd_pb_current``, ``pd_divider_ratio`` and ``pd_added_load`` on both
+       extractions at every corner: RESULT_W2.
+   * - W3
+     - serious
+     - The faults no_nonoverlap and cmc_pull_up_polarity patch schematics that no bench simulates once
+       their blocks are extracted, so neither could be caught.
+     - Each build makes the same change of gate nets in the block's merged extraction in the fault's
+       copy (design-failure note Schematic faults lost once their blocks were extracted).
+     - Faults check of ``signoff/phalf.toml``: RESULT_W3.
+   * - W4
+     - moderate
+     - The extracted phase generator's edges are up to 23 % slower than the schematic's at tt and ss,
+       most of it from the kit model's pre_layout=0 on extracted devices, and the gap and advance rows
+       are closest to their bars at ff and -40 C.
+     - None needed. The phase generator's configuration holds the advance, the slowest loaded edge
+       (0.5 ns at most) and the generator's power on its extraction beside the locked gap row.
+     - ``signoff/phalf_phases.toml`` at -40 and 85 C of every corner: RESULT_W4.
+   * - W5
+     - minor
+     - The drawn generator's last driver stages are two fingers each, where the schematic had one.
+     - ng=2 in the schematic, with the widths unchanged.
+     - LVS of the phase generator (114 devices).
+   * - W6
+     - moderate
+     - Six extracted blocks could take the sign-off run over 150 CPU minutes.
+     - Each new configuration runs only its locked row's bench and short project benches; the settle,
+       startup and power-down benches are not run again on the single drawn CMFB or bias.
+     - PHALF simulation cost, section 4: RESULT_W6.

@@ -19,6 +19,9 @@ and it is back within 10 us.
  CLK --> phase generator --> P1 P1D P2 P2D and complements (every switch)
  IBIAS --> bias --> PB, VCMO (VDD/2), VCMI (VDD/4, the OTA input common mode)
  PD --> bias, both CMFBs, phase generator (power-down)
+
+ Every block is drawn, and every bench simulates its extraction: both integrators, both OTAs,
+ both CMFBs, the phase generator and the bias.
 ```
 
 ## 1 Results
@@ -27,10 +30,10 @@ The PHALF datasheet (doc/datasheet.rst) gives every row at every corner, the mod
 the noise breakdown, the supply rejection, the crossings, the layouts and the design review in short.
 This section keeps the short table.
 
-Every row of the specification is simulated at transistor level. The OTA and both integrators are drawn,
-and every bench of the filter simulates their extractions (capacitance only, parallel fingers merged) in
-place of their schematics. The CMFBs, the phase generator and the bias are schematics with junction areas
-and estimated wire loads. Rows that are not met stand in `signoff/pending` with their figure.
+Every row of the specification is simulated at transistor level. Every block is drawn, and every bench
+of the filter simulates the six extractions (capacitance only, parallel fingers merged) in place of their
+schematics. The wires between the blocks are estimated stretches of stated length until the filter is
+drawn whole. Rows that are not met stand in `signoff/pending` with their figure.
 
 The figures below come from `.ci/run`, which runs `signoff run` on every configuration, in a clean
 clone of commit 533154e with an empty HOME, started at 07:29 UTC on 2026-12-25 (the datasheet run), at
@@ -118,10 +121,10 @@ is recorded in the datasheet, section 11.
 
 | Folder | Contents |
 |---|---|
-| spice/ | one leaf subcircuit a file, and the top level phalf.sp that only wires them |
+| spice/ | one leaf subcircuit a file, the estimated wires between the blocks (phalf_wires.sp), and the top level phalf.sp that only wires them |
 | bench/ | one ngspice testbench a bench, listed in signoff/phalf.toml, and bench/crossings.toml for the crossings |
 | model/ | the z-domain model, its block parameter runs, the measurement code, the noise estimate, the power-down figures, the switch check against the cells without their power-down devices, the datasheet plots and the model's tests |
-| layout/ | one KLayout script for each drawn block (the OTA and both integrators), their shared array module and kit layer table, the finger merge of the extractions, the project's own rule check, and the script that plots a layout |
+| layout/ | one KLayout script for each drawn block (the OTA, the CMFB, both integrators, the phase generator and the bias), the integrators' shared array module, the kit layer table, the finger merge of the extractions, the project's own rule check, and the script that plots a layout |
 | signoff/ | the sign-off configurations of the filter and of each drawn block, the copied locked limits, the pending list and the fault patches |
 | tests/ | unit tests of the measurement, power-down, switch-check, noise, parameter, gradient, plot, array map, finger merge and rule-check code, with hand-written stand-in circuits in tests/cases; the rule-check tests draw their small layouts as they run |
 | doc/ | the datasheet with its plots, the design review table, the cost and crossings records, and design-failure notes |
@@ -134,8 +137,8 @@ tool. Only a run of
 `signoff run` whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item
 is on the pending list.
 
-The main job draws and extracts the OTA and both integrators and runs the response bench at the typical
-corner, printing the two gains:
+The main job draws and extracts every block and runs the response bench at the typical corner, printing
+the two gains:
 
     make response
 
@@ -144,7 +147,7 @@ in signoff/:
 
     make test
 
-`make gds` draws the three blocks into build/gds/, which is not committed, and `make layout` extracts
+`make gds` draws the six blocks into build/gds/, which is not committed, and `make layout` extracts
 them as well. `make sim BENCH=loop CORNER=ss_cold` runs one bench at one corner. Outside CI, `make
 release` runs `signoff run --release` on every configuration, `make crossings` runs the block benches at
 the crossings of the operating ranges, `make supply-check` compares the model's supply rejection with the
