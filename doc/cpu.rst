@@ -6,16 +6,19 @@ PHALF simulation cost
 ============================
 
 The transistor transients of the whole circuit set the cost of the sign-off run. They are counted in
-simulated microseconds. Every bench runs with ``method=gear reltol=1e-3 trtol=14``, and the OTA and both
-integrators are simulated from their extractions, each group of parallel MOS fingers merged into one
-device. A whole-circuit transient at tt then takes about 9.4 CPU seconds per simulated microsecond
+simulated microseconds. Every bench runs with ``method=gear reltol=1e-3 trtol=14``, and every block is
+simulated from its extraction, each group of parallel MOS fingers merged into one device. A whole-circuit transient at tt then takes about 9.4 CPU seconds per simulated microsecond
 (response bench, 25 us in 235 s), with the runs sharing the eight cores. Most time points fall on the
 clock edges, so the cost scales with the simulated time and hardly with the signal. Letting the step grow
 from 4 ns up to 50 ns between the edges changed the time points of a 6 us run by less than 8 %, because
 the truncation error sets the step there.
 
-The whole circuit holds about 210 MOS devices after the merge, of which the phase generator has 98. The
-evaluation of their models sets the cost of each time point. ngspice's KLU solver was 5 % faster than
+The whole circuit holds about 230 MOS devices after the merge, of which the phase generator has 114. The
+evaluation of their models sets the cost of each time point. The six extractions cost no more than the
+schematics that they replace. Run alone on the same machine (2026-12-25, 11:10 to 11:35 UTC), the power
+bench's 7 us at tt took 85 and 88 CPU s in two runs with all six blocks extracted, 92 CPU s with the
+CMFBs, the phase generator and the bias as schematics, and 86 CPU s as the deck of the datasheet run of
+commit 533154e, whose run had taken 55 s of wall time there. ngspice's KLU solver was 5 % faster than
 its default sparse solver on a 6 us run of the response deck, which was not worth leaving the noise
 bench, which KLU breaks, on a setting of its own.
 
@@ -122,7 +125,9 @@ take 18 to 39 % less CPU time at trtol 14, and the rows of ``signoff/phalf.toml`
 The table gives each bench's runs in the datasheet run (section 4), with the model bench's block
 parameter runs, the wall time of its longest run and of all its runs, read from the times of each run's
 deck and log, and the time limit set in its configuration with a margin for a slower machine. Each run
-is one ngspice thread, so its wall time is close to its CPU time.
+is one ngspice thread. The drawn blocks' configurations ran beside the filter's on two more cores, so up
+to ten runs shared the eight cores, and the wall times of that run lie up to a quarter above their CPU
+time.
 
 .. list-table::
    :header-rows: 1
@@ -136,74 +141,74 @@ is one ngspice thread, so its wall time is close to its CPU time.
    * - psrr
      - 14 us
      - 16 mismatch samples at tt
-     - 138 s
-     - 1804 s
+     - 257 s
+     - 3388 s
      - 30 min
-   * - powerdown
-     - 48 us, of which 20 us in power-down
-     - 3 corners
-     - 272 s
-     - 745 s
-     - 45 min
+   * - settle
+     - 2 copies of the whole filter for about 4.9 us
+     - 3 corners, 2 temperatures, in each of three configurations
+     - 228 s
+     - 1066 s (filter), 1151 s (integrator 1), 974 s (integrator 2)
+     - 20 min
    * - thd
      - 28 us
      - 3 corners
-     - 247 s
-     - 711 s
+     - 482 s
+     - 1422 s
+     - 35 min
+   * - response
+     - 25 us
+     - 3 corners
+     - 451 s
+     - 1300 s
      - 35 min
    * - startup
      - 2 copies of 12 us
      - 3 corners
-     - 221 s
-     - 650 s
+     - 425 s
+     - 1205 s
      - 45 min
-   * - settle
-     - 2 copies of the whole filter for about 4.9 us
-     - 3 corners, 2 temperatures, in each of three configurations
-     - 115 s
-     - 648 s (filter), 577 s (integrator 1), 548 s (integrator 2)
-     - 20 min
-   * - response
-     - 25 us
+   * - powerdown
+     - 48 us, of which 20 us in power-down
      - 3 corners
-     - 220 s
-     - 647 s
-     - 35 min
+     - 330 s
+     - 955 s
+     - 45 min
    * - model
      - 15 us, AC runs, and at tt twice 10.2 us (supply coupling with and without the tone)
      - 3 corners
-     - 308 s
-     - 598 s
+     - 458 s
+     - 879 s
      - 30 min
    * - clock
      - 0.48 us
-     - 3 corners, 2 temperatures
-     - 16 s
-     - 90 s
+     - 3 corners, 2 temperatures, in the filter's and the phase generator's configurations
+     - 46 s
+     - 185 s (filter), 118 s (phase generator)
      - 10 min
    * - power
      - 7 us
-     - tt
-     - 55 s
-     - 55 s
+     - tt, in the filter's and the bias's configurations
+     - 124 s
+     - 93 s (filter), 124 s (bias)
      - 10 min
    * - loop
      - AC only
-     - 3 corners at 3 temperatures
-     - 9 s
-     - 42 s in the filter, 41 s for the OTA alone
+     - 3 corners at 3 temperatures, in four configurations (at 1 in the bias's)
+     - 18 s
+     - 62 s (filter), 50 s (OTA), 84 s (CMFB), 24 s (bias)
      - 5 min
    * - noise
      - AC and .noise only
      - tt
-     - 4 s
-     - 4 s
+     - 6 s
+     - 6 s
      - 5 min
    * - unswitched
      - DC and AC only
      - 3 corners
-     - 1 s
-     - 3 s
+     - 2 s
+     - 5 s
      - 5 min
    * - ota_start
      - DC only
@@ -216,39 +221,56 @@ The power-down bench steps up to 10 ns between clock edges, where the other whol
 step up to 4 ns. At tt the two settings gave the same power-down current, phase levels and wake-up, the
 output common mode 0.1 mV apart (2.15 and 2.26 mV), and 12 % fewer time points at 10 ns. Its 20 us in
 power-down take about a third of the time points of 20 us in operation, because no phase switches there.
-The settle bench keeps its steps at 1 ns, because at 2 and 4 ns integrator 2's error read 1.4 and 4.1
+With every block extracted it also sets abstol to 10 pA, without which its ff_hot run stopped (design-failure
+note Power-down bench stopped at ff_hot with every block extracted). The settle bench keeps its steps at 1 ns, because at 2 and 4 ns integrator 2's error read 1.4 and 4.1
 times its value at 1 ns (design-failure note Settle bench misread with 2 and 4 ns time steps).
 
 The planted faults of ``signoff/phalf.toml`` rerun their rows: the response bench at tt for the damping
 fault, the model bench at tt for its second entry, both with their builds, the clock bench at six points
-for the missing non-overlap, and the short loop and ota_start benches. The faults check took 333 s of
-wall time.
+for the missing non-overlap, and the short loop and ota_start benches. The faults check took 417 s of
+wall time in the datasheet run.
 
 4. The whole run
 ================
 
 The datasheet run is ``.ci/run`` itself, run by ``bash .ci/run`` and timed with ``/usr/bin/time`` in a
-clean clone of commit 533154e in a fresh folder with an empty HOME, started at 07:29 UTC on 2026-12-25
-on eight cores. It printed the open items, installed its packages, drew and extracted the three blocks,
-passed the 259 unit tests and ran the four configurations. ``signoff/phalf.toml`` ended SIGNOFF OPEN with
-the noise row alone open, and the three drawn blocks' configurations SIGNOFF PASS. It took 24.3 minutes
-of wall time and 132.0 CPU minutes (7881 s user and 41 s system), under the 150 CPU minutes that CI
-allows for and the 30 minutes of wall time on eight cores. In ``signoff/phalf.toml`` the rows took 879 s
-of wall time and the six planted faults 333 s.
+clean clone of commit 52e4e5a in a fresh folder with an empty HOME, started at 11:38 UTC on 2026-12-25
+on eight cores. It printed the open items, installed its packages, drew and extracted the six blocks,
+passed the 261 unit tests and ran the seven configurations, the drawn blocks' beside the filter's.
+``signoff/phalf.toml`` ended SIGNOFF OPEN with the noise row alone open, and the six drawn blocks'
+configurations SIGNOFF PASS. It took 32.6 minutes of wall time and 197.3 CPU minutes (11758 s user and
+78 s system). Both figures are over what this project allows: 150 CPU minutes and 30 minutes of wall
+time on eight cores. The item stands in ``signoff/pending`` as ``run_cost``. In ``signoff/phalf.toml``
+the rows took 1482 s of wall time and the six planted faults 417 s.
 
-``.ci/run`` was run once more in the same way on commit e5ce684, which adds the records, the crossing
-notes and a shared waveform path in the measurement commands to commit 533154e (2026-12-25 from 08:24
-UTC). Every configuration ended with the same verdict, and every figure of the four values.csv files
-equals that of the datasheet run. It took 25.7 minutes of wall time and 139.3 CPU minutes (8315 s user
-and 45 s system). The 7.3 CPU minutes between the two runs of the same benches are the machine's own
-spread.
+The machine ran the same decks far slower than in the morning. The power bench's deck of the run of
+commit 533154e, which took 55 s of wall time in that run at 07:29 UTC with eight runs on eight cores,
+took 86 CPU s when run alone at 11:25 UTC, about 1.5 times as long. The one deck compared alone on both
+circuits, the power bench's, cost the same with six extractions as with three (section 1). The rise from
+139.3 CPU minutes (commit e5ce684, below) to 197.3, a factor of 1.42, is therefore put down mostly to
+the machine, but no run of both commits at the same hour was made to separate it further. The first
+``.ci/run`` of this landing, on commit 9b1679a (10:41 UTC), ran the filter's configuration alone before
+it stopped on the power-down bench, in 28.4 minutes and 150.1 CPU minutes. What this landing adds by its own runs is small: the three new configurations'
+benches took 356 s of wall time in all (loop 84 s and 24 s, clock 118 s, power 124 s, section 3).
+
+Earlier runs
+------------
+
+The datasheet run of the previous landing was ``.ci/run`` in a clean clone of commit 533154e, started at
+07:29 UTC on 2026-12-25, with the OTA and both integrators drawn. It took 24.3 minutes of wall time and
+132.0 CPU minutes (7881 s user and 41 s system). In ``signoff/phalf.toml`` the rows took 879 s of wall
+time and the six planted faults 333 s. ``.ci/run`` was run once more in the same way on commit e5ce684,
+which adds records to commit 533154e (from 08:24 UTC). Every figure of its four values.csv files equalled
+that of the first, and it took 25.7 minutes of wall time and 139.3 CPU minutes (8315 s user and 45 s
+system).
 
 Against the run of commit bb61e5c (122.8 CPU minutes), the power-down bench adds about 12 CPU minutes.
 The settle bench of the whole filter, run in three configurations, costs 1773 CPU s against 1527 s for
 the two single-integrator decks. The phase generator's new devices and the longer estimated phase-line
 wires added 3 to 7 % to the other whole-circuit transients. The CPU time bounds the wall time on a
 machine with fewer cores: on 2 cores ``make test`` would take about 66 minutes, within the 120 minutes
-of CI.
+of CI. At the cost of the datasheet run of this landing, ``make test`` on 2 cores would take about 99
+minutes, still within the 120 minutes of CI.
 
 At trtol 7 the rows of ``signoff/phalf.toml`` alone took 114.2 CPU minutes, summed over their runs in the
 run of section 2.2, against 83.2 in the run of commit 7cff7c9. The whole ``.ci/run`` had taken 127 CPU

@@ -144,35 +144,31 @@ ff_hot     ff         1.26 V  85 C        bcs
 ==========
 
 The figures of this section come from ``.ci/run``, which runs ``signoff run`` on every configuration in
-signoff/, in a clean clone of commit 533154e with an empty HOME, started at 07:29 UTC on 2026-12-25 and
+signoff/, in a clean clone of commit 52e4e5a with an empty HOME, started at 11:38 UTC on 2026-12-25 and
 called the datasheet run below. ``signoff/phalf.toml`` ended SIGNOFF OPEN, with the noise row as its only
-failing item, which stands in ``signoff/pending``, and the three configurations of the drawn blocks ended
-SIGNOFF PASS. In every bench of ``signoff/phalf.toml`` the OTA (both instances) and both integrators are
-simulated as extracted from their layouts (capacitance only, parallel fingers merged), and the CMFBs, the
-phase generator and the bias as schematics with junction areas and estimated wire loads. The tool's table
-calls such figures "met on the schematic", because some blocks of each deck are schematics. The Source
-column of the results names what was simulated, with the keys of the table below.
+failing item, which stands in ``signoff/pending``, and the six configurations of the drawn blocks ended
+SIGNOFF PASS. In every bench of ``signoff/phalf.toml`` all six blocks (both OTAs and both CMFBs among
+them) are simulated as extracted from their layouts (capacitance only, parallel fingers merged), with the
+estimated wires between the blocks of spice/phalf_wires.sp. The Source column of the results names what
+was simulated, with the keys of the table below.
 
 ======== ================================ ====================================================================
 Source   Kind                             Simulated
 ======== ================================ ====================================================================
-circuit  extracted layout and schematics  The whole filter with the OTAs and both integrators extracted
-                                          (response, thd, psrr, startup, power, powerdown and clock
-                                          benches).
-loop     extracted layout and schematics  Both OTAs and CMFBs with both integrators and the bias, phases held
-                                          static, each loop broken by the Tian method, the OTAs and
-                                          integrators extracted (loop bench).
-settle   extracted layout and schematics  Two copies of the whole filter with the OTAs and integrators
-                                          extracted, one whose read phases last 500 ns (settle bench).
-cells    schematic                        The bias and the CMFB against copies without their power-down
+circuit  extracted layout                 The whole filter (response, thd, psrr, startup, power, powerdown
+                                          and clock benches).
+loop     extracted layout                 Both OTAs and CMFBs with both integrators and the bias, phases held
+                                          static, each loop broken by the Tian method (loop bench).
+settle   extracted layout                 Two copies of the whole filter, one whose read phases last 500 ns
+                                          (settle bench).
+cells    extracted layout                 The bias and the CMFB against copies without their power-down
                                           devices (unswitched bench, DC and AC).
-OTA      extracted layout and schematics  One extracted OTA with the bias, its inputs at VDD (ota_start
-                                          bench, DC).
-noise    extracted layout                 .noise of the extracted OTA in each phase, and kT/C, with the
-                                          capacitors and summing nodes of the extracted integrators (noise
-                                          bench).
+OTA      extracted layout                 One OTA with the bias, its inputs at VDD (ota_start bench, DC).
+noise    extracted layout                 .noise of the OTA in each phase, and kT/C, with the capacitors and
+                                          summing nodes of the integrators (noise bench).
 model    model                            The z-domain model with the capacitors of the extracted
-                                          integrators and parameters from block runs (model bench).
+                                          integrators and parameters from block runs on the extractions
+                                          (model bench).
 ======== ================================ ====================================================================
 
 4.1 Specification rows
@@ -187,21 +183,21 @@ samples are run at tt only, so their other cells read not run.
 =============== =============== ================== =============== =============== ================ =======
 Row             Limit           tt                 ss_cold         ff_hot          Status           Source
 =============== =============== ================== =============== =============== ================ =======
-gain_50k        -0.3 to 0.3 dB  -0.0347            -0.0258         -0.0431         met              circuit
-gain_200k       -3.5 to -2.5 dB -3.0388            -3.0448         -3.0395         met              circuit
-function_tt     -3.5 to -2.5 dB -3.0388            not run         not run         met              circuit
-thd_100k        -60 dBc at most -91.0              -67.3           -90.2           met              circuit
-psrr            45 dB at least  70.0 / 75.1 / 92.1 not run         not run         met              circuit
-psrr_60         60 dB at least  70.0 / 75.1 / 92.1 not run         not run         met, stretch     circuit
-ota_pm          60 deg at least 66.9               74.0            61.6            met              loop
-cmfb_pm         60 deg at least 120.6              119.2           112.6           met              loop
-startup         30 mV at most   2.0                10.4            14.8            met              circuit
-noise           150 uV at most  179.5              not run         not run         not met, pending noise
+gain_50k        -0.3 to 0.3 dB  -0.0340            -0.0244         -0.0421         met              circuit
+gain_200k       -3.5 to -2.5 dB -3.0381            -3.0439         -3.0385         met              circuit
+function_tt     -3.5 to -2.5 dB -3.0381            not run         not run         met              circuit
+thd_100k        -60 dBc at most -91.0              -67.0           -90.2           met              circuit
+psrr            45 dB at least  70.2 / 73.7 / 81.1 not run         not run         met              circuit
+psrr_60         60 dB at least  70.2 / 73.7 / 81.1 not run         not run         met, stretch     circuit
+ota_pm          60 deg at least 66.9               74.0            61.5            met              loop
+cmfb_pm         60 deg at least 120.5              119.0           112.5           met              loop
+startup         30 mV at most   2.7                11.8            11.7            met              circuit
+noise           150 uV at most  179.3              not run         not run         not met, pending noise
 power           1.5 mW at most  1.362              not run         not run         met              circuit
-model_gain_200k 0.3 dB at most  0.0438             0.0295          0.0535          met              model
-clock_gap       1 ns at least   1.892 / 2.666      2.256 / 3.128   1.628 / 2.334   met              circuit
-clock_advance   0.5 ns at least 0.740 / 0.993      0.880 / 1.180   0.641 / 0.864   met              circuit
-switch_settle   0.05 % at most  0.0032 / 0.0044    0.0250 / 0.0361 0.0014 / 0.0118 met              settle
+model_gain_200k 0.3 dB at most  0.0448             0.0308          0.0547          met              model
+clock_gap       1 ns at least   1.997 / 2.816      2.405 / 3.339   1.647 / 2.401   met              circuit
+clock_advance   0.5 ns at least 0.738 / 0.985      0.882 / 1.170   0.641 / 0.863   met              circuit
+switch_settle   0.05 % at most  0.0025 / 0.0062    0.0328 / 0.0347 0.0014 / 0.0128 met              settle
 =============== =============== ================== =============== =============== ================ =======
 
 The rows hold the gain at 50 and 200 kHz (gain_200k at every corner, function_tt at tt alone), THD at
@@ -217,8 +213,7 @@ THD is worst at ss_cold, where integrator 1 swings 0.616 Vppd at full scale. The
 .. figure:: thd_spectrum.png
 
    Output spectrum at 100 kHz and 0.6 Vppd at tt and ss_cold, from the end-of-P2 samples over 8 to 28 us
-   of the thd bench. Whole circuit with the OTAs and integrators as extracted layouts and the other
-   blocks as schematics, datasheet run.
+   of the thd bench. Whole circuit with every block as extracted layout, datasheet run.
 
 4.2 Project rows
 ----------------
@@ -230,24 +225,24 @@ at -40 and at 85 C. The model_own_gain_200k and pd_current_tt rows are set at tt
 ====================== ================= ================= ================= ================= ====== =======
 Row                    Limit             tt                ss_cold           ff_hot            Status Source
 ====================== ================= ================= ================= ================= ====== =======
-startup_summing_cm     0.25 to 0.45 V    0.297 to 0.300    0.290 to 0.292    0.303 to 0.304    met    circuit
+startup_summing_cm     0.25 to 0.45 V    0.298 to 0.302    0.291 to 0.294    0.303 to 0.306    met    circuit
 loop_input_cm          0.25 to 0.45 V    0.304             0.287             0.322 to 0.324    met    loop
-loop_output_cm         0.35 to 0.85 V    0.593             0.504             0.673 to 0.674    met    loop
+loop_output_cm         0.35 to 0.85 V    0.593             0.504             0.673               met    loop
 loop_cmfb_control      0.3 to 0.9 V      0.602             0.507             0.710             met    loop
-ota_pm_temps           60 deg at least   72.6 / 62.3       74.0 / 63.1       71.6 / 61.6       met    loop
-cmfb_pm_temps          60 deg at least   120.6 / 119.8     119.2 / 120.0     113.6 / 112.6     met    loop
-settle_hold_cm         30 mV at most     7.6 / 5.3         16.0 / 14.4       11.3 / 11.1       met    settle
+ota_pm_temps           60 deg at least   72.6 / 62.3       74.0 / 63.1       71.5 / 61.5       met    loop
+cmfb_pm_temps          60 deg at least   120.4 / 119.7     119.0 / 119.9     113.7 / 112.5     met    loop
+settle_hold_cm         30 mV at most     7.2 / 5.9         15.8 / 15.3       11.3 / 9.3        met    settle
 ota_start_current      100 uA at least   194.6             120.8             269.5             met    OTA
 ota_start_pair_current 100 nA at most    0.083             0.0005            4.40              met    OTA
 pd_pb_current          0.5 % at most     0.070             0.091             0.064             met    cells
 pd_divider_ratio       0.1 % at most     0.055             0.058             0.049             met    cells
-pd_added_load          5 fF at most      0.380             0.383             0.385             met    cells
-pd_current_tt          1 uA at most      0.0144            not run           not run           met    circuit
-pd_current             5 uA at most      0.0144            0.0020            0.577             met    circuit
+pd_added_load          5 fF at most      2.689             2.672             2.693             met    cells
+pd_current_tt          1 uA at most      0.0140            not run           not run           met    circuit
+pd_current             5 uA at most      0.0140            0.0020            0.570             met    circuit
 pd_wake_up             10 us at most     2.53              2.41              2.66              met    circuit
-pd_low_output_cm       30 mV at most     0.5               6.9               11.9              met    circuit
-pd_phases_off          0.1 V at most     0.000003          0.000003          0.000005          met    circuit
-model_own_gain_200k    -3.5 to -2.5 dB   -3.0817           not run           not run           met    model
+pd_low_output_cm       30 mV at most     0.1               8.3               12.4              met    circuit
+pd_phases_off          0.1 V at most     0.000003          0.000002          0.000006          met    circuit
+model_own_gain_200k    -3.5 to -2.5 dB   -3.0819           not run           not run           met    model
 ====================== ================= ================= ================= ================= ====== =======
 
 These rows hold the summing-node common mode 10 us after the supply ramp, the loop bench's operating point
@@ -277,10 +272,10 @@ Each planted fault is a patch applied to a copy, and must fail its row. The six 
 ============================ ================================= ==================== ============================
 Fault                        Slip                              Fails                Figure
 ============================ ================================= ==================== ============================
-damping_one_half_unit        K6 of one half unit instead of 3  function_tt          6.052 dB at tt
+damping_one_half_unit        K6 of one half unit instead of 3  function_tt          6.054 dB at tt
 damping_one_half_unit_model  the same patch                    model_own_gain_200k  6.347 dB at tt
-half_miller                  Miller capacitors halved          ota_pm               43.6 deg at ff_hot
-no_nonoverlap                no non-overlap delay              clock_gap            -1.213 ns, ss_cold, 85 C
+half_miller                  Miller capacitors halved          ota_pm               43.5 deg at ff_hot
+no_nonoverlap                no non-overlap delay              clock_gap            -1.243 ns, ss_cold, 85 C
 no_startup                   start-up devices removed          ota_start_current    0.0004 to 0.90 uA, 3 corners
 cmc_pull_up_polarity         CMC pull-up driven from PD, not   loop_output_cm       0.039 to 0.050 V, 3 corners
                              from its inverse
@@ -299,7 +294,7 @@ their blocks were extracted).
 Each drawn block has its own configuration of kind analog, which lists that block alone, runs the kit's
 KLayout DRC, LVS of Magic's extraction against the schematic with netgen, the capacitance-only
 extraction, the project's own rule check and the block's locked row on its extraction. The other blocks
-of those benches are schematics. The figures of the datasheet run are given in the table below.
+of those benches are schematics. The figures of the datasheet run are given in the two tables below.
 
 ========================== =========================== =========================== ===========================
 Check or row               phalf_ota                   phalf_integrator1           phalf_integrator2
@@ -308,8 +303,8 @@ Verdict                    SIGNOFF PASS                SIGNOFF PASS             
 drc                        no violation                no violation                no violation
 lvs                        25 devices, 8 ports match   48 devices, 20 ports match  50 devices, 20 ports match
 pex                        1009.1 fF of wiring         1271.5 fF of wiring         1268.1 fF of wiring
-Locked row                 ota_pm 62.2 deg at least,   switch_settle 0.0007 to     switch_settle 0.0005 to
-                           ff_hot, 85 C                0.0150 %                    0.0271 %
+Locked row                 ota_pm 62.2 deg at least,   switch_settle 0.0010 to     switch_settle 0.0005 to
+                           ff_hot, 85 C                0.0283 %                    0.0256 %
 Operating-point rows       loop windows, met           none                        none
 Rule check (five counts)   0 at every corner           0 at every corner           0 at every corner
 Layout fault               pair_gate_to_other_input,   unit_in_wrong_group,        none
@@ -317,13 +312,64 @@ Layout fault               pair_gate_to_other_input,   unit_in_wrong_group,     
 Area                       20715 um2                   33930 um2                   33707 um2
 ========================== =========================== =========================== ===========================
 
+.. list-table::
+   :header-rows: 1
+   :widths: 22 26 26 26
+
+   * - Check or row
+     - phalf_cmfb
+     - phalf_phases
+     - phalf_bias
+   * - Verdict
+     - SIGNOFF PASS
+     - SIGNOFF PASS
+     - SIGNOFF PASS
+   * - drc
+     - no violation
+     - no violation
+     - no violation
+   * - lvs
+     - 23 devices, 12 ports match
+     - 114 devices, 12 ports match
+     - 23 devices, 7 ports match
+   * - pex
+     - 81.9 fF of wiring
+     - 151.2 fF of wiring
+     - 269.7 fF of wiring
+   * - Locked row
+     - cmfb_pm 119.8 deg at least, ff_hot, 85 C
+     - clock_gap 1.707 ns at least, ff_hot, -40 C
+     - power 1.350 mW at tt
+   * - Project rows
+     - ota_pm_cmfb_load 62.8 deg at least; loop windows, met
+     - clock_advance 0.643 ns at least, clock_loaded_edge 0.352 ns at most, clock_power 44.8 uW at most
+     - loop windows, met
+   * - Rule check (five counts)
+     - 0 at every corner
+     - 0 at every corner
+     - 0 at every corner
+   * - Layout fault
+     - none
+     - feedback_wires_crossed, caught by lvs
+     - none
+   * - Area
+     - 840 um2
+     - 1810 um2
+     - 16437 um2
+
 The OTA's row runs the loop bench at -40 and 85 C of every corner (60 deg at least). Its thinnest margin
-with the OTA alone extracted is 62.2 degrees at ff_hot and 85 C, against 61.6 degrees in the filter's
-loop bench, where both integrators are extracted too. Each integrator's row runs the filter's settle
-bench (section 4.2) at -40 and 85 C of every corner (0.05 % at most), with that integrator alone
-extracted, and holds both integrators' errors. Both worst figures fall at ss_cold and 85 C. The layout fault pair_gate_to_other_input
-joins the gate of one input-pair finger to the other input, and unit_in_wrong_group moves one C_A unit of
-the P side into K1's group. Each must fail lvs, and each did.
+with the OTA alone extracted is 62.2 degrees at ff_hot and 85 C, against 61.5 degrees in the filter's
+loop bench, where every block is extracted. Each integrator's row runs the filter's settle bench
+(section 4.2) at -40 and 85 C of every corner (0.05 % at most), with that integrator alone extracted, and
+holds both integrators' errors. The CMFB's row runs the same loop bench with the CMFB alone extracted,
+and its own row holds the OTA's margin with the drawn CMFB on its outputs (60 deg at least). The phase
+generator's row runs the clock bench at -40 and 85 C of every corner, beside the advance (0.5 ns at
+least), the slowest 10 to 90 % edge of the bench's second generator into 0.3 pF of gates (0.5 ns at
+most, half the gap row) and that generator's supply power (60 uW at most). The bias's row runs the power
+bench at tt, beside the loop bench's operating-point windows, which VCMI, VCMO and PB set. The layout
+fault pair_gate_to_other_input joins the gate of one input-pair finger to the other input,
+unit_in_wrong_group moves one C_A unit of the P side into K1's group, and feedback_wires_crossed turns
+each latch feedback wire down on its own side of the axis. Each must fail lvs, and each did.
 
 5. Model
 ========
@@ -361,15 +407,16 @@ short runs at the corner that it judges, on the same netlists as the other bench
   so the differential charge per transfer is the sum of each coefficient's P-N imbalance times its
   change, which the model takes from each capacitor draw.
 
-The parameters of the datasheet run are given in the table below (model bench, with the OTA and both
-integrators extracted).
+The parameters of the datasheet run are given in the table below (model bench, with every block
+extracted). The drawn CMFB loads each OTA output with 8 to 11 fF more than its schematic did, and the
+drawn generator's P2 is 0.5 ns shorter and its P1 0.3 ns longer than the schematic's.
 
 =================================== ========= ========= ========= ======================================
 Parameter                           tt        ss_cold   ff_hot    Run
 =================================== ========= ========= ========= ======================================
 OTA DC gain (dB)                    63.38     64.87     61.06     OTA AC, transfer load
-OTA1 unity-gain bandwidth (MHz)     32.28     34.19     32.24     OTA AC, transfer load
-OTA2 unity-gain bandwidth (MHz)     31.75     33.78     31.52     OTA AC, transfer load
+OTA1 unity-gain bandwidth (MHz)     32.26     34.17     32.22     OTA AC, transfer load
+OTA2 unity-gain bandwidth (MHz)     31.73     33.76     31.50     OTA AC, transfer load
 OTA input, 100 Hz (pF per side)     4.33      4.80      3.70      OTA AC
 OTA input, 3 MHz (pF per side)      1.60      1.62      1.60      OTA AC
 Integrator 1 summing node (fF)      101.5     101.5     101.4     integrator 1 AC
@@ -379,10 +426,10 @@ Integrator 2 summing node (fF)      88.7      88.7      88.6      integrator 2 A
 Integrator 2 wiring beside C_B (fF) 9.2       9.2       9.2       integrator 2 AC
 Integrator 2 plates in P1 (fF)      82.4      80.3      82.6      integrator 2 AC
 Input branch time constant (ns)     1.42      4.72      1.02      integrator 1 AC
-P2 closed time, integrator 1 (ns)   55.3      55.4      55.1      phase generator transient
-P1 closed time, integrator 2 (ns)   62.8      62.6      63.1      phase generator transient
-CMFB load, refresh (fF)             75.8      83.2      68.5      CMFB AC
-CMFB load, transfer (fF)            153.8     167.4     139.3     CMFB AC
+P2 closed time, integrator 1 (ns)   54.7      54.9      54.7      phase generator transient
+P1 closed time, integrator 2 (ns)   63.1      62.9      63.3      phase generator transient
+CMFB load, refresh (fF)             84.3      91.6      76.9      CMFB AC
+CMFB load, transfer (fF)            164.9     178.6     150.3     CMFB AC
 =================================== ========= ========= ========= ======================================
 
 Integrator 2's summing node read 20.1 fF as a schematic with estimated wire loads and reads 88.7 fF
@@ -399,14 +446,14 @@ specification allows 0.3 dB.
 ============================================ ========= ========= =========
 Figure                                       tt        ss_cold   ff_hot
 ============================================ ========= ========= =========
-Model gain at 200 kHz (dB)                   -3.0817   -3.0781   -3.0902
-Transistor gain at 200 kHz (dB)              -3.0380   -3.0486   -3.0367
-Difference (dB)                              0.0438    0.0295    0.0535
-Model gain at 50 kHz (dB)                    -0.0348   -0.0326   -0.0392
-Transistor gain at 50 kHz, response bench    -0.0347   -0.0258   -0.0431
+Model gain at 200 kHz (dB)                   -3.0819   -3.0783   -3.0903
+Transistor gain at 200 kHz (dB)              -3.0371   -3.0475   -3.0356
+Difference (dB)                              0.0448    0.0308    0.0547
+Model gain at 50 kHz (dB)                    -0.0348   -0.0327   -0.0392
+Transistor gain at 50 kHz, response bench    -0.0340   -0.0244   -0.0421
 ============================================ ========= ========= =========
 
-The model reads 0.03 to 0.05 dB low at 200 kHz. The gain and the settled feedback factor of the OTAs are
+The model reads 0.03 to 0.06 dB low at 200 kHz. The gain and the settled feedback factor of the OTAs are
 treated as static, which the Miller OTA, with its dominant pole near 22 kHz, only approaches. The
 model's frequency response from 1 kHz to 4 MHz, written by the model bench at each corner, is plotted
 below with the transistor points.
@@ -414,7 +461,7 @@ below with the transistor points.
 .. figure:: response.png
 
    Gain of the model at each corner (lines, model bench) with the whole circuit's gains at 50 and
-   200 kHz (points, response bench, OTAs and integrators as extracted layouts), datasheet run. The notch
+   200 kHz (points, response bench, every block as extracted layout), datasheet run. The notch
    near 3 MHz and the rise to 4 MHz come from the unswitched K2 path. The inset shows 20 to 400 kHz.
 
 5.3 Capacitor mismatch
@@ -431,7 +478,7 @@ Figure, 4000 capacitor draws                 tt        ss_cold   ff_hot
 Gain at 50 kHz, standard deviation (dB)      0.0047    0.0047    0.0047
 Gain at 50 kHz, worst draw (dB)              -0.0523   -0.0501   -0.0567
 Gain at 200 kHz, standard deviation (dB)     0.0052    0.0052    0.0052
-Gain at 200 kHz, worst draw (dB)             -3.1021   -3.0985   -3.1106
+Gain at 200 kHz, worst draw (dB)             -3.1022   -3.0987   -3.1107
 ============================================ ========= ========= =========
 
 At tt the worst draw moves the gain by 0.017 dB at 50 kHz and 0.020 dB at 200 kHz, against margins of
@@ -447,7 +494,7 @@ summing-node capacitances of its own decks. The two agree within 0.3 %.
 6. Noise
 ========
 
-The output noise integrated from 10 Hz to 4 MHz is estimated at 179.5 uV at tt, against the
+The output noise integrated from 10 Hz to 4 MHz is estimated at 179.3 uV at tt, against the
 specification's limit of 150 uV. The breakdown from the noise bench of the datasheet run is given in the
 table below. Each OTA part is the .noise spectrum of the extracted OTA in one phase of its integrator, at
 its own output. The density is read at 2 MHz, the peak is the highest density of the sweep, and the
@@ -458,15 +505,15 @@ off. The last two columns are rms at the filter output.
 Part                Density       Peak             Integral at Wideband at  Flicker
                     (nV/sqrt(Hz)) (nV/sqrt(Hz))    OTA (uV)    output (uV)  (uV)
 =================== ============= ================ =========== ============ =======
-OTA1, P2 (transfer) 10.44         11.44 at 32 MHz  145.0       58.1         29.3
-OTA1, P1 (hold)     8.86          11.27 at 40 MHz  138.1       46.1         5.9
-OTA2, P1 (transfer) 10.79         12.09 at 28 MHz  124.6       28.5         4.9
-OTA2, P2 (hold)     9.98          11.81 at 32 MHz  124.0       127.4        11.4
-OTAs together                                                  150.1        32.4
+OTA1, P2 (transfer) 10.44         11.45 at 32 MHz  144.6       57.9         29.3
+OTA1, P1 (hold)     8.87          11.28 at 40 MHz  137.8       46.0         5.9
+OTA2, P1 (transfer) 10.79         12.10 at 28 MHz  124.4       28.5         4.9
+OTA2, P2 (hold)     9.98          11.81 at 32 MHz  123.8       127.2        11.4
+OTAs together                                                  149.9        32.4
 =================== ============= ================ =========== ============ =======
 
-The OTAs give 153.6 uV together and kT/C of the switched capacitors 92.9 uV. Added as powers, these make
-the 179.5 uV. OTA2 in its hold phase sets the figure, because its output is the held filter output that
+The OTAs give 153.4 uV together and kT/C of the switched capacitors 92.9 uV. Added as powers, these make
+the 179.3 uV. OTA2 in its hold phase sets the figure, because its output is the held filter output that
 is read.
 
 ngspice has no periodic noise analysis and its devices are silent in transient, so the figure is an
@@ -514,18 +561,20 @@ each.
 ====== ========= ======== ====== ========= ========
 Sample Rejection Offset   Sample Rejection Offset
 ====== ========= ======== ====== ========= ========
-1      73.7 dB   -0.30 mV 9      72.2 dB   -1.11 mV
-2      81.5 dB   0.08 mV  10     84.9 dB   0.59 mV
-3      70.0 dB   2.84 mV  11     75.6 dB   1.53 mV
-4      73.5 dB   -0.27 mV 12     73.1 dB   -0.11 mV
-5      75.9 dB   0.13 mV  13     73.6 dB   1.33 mV
-6      70.3 dB   -3.54 mV 14     75.6 dB   -0.69 mV
-7      92.1 dB   0.94 mV  15     79.0 dB   1.88 mV
-8      74.6 dB   0.57 mV  16     76.9 dB   0.52 mV
+1      79.3 dB   -1.21 mV 9      73.0 dB   -0.90 mV
+2      81.1 dB   -0.91 mV 10     73.6 dB   -1.72 mV
+3      80.4 dB   -2.41 mV 11     79.9 dB   0.31 mV
+4      73.1 dB   0.30 mV  12     73.9 dB   0.73 mV
+5      73.4 dB   1.51 mV  13     70.2 dB   1.34 mV
+6      75.4 dB   1.32 mV  14     74.8 dB   1.00 mV
+7      76.2 dB   -1.51 mV 15     70.6 dB   -0.18 mV
+8      71.7 dB   0.85 mV  16     72.5 dB   -0.26 mV
 ====== ========= ======== ====== ========= ========
 
-The worst sample (3) keeps 25.0 dB above the 45 dB row and 10.0 dB above the 60 dB stretch row, and the
-median is 75.1 dB. Both integrators are drawn so that every coefficient's P and N pieces share a centroid
+The worst sample (13) keeps 25.2 dB above the 45 dB row and 10.2 dB above the 60 dB stretch row, and the
+median is 73.7 dB. Every MOS device, resistor and capacitor of the six extractions draws its own
+mismatch, so each sample differs from the sample of the same seed in earlier runs, whose drawn blocks
+were fewer. Both integrators are drawn so that every coefficient's P and N pieces share a centroid
 and each side's wiring is the other's image under a half turn, and their extracted P and N capacitances
 agree in pairs. The figure is therefore set by mismatch.
 
@@ -547,14 +596,14 @@ table below, beside the transistors' 16 samples. The worst of 16 draws is the me
 ============================================== ========= =========================
 Figure at tt                                   Rejection Source
 ============================================== ========= =========================
-Model, worst of 4000 draws                     71.5 dB   model bench
-Model, worst of 16 draws                       76.6 dB   model bench
+Model, worst of 4000 draws                     71.4 dB   model bench
+Model, worst of 16 draws                       76.5 dB   model bench
 Model, median                                  83.8 dB   model bench
-Transistors, worst of 16 samples               70.0 dB   psrr bench, circuit
-Transistors, median of 16 samples              75.1 dB   psrr bench, circuit
+Transistors, worst of 16 samples               70.2 dB   psrr bench, circuit
+Transistors, median of 16 samples              73.7 dB   psrr bench, circuit
 ============================================== ========= =========================
 
-The model's worst of 16 lies 6.6 dB above the transistors' worst sample, and its median 8.7 dB above
+The model's worst of 16 lies 6.3 dB above the transistors' worst sample, and its median 10.1 dB above
 theirs. The model's draws hold only capacitor mismatch, while the transistor samples also draw every MOS
 device and resistor, whose mismatch adds supply paths that the model leaves out (switch charge that
 follows the supply, the OTAs' and CMFBs' own supply rejection). The gap is put down to those paths, which
@@ -566,11 +615,11 @@ coefficient, as the change of its capacitor's voltage over one charge step.
 ================================== ======= ======= ======= ======= ======= ======= =======
 Integrator 1, then 2               C_A     K1      K4      C_B     K2      K5      K6
 ================================== ======= ======= ======= ======= ======= ======= =======
-Voltage change (mV per V)          21.8    98.5    120.6   34.4    74.7    47.9    68.8
+Voltage change (mV per V)          22.1    100.6   121.2   34.3    76.4    46.8    69.2
 ================================== ======= ======= ======= ======= ======= ======= =======
 
-Integrator 1 moves 26.3 fC per volt of supply and transfer on each side, and integrator 2 26.5 fC. Their
-held outputs follow the supply by -8.0 and -8.3 dB on each side, which cancels in the differential
+Integrator 1 moves 27.0 fC per volt of supply and transfer on each side, and integrator 2 27.2 fC. Their
+held outputs follow the supply by -7.8 and -8.2 dB on each side, which cancels in the differential
 output of the nominal circuit, so the model's direct supply gain to the held output is zero.
 
 7.2 Supply coupling against the transistors
@@ -578,8 +627,9 @@ output of the nominal circuit, so the model's direct supply gain to the held out
 
 The coupling that the model uses was checked against the transistors with one piece of one side grown by
 40 um2 (about 60 fF) and no other mismatch. ``make supply-check`` (outside CI) ran the psrr deck on each
-such netlist and the model on the same imbalance, on the netlists of the datasheet run's model bench at
-tt, with the OTA and both integrators extracted, in the datasheet run's folder after it ended. The
+such netlist and the model on the same imbalance, on the netlists of the model bench at tt of the
+datasheet run of commit 533154e, with the OTA and both integrators extracted, in that run's folder after
+it ended. It was not run again with six extractions. The
 figures are given in the table below.
 
 ================ ========== ================ ===========
@@ -596,7 +646,8 @@ The model agrees with the transistors within 0.95 dB on each planted imbalance.
 ----------------------
 
 ``make gradient`` (outside CI) runs the model at tt with a linear capacitance gradient of 0.1 % per
-100 um across each array, along each axis in turn, on the netlists of the datasheet run's model bench.
+100 um across each array, along each axis in turn, on the netlists of the model bench of the datasheet
+run of commit 533154e (not run again with six extractions).
 Each piece is scaled by its distance from its array's centre, read from the array map in
 layout/capacitor_array.py. Every coefficient's P and N pieces share the array's centre as their centroid,
 so the gradient leaves no imbalance in either direction (0 aF in all seven coefficients) and opens no
@@ -635,8 +686,9 @@ devices into PB, which the pull-up holds at VDD (design-failure note Power-down 
 with a bare bias current). A PD edge in the middle of a phase ends that phase in its normal order, the
 phase before its delayed phase. The outputs are undefined, near VSS, in power-down.
 
-The power-down bench (bench/powerdown.sp) runs the whole filter once at each corner, with the OTA and
-both integrators extracted. The supply ramps in 1 us and the clock runs from 100 ns to the end, through
+The power-down bench (bench/powerdown.sp) runs the whole filter once at each corner, with every block
+extracted, and sets abstol to 10 pA, without which its ff_hot run stopped on a time step too small
+(design-failure note Power-down bench stopped at ff_hot with every block extracted). The supply ramps in 1 us and the clock runs from 100 ns to the end, through
 power-down as well. The input carries a 100 kHz tone of 0.3 Vppd behind 1 kOhm per side. IBIAS comes
 from a kit PMOS mirror on a supply of its own, which gives 10.0 to 10.1 uA over the corners and is not
 counted. PD rises at 16.005 us, 30 ns after a rising clock edge and so inside a P2, through 200 Ohm with
@@ -653,18 +705,20 @@ project row that holds each.
 ============================================== ====================== ====== ======= =======
 Figure                                         Limit, row             tt     ss_cold ff_hot
 ============================================== ====================== ====== ======= =======
-Supply current 20 us into power-down (uA)      1 at tt, pd_current_tt 0.0144 not run not run
-Supply current 20 us into power-down (uA)      5, pd_current          0.0144 0.0020  0.577
+Supply current 20 us into power-down (uA)      1 at tt, pd_current_tt 0.0140 not run not run
+Supply current 20 us into power-down (uA)      5, pd_current          0.0140 0.0020  0.570
 Wake-up after PD falls (us)                    10, pd_wake_up         2.53   2.41    2.66
-Output common-mode error with PD low (mV)      30, pd_low_output_cm   0.5    6.9     11.9
-Largest phase distance from its off level (uV) 0.1 V, pd_phases_off   2.8    2.7     5.1
-Delayed phase after its phase at PD entry (ns) printed                0.94   0.97    0.90
+Output common-mode error with PD low (mV)      30, pd_low_output_cm   0.1    8.3     12.4
+Largest phase distance from its off level (uV) 0.1 V, pd_phases_off   2.5    2.4     6.0
+Delayed phase after its phase at PD entry (ns) printed                0.94   0.99    0.89
 PB current against the unswitched cell (%)     0.5, pd_pb_current     0.070  0.091   0.064
 Divider ratio against the unswitched cell (%)  0.1, pd_divider_ratio  0.055  0.058   0.049
-Largest load added on PB, VCMO, VCMI, CMC (fF) 5, pd_added_load       0.380  0.383   0.385
+Largest load added on PB, VCMO, VCMI, CMC (fF) 5, pd_added_load       2.689  2.672   2.693
 ============================================== ====================== ====== ======= =======
 
-In power-down the supply current is leakage, 40 times higher at ff_hot than at tt. The wake-up is set by
+In power-down the supply current is leakage, 40 times higher at ff_hot than at tt. The largest added
+load is on PB, where the drawn pull-up and its wiring add 2.7 fF, against 0.38 fF from the schematic's
+devices alone. The wake-up is set by
 the filter's own poles once the bias and the CMFBs have returned, and the output is back within 6 mV 2.4
 to 2.7 us after PD falls. A planted fault (``cmc_pull_up_polarity``) drives the CMFBs'
 pull-ups from PD instead of its inverse, which holds CMC at VDD in operation. It fails
@@ -713,16 +767,21 @@ only) and merges its parallel MOS fingers into one device for the benches. The C
 generator and the bias have every port on their cell's edge, ready for the wires between the blocks. The
 integrators' OUTP, OUTN, INP and INN pins still lie inside their VSS Metal4 bars, which design review T1
 moves out before the filter is drawn whole. The drawn blocks and their figures from the
-datasheet run are listed in the table below, and the filter's six cells (two OTAs and two CMFBs among
-them) add up to TOTAL_AREA um2 before any wiring between them.
+datasheet run are listed in the table below. The filter's eight instances of the six cells add up to
+0.129 mm2 before any wiring between them, against the 0.25 mm2 that PHALF architecture, section 11, allows
+the filter cell.
 
-================== ===================== =============== ============ ================ ==========
-Block              Script in layout/     Size (um)       Area (um2)   Extracted wiring LVS
-================== ===================== =============== ============ ================ ==========
-phalf_ota          phalf_ota.py          119.4 x 173.5   20715        1009.1 fF        25 devices
-phalf_integrator1  phalf_integrator1.py  243.4 x 139.4   33930        1271.5 fF        48 devices
-phalf_integrator2  phalf_integrator2.py  241.8 x 139.4   33707        1268.1 fF        50 devices
-================== ===================== =============== ============ ================ ==========
+================== ===================== =============== ============ ================ =========== =========
+Block              Script in layout/     Size (um)       Area (um2)   Extracted wiring LVS         In filter
+================== ===================== =============== ============ ================ =========== =========
+phalf_ota          phalf_ota.py          119.4 x 173.5   20715        1009.1 fF        25 devices  2
+phalf_cmfb         phalf_cmfb.py         34.0 x 24.7     840          81.9 fF          23 devices  2
+phalf_integrator1  phalf_integrator1.py  243.4 x 139.4   33930        1271.5 fF        48 devices  1
+phalf_integrator2  phalf_integrator2.py  241.8 x 139.4   33707        1268.1 fF        50 devices  1
+phalf_phases       phalf_phases.py       59.7 x 30.3     1810         151.2 fF         114 devices 1
+phalf_bias         phalf_bias.py         104.2 x 157.7   16437        269.7 fF         23 devices  1
+Filter, the leaves                                       128993
+================== ===================== =============== ============ ================ =========== =========
 
 DRC runs the kit's KLayout deck, and LVS matches Magic's extraction with netgen. The
 project's own rule check (layout/rule_check.py) measures LU.b (every part of an N+ area outside a well
@@ -957,48 +1016,53 @@ W2   moderate power-down devices found by their gates and channels            un
 W3   serious  schematic faults carried into the merged extractions           faults of signoff/phalf.toml
 W4   moderate advance, loaded edge and power held on the drawn generator     signoff/phalf_phases.toml
 W5   minor    the generator's last drivers given their two drawn fingers     lvs of the phase generator
-W6   moderate short benches alone in the new configurations                  PHALF simulation cost
+W6   moderate short benches in the new configurations, run beside the filter PHALF simulation cost, pending run_cost
+W7   moderate abstol of 10 pA in the power-down bench                        powerdown bench at every corner
 ==== ======== ============================================================== ===========================================
 
 The bandwidth budget of R6 and R8 is not met as planned. The model bench reads each OTA's unity-gain
 bandwidth, open loop with its transfer-phase load, at 31.5 to 34.2 MHz over the corners (section 5.1),
 under the 35 MHz floor and the 45 MHz aim. These are budgets of the plan, not rows. The settling row
-that they serve is met with a worst error of 0.0361 % against 0.05 %, read with the whole filter and with
+that they serve is met with a worst error of 0.0347 % against 0.05 %, read with the whole filter and with
 P1 longer than P2 (design-failure note Integrator 2 misses its settling row in the whole filter).
 
 13. Simulation cost
 ===================
 
 Every bench runs with ``method=gear reltol=1e-3 trtol=14``, chosen by comparing each bench's figures at
-the default settings (PHALF simulation cost, section 2). A whole-circuit transient at tt with the three
-drawn blocks extracted takes about 9 CPU seconds per simulated microsecond, with most time points on the
-clock edges. Each bench's runs in the datasheet run on eight cores are given in the table below, as wall
-time with one ngspice thread a run, from the times of each run's deck and log. The same figures are kept
-in PHALF simulation cost, section 3.
+the default settings (PHALF simulation cost, section 2). A whole-circuit transient costs about the same
+with all six blocks extracted as with three, and most time points fall on the clock edges. Each bench's
+runs in the datasheet run on eight cores are given in the table below, as wall time with one ngspice
+thread a run, from the times of each run's deck and log. The drawn blocks' configurations ran beside the
+filter's, so up to ten runs shared the eight cores. The same figures are kept in PHALF simulation cost,
+section 3.
 
 ===================== =================================== ============================ ============ =========
 Bench                 Simulated per run                   Runs                         Longest run  All runs
 ===================== =================================== ============================ ============ =========
-psrr                  14 us                               16 mismatch samples at tt    138 s        1804 s
-powerdown             48 us, 20 us of it in power-down    3 corners                    272 s        745 s
-thd                   28 us                               3 corners                    247 s        711 s
-startup               2 copies of 12 us                   3 corners                    221 s        650 s
-settle                2 copies of the filter, 4.9 us      6 in each of 3 configs       115 s        1773 s
-response              25 us                               3 corners                    220 s        647 s
-model                 15 us, AC runs, at tt 2 x 10.2 us   3 corners                    308 s        598 s
-clock                 0.48 us                             3 corners, 2 temperatures    16 s         90 s
-power                 7 us                                tt                           55 s         55 s
-loop                  AC only                             3 corners at 3 temperatures  9 s          83 s
-noise                 AC and .noise only                  tt                           4 s          4 s
-unswitched            DC and AC only                      3 corners                    1 s          3 s
+psrr                  14 us                               16 mismatch samples at tt    257 s        3388 s
+settle                2 copies of the filter, 4.9 us      6 in each of 3 configs       228 s        3191 s
+thd                   28 us                               3 corners                    482 s        1422 s
+response              25 us                               3 corners                    451 s        1300 s
+startup               2 copies of 12 us                   3 corners                    425 s        1205 s
+powerdown             48 us, 20 us of it in power-down    3 corners                    330 s        955 s
+model                 15 us, AC runs, at tt 2 x 10.2 us   3 corners                    458 s        879 s
+clock                 0.48 us                             6 in each of 2 configs       46 s         303 s
+power                 7 us                                tt, in 2 configs             124 s        217 s
+loop                  AC only                             3 corners at 3 temperatures  18 s         220 s
+                                                          in 3 configs, at 1 in 1
+noise                 AC and .noise only                  tt                           6 s          6 s
+unswitched            DC and AC only                      3 corners                    2 s          5 s
 ota_start             DC only                             3 corners                    1 s          1 s
 ===================== =================================== ============================ ============ =========
 
-The whole datasheet run, ``.ci/run`` on a clean clone with an empty HOME, took 24.3 minutes of wall time
-and 132.0 CPU minutes on eight cores, under the 150 CPU minutes and 30 minutes allowed. In
-``signoff/phalf.toml`` the rows took 879 s of wall time and the six planted faults 333 s. The CPU time
-bounds the wall time on a machine with two cores, where ``make test`` would take about 66 minutes, within
-the 120 minutes of CI.
+The whole datasheet run, ``.ci/run`` on a clean clone with an empty HOME, took 32.6 minutes of wall time
+and 197.3 CPU minutes on eight cores. Both are over the 150 CPU minutes and 30 minutes that this project
+allows, and the item stands in ``signoff/pending`` as ``run_cost``. The machine ran the previous
+landing's power deck about 1.5 times slower than in that landing's run (PHALF simulation cost, section
+4). In ``signoff/phalf.toml`` the rows took 1482 s of wall time and the six planted faults 417 s. The
+CPU time bounds the wall time on a machine with two cores, where ``make test`` would take about
+99 minutes, within the 120 minutes of CI.
 
 14. How to run
 ==============
@@ -1041,7 +1105,8 @@ The sign-off tool is run from the project's root, one configuration at a time.
    signoff run signoff/phalf_phases.toml
    signoff run signoff/phalf_bias.toml
 
-A whole run of the four takes about 24 minutes on eight cores. Each writes build/signoff/NAME/, which
+``make test`` runs the drawn blocks' six beside the filter's, and a whole run of the seven took
+33 minutes on eight cores in the datasheet run. Each writes build/signoff/NAME/, which
 holds report.json and the run folder spec/ with values.csv, table.md and each bench's logs. The last line
 of the run is its verdict. Only SIGNOFF PASS is signed off. It means that every check passed, or had
 nothing to judge and says why. SIGNOFF OPEN means that every item that failed stands in

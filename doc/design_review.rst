@@ -436,14 +436,16 @@ datasheet run of this landing (PHALF datasheet, section 4), with every block of 
      - The devices are found by their gate (PD or PDB) and the two nets of their channel, and the
        drawings label PDB, NSS and NTOP, which the extraction keeps.
      - tests/test_unswitched.py; ``pd_pb_current``, ``pd_divider_ratio`` and ``pd_added_load`` on both
-       extractions at every corner: RESULT_W2.
+       extractions at every corner: PB current within 0.091 %, divider within 0.058 %, added load 2.69 fF at most (0.38 fF on the
+       schematics).
    * - W3
      - serious
      - The faults no_nonoverlap and cmc_pull_up_polarity patch schematics that no bench simulates once
        their blocks are extracted, so neither could be caught.
      - Each build makes the same change of gate nets in the block's merged extraction in the fault's
        copy (design-failure note Schematic faults lost once their blocks were extracted).
-     - Faults check of ``signoff/phalf.toml``: RESULT_W3.
+     - Faults check of ``signoff/phalf.toml``: no_nonoverlap read gaps of -1.243 to -0.658 ns, cmc_pull_up_polarity
+       an output common mode of 0.039 to 0.050 V.
    * - W4
      - moderate
      - The extracted phase generator's edges are up to 23 % slower than the schematic's at tt and ss,
@@ -451,7 +453,8 @@ datasheet run of this landing (PHALF datasheet, section 4), with every block of 
        are closest to their bars at ff and -40 C.
      - None needed. The phase generator's configuration holds the advance, the slowest loaded edge
        (0.5 ns at most) and the generator's power on its extraction beside the locked gap row.
-     - ``signoff/phalf_phases.toml`` at -40 and 85 C of every corner: RESULT_W4.
+     - ``signoff/phalf_phases.toml`` at -40 and 85 C of every corner: gap at least 1.707 ns and advance at least 0.643 ns (ff_hot,
+       -40 C), slowest loaded edge 0.352 ns (ss_cold, 85 C), power 44.8 uW at most.
    * - W5
      - minor
      - The drawn generator's last driver stages are two fingers each, where the schematic had one.
@@ -461,5 +464,16 @@ datasheet run of this landing (PHALF datasheet, section 4), with every block of 
      - moderate
      - Six extracted blocks could take the sign-off run over 150 CPU minutes.
      - Each new configuration runs only its locked row's bench and short project benches; the settle,
-       startup and power-down benches are not run again on the single drawn CMFB or bias.
-     - PHALF simulation cost, section 4: RESULT_W6.
+       startup and power-down benches are not run again on the single drawn CMFB or bias. ``make test``
+       runs the drawn blocks' configurations beside the filter's, two cores at a time.
+     - PHALF simulation cost, section 4: 197.3 CPU minutes and 32.6 minutes of wall time,
+       over the 150 and 30 allowed, on a machine that ran the previous landing's deck about 1.5 times
+       slower; ``run_cost`` in ``signoff/pending``.
+   * - W7
+     - moderate
+     - With every block extracted, the power-down bench at ff_hot stopped on a time step too small, at
+       10 ns and at 4 ns step limits, so the power-down rows had no value there.
+     - The bench sets abstol to 10 pA (design-failure note Power-down bench stopped at ff_hot with every
+       block extracted).
+     - ``powerdown`` bench at every corner: 0.0140, 0.0020 and 0.570 uA in power-down, wake-up 2.41 to
+       2.66 us.

@@ -36,58 +36,54 @@ schematics. The wires between the blocks are estimated stretches of stated lengt
 drawn whole. Rows that are not met stand in `signoff/pending` with their figure.
 
 The figures below come from `.ci/run`, which runs `signoff run` on every configuration, in a clean
-clone of commit 533154e with an empty HOME, started at 07:29 UTC on 2026-12-25 (the datasheet run), at
+clone of commit 52e4e5a with an empty HOME, started at 11:38 UTC on 2026-12-25 (the datasheet run), at
 tt (1.2 V, 27 C), ss_cold (ss, 1.14 V, -40 C) and ff_hot (ff, 1.26 V, 85 C). The worst value over the
 corners is given, with the corner where it falls. The source column names what was simulated: the whole
-circuit with the OTAs and integrators extracted, a block with its neighbours, or the Python model.
+circuit with every block extracted, a block with its neighbours, or the Python model.
 
 | Row | Limit | Worst | Where | Source | Status |
 |---|---|---|---|---|---|
-| Gain at 50 kHz | -0.3 to 0.3 dB | -0.043 dB | ff_hot | whole circuit, OTAs and integrators extracted (response bench) | met |
-| Gain at 200 kHz | -3.5 to -2.5 dB | -3.045 dB | ss_cold | whole circuit, OTAs and integrators extracted (response bench) | met |
-| Gain at 200 kHz at tt alone (function_tt) | -3.5 to -2.5 dB | -3.039 dB | tt | whole circuit, OTAs and integrators extracted (response bench) | met |
-| THD at 100 kHz, 0.6 Vppd | -60 dBc at most | -67.3 dBc | ss_cold | whole circuit, OTAs and integrators extracted (thd bench) | met |
-| Supply rejection, 20 mV at 300 kHz, 16 mismatch samples | 45 dB at least | 70.0 dB | tt, sample 3 | whole circuit, OTAs and integrators extracted (psrr bench) | met |
-| Supply rejection, stretch | 60 dB at least | 70.0 dB | tt, sample 3 | whole circuit, OTAs and integrators extracted (psrr bench) | met |
-| OTA phase margin, both OTAs and phases | 60 deg at least | 61.6 deg | ff_hot | both OTAs and integrators extracted, CMFBs and bias schematics (loop bench) | met |
-| CMFB phase margin, both OTAs and phases | 60 deg at least | 112.6 deg | ff_hot | the same (loop bench) | met |
-| Output common-mode error 10 us after the ramp | 30 mV at most | 14.8 mV | ff_hot | whole circuit, OTAs and integrators extracted (startup bench) | met |
-| Output noise to 4 MHz, estimate | 150 uV at most | 179.5 uV | tt | extracted OTA .noise with the extracted integrators' capacitors, and kT/C (noise bench) | not met, out of reach, pending |
-| Power | 1.5 mW at most | 1.362 mW | tt | whole circuit, OTAs and integrators extracted (power bench) | met |
-| Model against transistors, gain at 200 kHz | 0.3 dB at most | 0.054 dB | ff_hot | model with every parameter from block runs, against the whole circuit, OTAs and integrators extracted (model bench) | met |
-| Non-overlap gap, -40 and 85 C | 1 ns at least | 1.63 ns | ff_hot, -40 C | whole circuit, OTAs and integrators extracted (clock bench) | met |
-| Advance of P1 before P1D, -40 and 85 C | 0.5 ns at least | 0.64 ns | ff_hot, -40 C | whole circuit, OTAs and integrators extracted (clock bench) | met |
-| Settling error of both integrators, -40 and 85 C | 0.05 % at most | 0.0361 % | ss_cold, 85 C | two copies of the whole filter, OTAs and integrators extracted, after a full-scale input step (settle bench) | met |
+| Gain at 50 kHz | -0.3 to 0.3 dB | -0.042 dB | ff_hot | whole circuit, every block extracted (response bench) | met |
+| Gain at 200 kHz | -3.5 to -2.5 dB | -3.044 dB | ss_cold | whole circuit, every block extracted (response bench) | met |
+| Gain at 200 kHz at tt alone (function_tt) | -3.5 to -2.5 dB | -3.038 dB | tt | whole circuit, every block extracted (response bench) | met |
+| THD at 100 kHz, 0.6 Vppd | -60 dBc at most | -67.0 dBc | ss_cold | whole circuit, every block extracted (thd bench) | met |
+| Supply rejection, 20 mV at 300 kHz, 16 mismatch samples | 45 dB at least | 70.2 dB | tt, sample 13 | whole circuit, every block extracted (psrr bench) | met |
+| Supply rejection, stretch | 60 dB at least | 70.2 dB | tt, sample 13 | whole circuit, every block extracted (psrr bench) | met |
+| OTA phase margin, both OTAs and phases | 60 deg at least | 61.5 deg | ff_hot | both OTAs, CMFBs and integrators and the bias, extracted (loop bench) | met |
+| CMFB phase margin, both OTAs and phases | 60 deg at least | 112.5 deg | ff_hot | the same (loop bench) | met |
+| Output common-mode error 10 us after the ramp | 30 mV at most | 11.8 mV | ss_cold | whole circuit, every block extracted (startup bench) | met |
+| Output noise to 4 MHz, estimate | 150 uV at most | 179.3 uV | tt | extracted OTA .noise with the extracted integrators' and CMFBs' capacitors, and kT/C (noise bench) | not met, out of reach, pending |
+| Power | 1.5 mW at most | 1.362 mW | tt | whole circuit, every block extracted (power bench) | met |
+| Model against transistors, gain at 200 kHz | 0.3 dB at most | 0.055 dB | ff_hot | model with every parameter from block runs, against the whole circuit, every block extracted (model bench) | met |
+| Non-overlap gap, -40 and 85 C | 1 ns at least | 1.65 ns | ff_hot, -40 C | whole circuit, every block extracted (clock bench) | met |
+| Advance of P1 before P1D, -40 and 85 C | 0.5 ns at least | 0.64 ns | ff_hot, -40 C | whole circuit, every block extracted (clock bench) | met |
+| Settling error of both integrators, -40 and 85 C | 0.05 % at most | 0.0347 % | ss_cold, 85 C | two copies of the whole filter, every block extracted, after a full-scale input step (settle bench) | met |
 
 The power-down mode is held by project rows on the powerdown bench, one run of the whole filter a
-corner with the OTAs and integrators extracted, given in the table below.
+corner with every block extracted, given in the table below.
 
 | Figure | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| Supply current 20 us after PD rises, clock running | 1 uA at tt, 5 uA at every corner | 0.014 uA | 0.002 uA | 0.577 uA | met |
+| Supply current 20 us after PD rises, clock running | 1 uA at tt, 5 uA at every corner | 0.014 uA | 0.002 uA | 0.570 uA | met |
 | Wake-up: output within 6 mV of its earlier value after PD falls, 100 kHz at 0.3 Vppd | 10 us at most | 2.53 us | 2.41 us | 2.66 us | met |
-| Output common-mode error with PD low | 30 mV at most | 0.5 mV | 6.9 mV | 11.9 mV | met |
-| Largest phase distance from its off level in power-down | 0.1 V at most | 2.8 uV | 2.7 uV | 5.1 uV | met |
+| Output common-mode error with PD low | 30 mV at most | 0.1 mV | 8.3 mV | 12.4 mV | met |
+| Largest phase distance from its off level in power-down | 0.1 V at most | 2.5 uV | 2.4 uV | 6.0 uV | met |
 
-The other project rows held the summing nodes at 0.290 to 0.304 V 10 us after the ramp, the loop bench's
+The other project rows held the summing nodes at 0.291 to 0.306 V 10 us after the ramp, the loop bench's
 operating point inside its windows, both loops' margins at -40 and 85 C of every corner (OTA at least
-61.6 degrees, CMFB at least 112.6 degrees), the output-stage current of an OTA with both inputs at the
+61.5 degrees, CMFB at least 112.5 degrees), the output-stage current of an OTA with both inputs at the
 supply at 120.8 uA or more (row 100 uA) with its pair carrying 4.4 nA at most (row 100 nA), both
-integrators' output common mode at the end of the settle bench's 500 ns phases within 16.0 mV of VCMO
+integrators' output common mode at the end of the settle bench's 500 ns phases within 15.8 mV of VCMO
 (row 30 mV), and PB's current and the divider ratios within 0.091 and 0.058 % of the cells without their
-power-down devices (rows 0.5 and 0.1 %), which add 0.385 fF at most to any node (row 5 fF). The six
-planted faults were caught. The sign-off tool's table calls these rows "met on the schematic", because
-the CMFBs, the phase generator and the bias are not drawn.
+power-down devices (rows 0.5 and 0.1 %), which add 2.69 fF at most to any node (row 5 fF). The six
+planted faults were caught.
 
 The noise estimate is the only row not met. It is dominated by OTA2's wideband noise in its hold phase,
 and after three recorded attempts it is marked out of reach in the locked limits and stays pending.
 Supply rejection is set by mismatch, because both integrators are drawn with every coefficient's P and N
 pieces about one centroid and with each side's wiring the other's image under a half turn. On the
 circuit before the power-down mode, the worst of 16 samples read 0.3 dB under that of a run of all 16
-at reltol 1e-4, while single samples moved by more (PHALF simulation cost, section 5). The runs at the
-crossings of the operating ranges are recorded in PHALF block crossings. Every crossing read there meets
-its row. The thd run with a 0.7 V input common mode stopped with "Timestep too small" at its 4 ns step
-limit and read -92.0 dBc with steps of up to 2 ns.
+at reltol 1e-4, while single samples moved by more (PHALF simulation cost, section 5). CROSSINGS_TEXT
 
 Integrator 2 transfers into the 1 pF load in P1. Read in the whole filter after a full-scale input step,
 it settled to 0.068 % at ss_cold and 85 C with equal phases, so the phase generator delays the rising
@@ -95,16 +91,18 @@ clock edge by 2.8 to 5.1 ns, and P1 now lasts 5.5 to 10.2 ns longer than P2 (des
 Integrator 2 misses its settling row in the whole filter).
 
 The model takes every parameter from block runs at the corner that it judges (PHALF datasheet, section
-5). Over 4000 capacitor draws its supply rejection at 300 kHz is 76.6 dB for the worst of 16 draws at tt
-(a printed model figure, not a row), 6.6 dB above the transistors' worst of 16 samples, whose mismatch
-also holds the MOS devices. A capacitance gradient of 0.1 % per 100 um across each array leaves no P-N
-imbalance in either direction and the model's rejection unchanged (`make gradient`).
+5). Over 4000 capacitor draws its supply rejection at 300 kHz is 76.5 dB for the worst of 16 draws at tt
+(a printed model figure, not a row), 6.3 dB above the transistors' worst of 16 samples, whose mismatch
+also holds the MOS devices. On the circuit before this landing, a capacitance gradient of 0.1 % per
+100 um across each array left no P-N imbalance in either direction and the model's rejection unchanged
+(`make gradient`).
 
-Each drawn block has its own configuration of kind analog, `signoff/phalf_ota.toml`,
-`signoff/phalf_integrator1.toml` and `signoff/phalf_integrator2.toml`, which runs DRC, LVS, the
-capacitance-only extraction, the project's own rule check, its locked row on the extraction and, for the
-OTA and integrator 1, a layout fault. All three ended SIGNOFF PASS in the datasheet run. The release run
-is recorded in the datasheet, section 11.
+Each drawn block has its own configuration of kind analog: `signoff/phalf_ota.toml`,
+`signoff/phalf_cmfb.toml`, `signoff/phalf_integrator1.toml`, `signoff/phalf_integrator2.toml`,
+`signoff/phalf_phases.toml` and `signoff/phalf_bias.toml`. Each runs DRC, LVS, the capacitance-only
+extraction, the project's own rule check and its locked row on the extraction, and those of the OTA,
+integrator 1 and the phase generator a layout fault each. All six ended SIGNOFF PASS in the datasheet
+run. The release run is recorded in the datasheet, section 11.
 
 ## 2 Ports
 
