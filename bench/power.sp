@@ -33,7 +33,10 @@ CLN outn 0 1p
 .save v(vsup) i(vsup)
 
 .control
-* Steps up to 4 ns between the clock edges, where the circuit is quiet
+* Steps up to 4 ns between the clock edges, where the circuit is quiet. With
+* every block extracted the run at ff, 1.26 V and -40 C stopped on a time
+* step too small unless abstol is 10 pA, as in the power-down bench.
+option abstol=1e-11
 tran 1n 7u 0 4n
 let psup = -v(vsup) * i(vsup)
 meas tran pavg avg psup from=5u to=7u

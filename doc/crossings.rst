@@ -7,8 +7,8 @@ PHALF block crossings
 
 The sign-off corners visit slow and cold at low supply (ss_cold) and fast and hot at high supply
 (ff_hot). The other crossings that the specification's ranges allow were run once, outside CI, by
-``make crossings`` in the folder of the datasheet run, a clean clone of commit 533154e (2026-12-25 from
-07:57 UTC, about 20 minutes on eight cores), with the OTA and both integrators extracted as in
+``make crossings`` in the folder of the datasheet run, a clean clone of commit 52e4e5a (2026-12-25 from
+12:19 UTC, 24.9 minutes beside the release run on eight cores), with every block extracted as in
 ``signoff/phalf.toml`` and every bench at ``method=gear reltol=1e-3 trtol=14``. It runs each block's
 shortest bench through ``signoff sim bench/crossings.toml`` at seven corners, each at its own
 temperature, and the response and thd benches at tt with input common modes of 0.5 and 0.7 V. Nothing
@@ -85,75 +85,75 @@ gives the worst value at each corner, with the row that holds it in sign-off.
      - Hold common mode (30 mV)
      - Power
    * - ss_cold_high
-     - 75.3 deg
-     - 117.0 deg
+     - 75.2 deg
+     - 116.8 deg
      - 66.3 dB
      - 186.5 uA
-     - 1.920 ns
-     - 0.744 ns
-     - 0.0010 / 0.0009 %
-     - 21.9 mV
+     - 2.047 ns
+     - 0.735 ns
+     - 0.0011 / 0.0011 %
+     - 22.2 mV
      - 1.453 mW
    * - ff_cold_high
-     - 71.6 deg
-     - 113.6 deg
+     - 71.5 deg
+     - 113.7 deg
      - 64.7 dB
      - 301.1 uA
-     - 1.628 ns
+     - 1.647 ns
      - 0.641 ns
-     - 0.0014 / 0.0003 %
+     - 0.0014 / 0.0010 %
      - 11.3 mV
-     - 1.528 mW
+     - 1.528 mW, by hand (section 5)
    * - ff_hot_low
-     - 60.9 deg
-     - 119.5 deg
+     - 60.8 deg
+     - 119.3 deg
      - 59.8 dB
      - 209.9 uA
-     - 2.603 ns
-     - 0.968 ns
-     - 0.0102 / 0.0149 %
-     - 6.6 mV
+     - 2.728 ns
+     - 0.965 ns
+     - 0.0095 / 0.0155 %
+     - 4.8 mV
      - 1.320 mW
    * - ss_fast_passives
      - 66.5 deg
-     - 122.9 deg
+     - 122.6 deg
      - 64.9 dB
      - 120.9 uA
-     - 2.251 ns
-     - 0.877 ns
-     - 0.0018 / 0.0003 %
-     - 14.0 mV
+     - 2.414 ns
+     - 0.882 ns
+     - 0.0019 / 0.0002 %
+     - 15.9 mV
      - 1.207 mW
    * - ff_slow_passives
      - 67.8 deg
-     - 119.2 deg
+     - 119.1 deg
      - 61.3 dB
-     - 269.2 uA
-     - 2.333 ns
+     - 269.3 uA
+     - 2.401 ns
      - 0.863 ns
-     - 0.0004 / 0.0078 %
-     - 25.3 mV
+     - 0.0000 / 0.0068 %
+     - 24.8 mV
      - 1.526 mW
    * - sf
      - 66.4 deg
-     - 120.0 deg
+     - 119.9 deg
      - 62.7 dB
      - 195.4 uA
-     - 2.304 ns
-     - 0.852 ns
-     - 0.0026 / 0.0050 %
-     - 5.4 mV
+     - 2.412 ns
+     - 0.859 ns
+     - 0.0025 / 0.0050 %
+     - 6.6 mV
      - 1.351 mW
    * - fs
      - 67.5 deg
-     - 121.4 deg
+     - 121.2 deg
      - 63.8 dB
      - 194.3 uA
-     - 2.286 ns
+     - 2.411 ns
      - 0.898 ns
-     - 0.0011 / 0.0003 %
-     - 8.0 mV
-     - 1.375 mW
+     - 0.0011 / 0.0020 %
+     - 6.5 mV
+     - 1.376 mW
 
 The loop bench's operating point stayed inside the windows of its project rows at every corner: OTA input
 common mode 0.287 to 0.324 V (row 0.25 to 0.45 V), output common mode 0.504 to 0.676 V (0.35 to 0.85 V)
@@ -175,26 +175,25 @@ table gives their figures beside those of the datasheet run at 0.6 V.
      - THD at 100 kHz
      - Peak of V1
    * - 0.5 V
-     - -0.035 dB
+     - -0.034 dB
      - -3.039 dB
-     - -89.4 dBc
+     - -89.8 dBc
      - 0.616 Vppd
    * - 0.6 V (datasheet run)
-     - -0.035 dB
-     - -3.039 dB
+     - -0.034 dB
+     - -3.038 dB
      - -91.0 dBc
      - 0.616 Vppd
    * - 0.7 V
-     - -0.035 dB
-     - -3.039 dB
-     - -92.0 dBc, steps up to 2 ns
+     - -0.034 dB
+     - -3.038 dB
+     - -90.0 dBc
      - 0.616 Vppd
 
-The gains moved by at most 0.001 dB and THD by 2.6 dB over the input common-mode range. With the thd
-bench's steps of up to 4 ns, the run at 0.7 V stopped at 3.98 us with "Timestep too small" on node vdd.
-Its deck was run once more with steps of up to 2 ns (``signoff sim bench/crossings.toml thd_cm07 --corner
-tt``, in the same folder), and read -92.0 dBc. The run of commit 52e66cd, before the power-down devices
-and the longer P1, had read -89.6 dBc there with 4 ns steps.
+The gains moved by at most 0.001 dB and THD by 1.2 dB over the input common-mode range. The run at 0.7 V
+ran through with the thd bench's 4 ns steps this time. In the run of the previous landing (commit
+533154e) it had stopped at 3.98 us with "Timestep too small" on node vdd, and read -92.0 dBc with steps
+of up to 2 ns.
 
 4. Output common mode at low supply
 ===================================
@@ -216,16 +215,18 @@ first drawing) found one bench failing, and it was mended:
   now comes 3 us after the ramp, and the project row ``settle_hold_cm`` keeps the case (see the
   design-failure note Settle bench reference lost at ss with fast passives).
 
-On this run, with the power-down devices, the longer P1 and the whole-filter settle bench, every figure
-meets its row. Four results are thin, outside their own scope or needed a finer step, and are recorded
-here rather than mended:
+On this run, with every block extracted, every figure that was read meets its row. One bench stopped and
+four results are thin or outside their own scope, and are recorded here rather than mended:
 
-- The OTA phase margin falls to 60.9 degrees at ff_hot_low (ff, 1.14 V, 85 C), against 61.6 degrees at
+- The power bench at ff_cold_high stopped 6.35 us into its 7 us run with "Timestep too small" on node
+  vdd, the failure that the power-down bench met at ff_hot in the first CI run of this landing. Its deck,
+  run by hand with abstol at 10 pA, finished and read 1.528 mW, and the power bench now sets that abstol
+  (design-failure note Power-down bench stopped at ff_hot with every block extracted). The crossings were
+  not run again with it.
+- The OTA phase margin falls to 60.8 degrees at ff_hot_low (ff, 1.14 V, 85 C), against 61.5 degrees at
   ff_hot in sign-off. The OTA's DC gain is also lowest there (59.8 dB).
-- The output common mode at the end of the settle bench's 500 ns phases reaches 25.3 mV at
+- The output common mode at the end of the settle bench's 500 ns phases reaches 24.8 mV at
   ff_slow_passives (row 30 mV).
 - Power reaches 1.528 mW at ff_cold_high and 1.526 mW at ff_slow_passives, both at 1.26 V. The power row
   of the specification is set at the typical corner, where it reads 1.362 mW, so neither is a miss of that
   row.
-- The thd bench stopped on its time step at 0.7 V input common mode and ran with steps of up to 2 ns
-  (section 3). The sign-off thd runs, at 0.6 V, ran at every corner with 4 ns steps.

@@ -729,33 +729,34 @@ common-mode error with it.
 ============
 
 The crossings of the specification's operating ranges that no sign-off corner visits were run once,
-outside CI, by ``make crossings`` in the folder of the datasheet run, with the OTA and both integrators
-extracted, as recorded in PHALF block crossings. Each block's shortest bench ran at seven corners, and the
-response and thd benches at tt with input common modes of 0.5 and 0.7 V. Nothing there is judged by the
-tool. The figures of the record that sign-off rows hold are given in the table below, the margins as the
-worst of both OTAs in both phases, in degrees, and the settling as the worse of both integrators.
+outside CI, by ``make crossings`` in the folder of the datasheet run, with every block extracted, as
+recorded in PHALF block crossings. Each block's shortest bench ran at seven corners, and the response and
+thd benches at tt with input common modes of 0.5 and 0.7 V. Nothing there is judged by the tool. The
+figures of the record that sign-off rows hold are given in the table below, the margins as the worst of
+both OTAs in both phases, in degrees, and the settling as the worse of both integrators.
 
 ================ ======= ====== ===== ======== ====== ======= ======== ======== ======== ======== ======= ========
 Corner           Process Supply Temp. Passives OTA PM CMFB PM Start-up Gap      Advance  Settling Hold CM Power
 ================ ======= ====== ===== ======== ====== ======= ======== ======== ======== ======== ======= ========
-ss_cold_high     ss      1.26 V -40 C wcs      75.3   117.0   186.5 uA 1.920 ns 0.744 ns 0.0010 % 21.9 mV 1.453 mW
-ff_cold_high     ff      1.26 V -40 C bcs      71.6   113.6   301.1 uA 1.628 ns 0.641 ns 0.0014 % 11.3 mV 1.528 mW
-ff_hot_low       ff      1.14 V 85 C  bcs      60.9   119.5   209.9 uA 2.603 ns 0.968 ns 0.0149 % 6.6 mV  1.320 mW
-ss_fast_passives ss      1.14 V -40 C bcs      66.5   122.9   120.9 uA 2.251 ns 0.877 ns 0.0018 % 14.0 mV 1.207 mW
-ff_slow_passives ff      1.26 V 85 C  wcs      67.8   119.2   269.2 uA 2.333 ns 0.863 ns 0.0078 % 25.3 mV 1.526 mW
-sf               sf      1.2 V  27 C  typical  66.4   120.0   195.4 uA 2.304 ns 0.852 ns 0.0050 % 5.4 mV  1.351 mW
-fs               fs      1.2 V  27 C  typical  67.5   121.4   194.3 uA 2.286 ns 0.898 ns 0.0011 % 8.0 mV  1.375 mW
+ss_cold_high     ss      1.26 V -40 C wcs      75.2   116.8   186.5 uA 2.047 ns 0.735 ns 0.0011 % 22.2 mV 1.453 mW
+ff_cold_high     ff      1.26 V -40 C bcs      71.5   113.7   301.1 uA 1.647 ns 0.641 ns 0.0014 % 11.3 mV 1.528 mW
+ff_hot_low       ff      1.14 V 85 C  bcs      60.8   119.3   209.9 uA 2.728 ns 0.965 ns 0.0155 % 4.8 mV  1.320 mW
+ss_fast_passives ss      1.14 V -40 C bcs      66.5   122.6   120.9 uA 2.414 ns 0.882 ns 0.0019 % 15.9 mV 1.207 mW
+ff_slow_passives ff      1.26 V 85 C  wcs      67.8   119.1   269.3 uA 2.401 ns 0.863 ns 0.0068 % 24.8 mV 1.526 mW
+sf               sf      1.2 V  27 C  typical  66.4   119.9   195.4 uA 2.412 ns 0.859 ns 0.0050 % 6.6 mV  1.351 mW
+fs               fs      1.2 V  27 C  typical  67.5   121.2   194.3 uA 2.411 ns 0.898 ns 0.0020 % 6.5 mV  1.376 mW
 ================ ======= ====== ===== ======== ====== ======= ======== ======== ======== ======== ======= ========
 
-Every figure read at the crossings meets its row. The OTA margin is
-thinnest at ff_hot_low (60.9 degrees), where the OTA's DC gain is also lowest (59.8 dB), and the hold
-common mode of the settle bench reaches 25.3 mV of its 30 mV at ff_slow_passives. The power exceeds
-1.5 mW at 1.26 V with fast transistors (1.528 mW at ff_cold_high), which the power row, set at tt, does
-not cover. Over the input common-mode range the gains moved by at most 0.001 dB. THD read -89.4 dBc at
-0.5 V. At 0.7 V the thd run stopped with "Timestep too small" at its 4 ns step limit, and read -92.0 dBc
-when run again with steps of up to 2 ns. The startup bench at ff_hot with a 1.14 V
-supply gave an output common-mode error of 8.0 mV, with the summing nodes at 0.275 V, on the circuit
-before the power-down devices.
+Every figure read at the crossings meets its row. The power bench at ff_cold_high stopped with "Timestep
+too small", and its figure comes from its deck run by hand with abstol at 10 pA, which the power bench
+now sets (design-failure note Power-down bench stopped at ff_hot with every block extracted). The OTA
+margin is thinnest at ff_hot_low (60.8 degrees), where the OTA's DC gain is also lowest (59.8 dB), and
+the hold common mode of the settle bench reaches 24.8 mV of its 30 mV at ff_slow_passives. The power
+exceeds 1.5 mW at 1.26 V with fast transistors (1.528 mW at ff_cold_high), which the power row, set at
+tt, does not cover. Over the input common-mode range the gains moved by at most 0.001 dB and THD read
+-89.8 dBc at 0.5 V and -90.0 dBc at 0.7 V. The startup bench at ff_hot with a 1.14 V supply gave an
+output common-mode error of 8.0 mV, with the summing nodes at 0.275 V, on the circuit before the
+power-down devices.
 
 10. Layout
 ==========
@@ -905,8 +906,8 @@ VCMI leave at the top edge, and IBIAS, PD, VDD and VSS at the bottom edge, all o
 11. Pending items and why
 =========================
 
-The noise row is the only open item of ``signoff/pending``. It is given in the table below, with its
-reason.
+The noise row is the only sign-off item of ``signoff/pending``. It is given in the table below, with its
+reason, beside the project's own open items.
 
 .. list-table::
    :header-rows: 1
@@ -915,13 +916,21 @@ reason.
    * - Item
      - Reason
    * - ``phalf:spec:noise``
-     - 179.5 uV at tt against 150 uV, estimated from .noise of the extracted OTA and kT/C, with each OTA
+     - 179.3 uV at tt against 150 uV, estimated from .noise of the extracted OTA and kT/C, with each OTA
        part integrated over its whole spectrum. Three attempts are recorded in the design-failure notes
        Output noise, attempts 1 to 3, the locked limits mark the row out of reach, and the floor is
        analysed in the note Output noise over its limit (section 6).
+   * - ``run_cost``
+     - The datasheet run took 197.3 CPU minutes and 32.6 minutes of wall time on eight cores, over the
+       150 and 30 that the project allows, on a machine that ran the previous landing's deck about 1.5
+       times slower than in that landing's run (section 13).
+   * - ``filter_cell``
+     - The filter drawn whole, one script that places the six leaves and wires them, is not built. The
+       wires between the blocks are estimates of stated length in spice/phalf_wires.sp, and design
+       review T1 to T7 wait for it.
 
-The other rows of the list are the project's own. Five come from the release run below, which names
-what the sign-off left out. ``fourth_order_cascade`` stands for the specification's fourth-order cascade, which comes later, and for
+The other rows of the list come from the release run below, which names what the sign-off left out, and
+``fourth_order_cascade`` stands for the specification's fourth-order cascade, which comes later, and for
 the parts of the design review that wait for it (P5 and the cascade's share of P4).
 
 11.1 Release run

@@ -83,7 +83,10 @@ and after three recorded attempts it is marked out of reach in the locked limits
 Supply rejection is set by mismatch, because both integrators are drawn with every coefficient's P and N
 pieces about one centroid and with each side's wiring the other's image under a half turn. On the
 circuit before the power-down mode, the worst of 16 samples read 0.3 dB under that of a run of all 16
-at reltol 1e-4, while single samples moved by more (PHALF simulation cost, section 5). CROSSINGS_TEXT
+at reltol 1e-4, while single samples moved by more (PHALF simulation cost, section 5). The runs at the
+crossings of the operating ranges are recorded in PHALF block crossings. Every crossing read there meets
+its row. The power bench at ff_cold_high stopped on its time step and was run again by hand with abstol at
+10 pA, which the power bench now sets.
 
 Integrator 2 transfers into the 1 pF load in P1. Read in the whole filter after a full-scale input step,
 it settled to 0.068 % at ss_cold and 85 C with equal phases, so the phase generator delays the rising

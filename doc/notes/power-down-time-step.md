@@ -23,3 +23,12 @@ current that it judges is the power-down current at ss_cold, 1.95 nA. Run by han
 it passed at all three corners, and at tt and ss_cold every figure equalled that of the CI run to four
 digits except the output common-mode error (0.147 against 0.150 mV at tt, 8.295 against 8.289 mV at
 ss_cold).
+
+## 4 The power bench
+
+`make crossings` on the datasheet run's folder (commit 52e4e5a) found the same failure in the power bench
+at ff_cold_high (ff, 1.26 V, -40 C), which no sign-off corner visits: it stopped 6.35 us into its 7 us run
+with "Timestep too small ... trouble with node vdd". Run by hand with abstol at 10 pA it finished and read
+1.528 mW, as the crossings of the previous landing did, and at tt it read 1.3624 mW, equal to the
+datasheet run. The power bench now sets abstol to 10 pA too. The other benches ran at every sign-off
+corner and crossing with the default.
