@@ -2,13 +2,12 @@
 # phalf_cmfb.py  switched-capacitor CMFB layout, mirrored P and N halves
 #------------------------------------------------------------------------------
 import os
-import re
 import sys
 
 import pya
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from layers import LABEL, LAYERS, PIN  # noqa: E402
+from drawing import MIRROR, SAME, SIDES, Drawing, Schematic, parameter  # noqa: E402
 
 SCHEMATIC = "spice/phalf_cmfb.sp"
 OUTPUT    = "build/gds/phalf_cmfb.gds"
@@ -30,18 +29,8 @@ def partner(net):
 #------------------------------------------------------------------------------
 # Sizes from the schematic
 #------------------------------------------------------------------------------
-SCALE = {"": 1e6, "m": 1e3, "u": 1.0, "n": 1e-3}
-
-
-def parameter(text, name):
-    # In um; ng comes out as a plain count
-    number, suffix = re.search(r"\b%s=([\d.eE+-]+)([a-z]?)" % name, text).groups()
-    return float(number) * (1.0 if name == "ng" else SCALE[suffix])
-
-
-with open(SCHEMATIC) as schematic:
-    text = schematic.read()
-instances = dict(re.findall(r"^(X\w+)\s+(.*)$", text, re.M))
+schematic = Schematic(SCHEMATIC)
+instances = schematic.instances
 
 
 def mos_size(name):
@@ -77,52 +66,9 @@ if N_LENGTH != P_LENGTH:
 #------------------------------------------------------------------------------
 # Layout and layers
 #------------------------------------------------------------------------------
-layout = pya.Layout()
-layout.technology_name = "sg13g2"
-layout.dbu = 0.001
-top = layout.create_cell(CELL)
-
-SAME   = pya.DTrans()
-MIRROR = pya.DTrans(pya.DTrans.M90, 0, 0)
-SIDES  = (SAME, MIRROR)
-
-
-def layer(name, purpose=None):
-    number, datatype = LAYERS[name]
-    return layout.layer(number, {None: datatype, "pin": PIN, "label": LABEL}[purpose])
-
-
-def box(name, left, bottom, right, top_edge, side=SAME):
-    top.shapes(layer(name)).insert(pya.DBox(left, bottom, right, top_edge).transformed(side))
-
-
-def square(name, x, y, size, side=SAME):
-    box(name, x - size / 2, y - size / 2, x + size / 2, y + size / 2, side)
-
-
-def label(name, net, x, y):
-    size = 0.1
-    top.shapes(layer(name, "pin")).insert(pya.DBox(x - size, y - size, x + size, y + size))
-    top.shapes(layer(name, "label")).insert(pya.DText(net, x, y))
-
-
-def name_net(name, net, x, y):
-    # Text alone, so that the net keeps its name without becoming a port
-    top.shapes(layer(name, "label")).insert(pya.DText(net, x, y))
-
-
-def device(kind, **parameters):
-    values = {key: str(value) for key, value in parameters.items()}
-    return layout.create_cell(kind, "SG13_dev", values)
-
-
-def place(cell, x, y, side=SAME, turn=pya.DTrans.R0):
-    top.insert(pya.DCellInstArray(cell.cell_index(), side * pya.DTrans(turn, x, y)))
-
-
-def boxes_of(cell, name):
-    shapes = pya.Region(cell.begin_shapes_rec(layer(name))).merged().each()
-    return sorted(polygon.bbox().to_dtype(layout.dbu) for polygon in shapes)
+drawing = Drawing(CELL)
+box, square, label, name_net = drawing.box, drawing.square, drawing.label, drawing.name_net
+device, place, boxes_of = drawing.device, drawing.place, drawing.boxes_of
 
 
 #------------------------------------------------------------------------------
@@ -420,5 +366,4 @@ for net in ("AP", "BP"):
     name_net("Metal3", net, line_x[net], y)
     name_net("Metal3", partner(net), -line_x[net], y)
 
-os.makedirs(os.path.dirname(OUTPUT), exist_ok=True)
-layout.write(OUTPUT)
+drawing.write(OUTPUT)
