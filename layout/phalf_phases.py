@@ -9,7 +9,7 @@ from collections import namedtuple
 import pya
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from layers import LABEL, LAYERS, PIN  # noqa: E402
+from drawing import MIRROR, SAME, Drawing, Schematic, parameter  # noqa: E402
 
 SCHEMATIC = "spice/phalf_phases.sp"
 OUTPUT    = "build/gds/phalf_phases.gds"
@@ -39,20 +39,13 @@ def partner_device(name):
 #------------------------------------------------------------------------------
 # Devices from the schematic
 #------------------------------------------------------------------------------
-SCALE = {"": 1e6, "m": 1e3, "u": 1.0, "n": 1e-3}
 Mos = namedtuple("Mos", "drain gate source model w l ng")
 
-
-def parameter(text, name):
-    # In um; ng comes out as a plain count
-    number, suffix = re.search(r"\b%s=([\d.eE+-]+)([a-z]?)" % name, text).groups()
-    return float(number) * (1.0 if name == "ng" else SCALE[suffix])
-
-
-with open(SCHEMATIC) as schematic:
-    text = schematic.read()
+schematic = Schematic(SCHEMATIC)
 instances = {}
-for name, line in re.findall(r"^(XM\w+)\s+(.*)$", text, re.M):
+for name, line in schematic.instances.items():
+    if not name.startswith("XM"):
+        continue
     drain, gate, source, _, model = line.split()[:5]
     kind = re.fullmatch(r"sg13_lv_(nmos|pmos)", model).group(1)
     instances[name] = Mos(drain, gate, source, kind, parameter(line, "w"), parameter(line, "l"),
@@ -61,46 +54,9 @@ for name, line in re.findall(r"^(XM\w+)\s+(.*)$", text, re.M):
 #------------------------------------------------------------------------------
 # Layout and layers
 #------------------------------------------------------------------------------
-layout = pya.Layout()
-layout.technology_name = "sg13g2"
-layout.dbu = 0.001
-top = layout.create_cell(CELL)
-
-SAME   = pya.DTrans()
-MIRROR = pya.DTrans(pya.DTrans.M90, 0, 0)
-
-
-def layer(name, purpose=None):
-    number, datatype = LAYERS[name]
-    return layout.layer(number, {None: datatype, "pin": PIN, "label": LABEL}[purpose])
-
-
-def box(name, left, bottom, right, top_edge, trans=SAME):
-    top.shapes(layer(name)).insert(pya.DBox(left, bottom, right, top_edge).transformed(trans))
-
-
-def square(name, x, y, size, trans=SAME):
-    box(name, x - size / 2, y - size / 2, x + size / 2, y + size / 2, trans)
-
-
-def label(name, net, x, y, pin=True):
-    if pin:
-        top.shapes(layer(name, "pin")).insert(pya.DBox(x - 0.1, y - 0.1, x + 0.1, y + 0.1))
-    top.shapes(layer(name, "label")).insert(pya.DText(net, x, y))
-
-
-def device(kind, **parameters):
-    values = {key: str(value) for key, value in parameters.items()}
-    return layout.create_cell(kind, "SG13_dev", values)
-
-
-def place(cell, x, y, trans=SAME, turn=pya.DTrans.R0):
-    top.insert(pya.DCellInstArray(cell.cell_index(), trans * pya.DTrans(turn, x, y)))
-
-
-def boxes_of(cell, name):
-    shapes = pya.Region(cell.begin_shapes_rec(layer(name))).merged().each()
-    return sorted(polygon.bbox().to_dtype(layout.dbu) for polygon in shapes)
+drawing = Drawing(CELL)
+box, square, label, name_net = drawing.box, drawing.square, drawing.label, drawing.name_net
+device, place, boxes_of = drawing.device, drawing.place, drawing.boxes_of
 
 
 def x_of(trans, x):
@@ -377,7 +333,7 @@ labelled = set()
 
 
 def net_label(name, net, point):
-    label(name, net, point.x, point.y, pin=False)
+    name_net(name, net, point.x, point.y)
     labelled.add(net)
 
 
@@ -558,5 +514,4 @@ unlabelled = sorted(nets - labelled)
 if unlabelled:
     raise ValueError("nets without a label: %s" % " ".join(unlabelled))
 
-os.makedirs(os.path.dirname(OUTPUT), exist_ok=True)
-layout.write(OUTPUT)
+drawing.write(OUTPUT)
