@@ -2,13 +2,12 @@
 # phalf_bias.py  bias mirror, divider string and decoupling layout
 #------------------------------------------------------------------------------
 import os
-import re
 import sys
 
 import pya
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from layers import LABEL, LAYERS, PIN  # noqa: E402
+from drawing import Drawing, Schematic, parameter  # noqa: E402
 
 SCHEMATIC = "spice/phalf_bias.sp"
 OUTPUT    = "build/gds/phalf_bias.gds"
@@ -17,30 +16,9 @@ CELL      = "phalf_bias"
 #------------------------------------------------------------------------------
 # Sizes from the schematic
 #------------------------------------------------------------------------------
-SCALE = {"": 1e6, "m": 1e3, "u": 1.0, "n": 1e-3}
-
-
-def parameter(text, name):
-    # In um; ng and b come out as plain counts
-    number, suffix = re.search(r"\b%s=([\d.eE+-]+)([a-z]?)" % name, text).groups()
-    return float(number) * (1.0 if name in ("ng", "b") else SCALE[suffix])
-
-
-with open(SCHEMATIC) as schematic:
-    text = schematic.read()
-instances = dict(re.findall(r"^(X\w+)\s+(.*)$", text, re.M))
-
-
-def mos_size(name):
-    line = instances[name]
-    width, fingers = parameter(line, "w"), int(parameter(line, "ng"))
-    return parameter(line, "l"), width / fingers, fingers
-
-
-def pair_size(name, image):
-    if instances[name].split()[-4:] != instances[image].split()[-4:]:
-        raise ValueError("%s: %s and %s differ in size" % (SCHEMATIC, name, image))
-    return mos_size(name)
+schematic = Schematic(SCHEMATIC)
+instances = schematic.instances
+mos_size, pair_size = schematic.mos_size, schematic.pair_size
 
 
 def cap_side(name):
@@ -54,48 +32,18 @@ def cap_side(name):
 #------------------------------------------------------------------------------
 # Layout and layers
 #------------------------------------------------------------------------------
-layout = pya.Layout()
-layout.technology_name = "sg13g2"
-layout.dbu = 0.001
-top = layout.create_cell(CELL)
-
-
-def layer(name, purpose=None):
-    number, datatype = LAYERS[name]
-    return layout.layer(number, {None: datatype, "pin": PIN, "label": LABEL}[purpose])
-
-
-def box(name, left, bottom, right, top_edge):
-    top.shapes(layer(name)).insert(pya.DBox(left, bottom, right, top_edge))
-
-
-def square(name, x, y, size):
-    box(name, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+drawing = Drawing(CELL)
+box, square = drawing.box, drawing.square
+device, place, boxes_of = drawing.device, drawing.place, drawing.boxes_of
 
 
 def label(name, net, x, y):
-    x, y, size = round(x, 3), round(y, 3), 0.1
-    top.shapes(layer(name, "pin")).insert(pya.DBox(x - size, y - size, x + size, y + size))
-    top.shapes(layer(name, "label")).insert(pya.DText(net, x, y))
+    drawing.label(name, net, round(x, 3), round(y, 3))
 
 
 def name_net(name, net, x, y):
-    # Text alone, so that the extraction keeps the schematic's name of an inner net
-    top.shapes(layer(name, "label")).insert(pya.DText(net, round(x, 3), round(y, 3)))
-
-
-def device(kind, **parameters):
-    values = {key: str(value) for key, value in parameters.items()}
-    return layout.create_cell(kind, "SG13_dev", values)
-
-
-def place(cell, x, y, turn=pya.DTrans.R0):
-    top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(turn, x, y)))
-
-
-def boxes_of(cell, name):
-    shapes = pya.Region(cell.begin_shapes_rec(layer(name))).merged().each()
-    return sorted(polygon.bbox().to_dtype(layout.dbu) for polygon in shapes)
+    # Keeps the schematic's name of an inner net in the extraction
+    drawing.name_net(name, net, round(x, 3), round(y, 3))
 
 
 #------------------------------------------------------------------------------
@@ -589,5 +537,4 @@ for (y, net), xs in sorted(tracks.items()):
     if net not in PORTS:
         name_net("Metal2", net, min(xs), y)
 
-os.makedirs(os.path.dirname(OUTPUT), exist_ok=True)
-layout.write(OUTPUT)
+drawing.write(OUTPUT)
