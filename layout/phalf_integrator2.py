@@ -9,7 +9,7 @@ import pya
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import capacitor_array as array  # noqa: E402
-from layers import LABEL, LAYERS, PIN  # noqa: E402
+from drawing import SAME, Drawing, Schematic, parameter  # noqa: E402
 
 SCHEMATIC = "spice/phalf_integrator2.sp"
 OUTPUT    = "build/gds/phalf_integrator2.gds"
@@ -55,20 +55,10 @@ UNUSED = {"P1B": "Metal2", "P2B": "Metal3"}
 #------------------------------------------------------------------------------
 # Sizes from the schematic
 #------------------------------------------------------------------------------
-SCALE = {"": 1e6, "m": 1e3, "u": 1.0, "n": 1e-3}
+schematic = Schematic(SCHEMATIC)
+instances = schematic.instances
 
-
-def parameter(text, name):
-    # In um; ng comes out as a plain count
-    number, suffix = re.search(r"\b%s=([\d.eE+-]+)([a-z]?)" % name, text).groups()
-    return float(number) * (1.0 if name == "ng" else SCALE[suffix])
-
-
-with open(SCHEMATIC) as schematic:
-    text = schematic.read()
-instances = dict(re.findall(r"^(X\w+)\s+(.*)$", text, re.M))
-
-piece_sizes = array.piece_sizes(CELL, text)
+piece_sizes = array.piece_sizes(CELL, schematic.text)
 
 sizes = {}
 for name in [row[0] for row in SWITCHES]:
@@ -81,46 +71,13 @@ CENTRE_X, CENTRE_Y = array.centre(CELL)
 #------------------------------------------------------------------------------
 # Layout and layers
 #------------------------------------------------------------------------------
-layout = pya.Layout()
-layout.technology_name = "sg13g2"
-layout.dbu = 0.001
-top = layout.create_cell(CELL)
+drawing = Drawing(CELL)
+layout, top, layer = drawing.layout, drawing.top, drawing.layer
+box, square, label = drawing.box, drawing.square, drawing.label
+device, place, shapes_of = drawing.device, drawing.place, drawing.shapes_of
 
-# P side as drawn, and its image under the half turn
-SAME = pya.DTrans()
+# The P side's image under the half turn
 TURN = pya.DTrans(pya.DTrans.R180, 2 * CENTRE_X, 2 * CENTRE_Y)
-
-
-def layer(name, purpose=None):
-    number, datatype = LAYERS[name]
-    return layout.layer(number, {None: datatype, "pin": PIN, "label": LABEL}[purpose])
-
-
-def box(name, left, bottom, right, top_edge, side=SAME):
-    top.shapes(layer(name)).insert(pya.DBox(left, bottom, right, top_edge).transformed(side))
-
-
-def square(name, x, y, size, side=SAME):
-    box(name, x - size / 2, y - size / 2, x + size / 2, y + size / 2, side)
-
-
-def label(name, net, x, y, side=SAME):
-    point = side * pya.DPoint(x, y)
-    top.shapes(layer(name, "pin")).insert(pya.DBox(point.x - 0.1, point.y - 0.1, point.x + 0.1, point.y + 0.1))
-    top.shapes(layer(name, "label")).insert(pya.DText(net, point.x, point.y))
-
-
-def device(kind, **parameters):
-    values = {key: str(value) for key, value in parameters.items()}
-    return layout.create_cell(kind, "SG13_dev", values)
-
-
-def place(cell, x, y, side=SAME, turn=pya.DTrans.R0):
-    top.insert(pya.DCellInstArray(cell.cell_index(), side * pya.DTrans(turn, x, y)))
-
-
-def shapes_of(cell, name):
-    return sorted(pya.Region(cell.begin_shapes_rec(layer(name))).merged().each(), key=lambda polygon: polygon.bbox().left)
 
 
 #------------------------------------------------------------------------------
@@ -250,5 +207,4 @@ for net, name in UNUSED.items():
     square(name, CENTRE_X, CENTRE_Y, 0.6)
     label(name, net, CENTRE_X, CENTRE_Y)
 
-os.makedirs(os.path.dirname(OUTPUT), exist_ok=True)
-layout.write(OUTPUT)
+drawing.write(OUTPUT)
