@@ -763,7 +763,8 @@ switch columns follow the same half turn, so each drawing is its own image with 
 and a linear gradient cancels in every coefficient. The P switches lie right of the array and the N
 switches left of it. C_A and C_B keep one side to a row, because a mixed row coupled each P plate to its
 partner (design-failure note P-to-N coupling in the first common-centroid array). Both scripts share
-layout/capacitor_array.py for the array, and every script and the rule check share one kit layer table,
+layout/capacitor_array.py for the array. Every block script reads its schematic and draws through the
+primitives of layout/drawing.py, and every script and the rule check share one kit layer table,
 layout/layers.py.
 
 The layout fault unit_in_wrong_group moves one C_A unit of the P side into K1's group, and LVS must fail

@@ -124,7 +124,7 @@ is recorded in the datasheet, section 11.
 | spice/ | one leaf subcircuit a file, the estimated wires between the blocks (phalf_wires.sp), and the top level phalf.sp that only wires them |
 | bench/ | one ngspice testbench a bench, listed in signoff/phalf.toml, and bench/crossings.toml for the crossings |
 | model/ | the z-domain model, its block parameter runs, the measurement code, the noise estimate, the power-down figures, the switch check against the cells without their power-down devices, the datasheet plots and the model's tests |
-| layout/ | one KLayout script for each drawn block (the OTA, the CMFB, both integrators, the phase generator and the bias), the integrators' shared array module, the kit layer table, the finger merge of the extractions, the project's own rule check, and the script that plots a layout |
+| layout/ | one KLayout script for each drawn block (the OTA, the CMFB, both integrators, the phase generator and the bias), the integrators' shared array module, the drawing primitives and schematic reader that every block script uses, the kit layer table, the finger merge of the extractions, the project's own rule check, and the script that plots a layout |
 | signoff/ | the sign-off configurations of the filter and of each drawn block, the copied locked limits, the pending list and the fault patches |
 | tests/ | unit tests of the measurement, power-down, switch-check, noise, parameter, gradient, plot, array map, finger merge and rule-check code, with hand-written stand-in circuits in tests/cases; the rule-check tests draw their small layouts as they run |
 | doc/ | the datasheet with its plots, the design review table, the cost and crossings records, and design-failure notes |
