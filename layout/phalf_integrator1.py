@@ -200,7 +200,6 @@ def reset_switch(name, left, toward, side):
         stub(net, (inner * pya.DPoint(0, axis - 1.0)).y, strip_x, side)
 
 
-array_edge = array_right + 0.6
 for side in (SAME, TURN):
     reset_switch("XN1S", array_right + 1.3, 1, side)
     reset_switch("XP1S", column_right - sizes["XP1S"][1] / 2, -1, side)
