@@ -253,6 +253,10 @@ the machine, but no run of both commits at the same hour was made to separate it
 it stopped on the power-down bench, in 28.4 minutes and 150.1 CPU minutes. What this landing adds by its own runs is small: the three new configurations'
 benches took 356 s of wall time in all (loop 84 s and 24 s, clock 118 s, power 124 s, section 3).
 
+``make release`` ran every configuration once more, one after another, in the working tree of commit
+4bf4b8a from 12:16 UTC, beside ``make crossings``, and took 35.3 minutes of wall time and 174.5 CPU
+minutes. ``make crossings`` took 24.9 minutes of wall time and 46.1 CPU minutes beside it.
+
 Earlier runs
 ------------
 

@@ -938,42 +938,58 @@ the parts of the design review that wait for it (P5 and the cascade's share of P
 ----------------
 
 ``make release`` ran ``signoff run --release`` on every configuration in the working tree of commit
-52e66cd, started at 03:07 UTC on 2026-12-25, on eight cores, before the power-down mode and the longer
-P1. It was not run again on this landing. It took 20.0 minutes of wall time and
-109.6 CPU minutes. The lock check there compared the copies with the locked files and passed. The
-verdicts were SIGNOFF OPEN for ``signoff/phalf.toml``, whose only failing item was the noise row, noted
-as unmet and out of reach with its three attempt records, and SIGNOFF PASS for ``signoff/phalf_ota.toml``,
-``signoff/phalf_integrator1.toml`` and ``signoff/phalf_integrator2.toml``. All five faults of the filter
-and both layout faults were caught, and every figure of the four runs equalled that of the datasheet run.
-The notes that the release run printed besides the noise row are given in the table below, with what was
-done with each.
+4bf4b8a, whose circuits, benches and configurations are those of the datasheet run's commit 52e4e5a,
+started at 12:16 UTC on 2026-12-25, on eight cores beside ``make crossings``. It took 35.3 minutes of
+wall time and 174.5 CPU minutes. The lock check compared the copies with the locked files and passed.
+The verdicts were SIGNOFF OPEN for ``signoff/phalf.toml``, whose only failing item was the noise row,
+noted as unmet and out of reach with its three attempt records, and SIGNOFF PASS for the six drawn
+blocks' configurations. All six faults of the filter and the three layout faults were caught, and
+every figure of the seven values.csv files equalled that of the datasheet run. The notes that the
+release run printed besides the noise row are given in the table below, with what was done with each.
 
-================================================ =============== ==========================================
-Note                                             Configurations  Taken up
-================================================ =============== ==========================================
-phalf_bias, phalf_phases and phalf_cmfb are      all four        pending row undrawn_blocks
-simulated from the SPICE netlist, with no
-layout extracted; decks with kit devices that
-are in no layout (loop 136, settle 211 and 209)
-antenna rules are not run                        drawn blocks    pending row antenna_rules
-density rules run only on cells with density =   drawn blocks    pending row density_rules
-true
-wire resistance is extracted only where          integrators     pending row wire_resistance
-parasitics = "rc"
-mismatch was not simulated                       drawn blocks    pending row block_mismatch
-commands that simulate no corner: rules          drawn blocks    none, because the rule check measures
-                                                                 the GDS, which no corner changes
-the project's own commands, whose figures are    all four        none, because these are the project's
-taken as printed: noise, model, rules                            measurements, with their own tests
-function_tt, noise, power and                    phalf           none, because each row is set at tt with
-model_own_gain_200k at tt alone                                  its reason in the limits
-stretch row psrr_60 met                          phalf           none
-no [[fault]] is listed (faults not applicable)   integrator 2    none, because the layout faults of the
-                                                                 OTA and integrator 1 are the
-                                                                 specification's layout fault
-no block is handed over with a LEF; no           drawn blocks    none, not applicable
-[[rebuilt]] view; no [[goal]] has a bound
-================================================ =============== ==========================================
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 40
+
+   * - Note
+     - Configurations
+     - Taken up
+   * - decks with kit devices that are in no layout: settle (235 and 233), loop (144 to 146), clock
+       (171), power (260)
+     - the six drawn blocks
+     - pending row ``block_neighbours``; the filter's configuration, which simulates all six
+       extractions, printed no such note
+   * - antenna rules are not run
+     - the six drawn blocks
+     - pending row ``antenna_rules``
+   * - density rules run only on cells with density = true
+     - the six drawn blocks
+     - pending row ``density_rules``
+   * - wire resistance is extracted only where parasitics = "rc"
+     - CMFB, both integrators, phase generator
+     - pending row ``wire_resistance``
+   * - mismatch was not simulated
+     - the six drawn blocks
+     - pending row ``block_mismatch``
+   * - commands that simulate no corner: rules
+     - the six drawn blocks
+     - none, because the rule check measures the GDS, which no corner changes
+   * - the project's own commands, whose figures are taken as printed: noise, model, unswitched, rules
+     - all seven
+     - none, because these are the project's measurements, with their own tests
+   * - function_tt, noise, power, pd_current_tt and model_own_gain_200k at tt alone
+     - filter, bias
+     - none, because each row is set at tt with its reason in the limits
+   * - stretch row psrr_60 met
+     - filter
+     - none
+   * - no [[fault]] is listed (faults not applicable)
+     - CMFB, integrator 2, bias
+     - none, because the layout faults of the OTA, integrator 1 and the phase generator are the
+       specification's layout fault
+   * - no block is handed over with a LEF; no [[rebuilt]] view; no [[goal]] has a bound
+     - the six drawn blocks (LEF), all seven (the others)
+     - none, not applicable
 
 12. Design review in short
 ==========================
