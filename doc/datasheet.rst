@@ -149,8 +149,9 @@ called the datasheet run below. ``signoff/phalf.toml`` ended SIGNOFF OPEN, with 
 failing item, which stands in ``signoff/pending``, and the six configurations of the drawn blocks ended
 SIGNOFF PASS. In every bench of ``signoff/phalf.toml`` all six blocks (both OTAs and both CMFBs among
 them) are simulated as extracted from their layouts (capacitance only, parallel fingers merged), with the
-estimated wires between the blocks of spice/phalf_wires.sp. The Source column of the results names what
-was simulated, with the keys of the table below.
+estimated wires between the blocks of spice/phalf_wires.sp. One run folder of each bench was read, and
+every cell that a bench uses came from its merged extraction. The Source column of the results names
+what was simulated, with the keys of the table below.
 
 ======== ================================ ====================================================================
 Source   Kind                             Simulated

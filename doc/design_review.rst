@@ -427,8 +427,10 @@ datasheet run of this landing (PHALF datasheet, section 4), with every block of 
        fail, and a bench simulating their extractions would lose the loads.
      - The loads moved, with the length of each stretch, into spice/phalf_wires.sp, which phalf.sp and
        the loop bench instantiate. The leaf schematics hold devices alone.
-     - LVS of the three blocks; the run deck of every bench of ``signoff/phalf.toml`` at tt, read for the
-       six extracted cells and phalf_wires.
+     - LVS of the three blocks; one run folder of each of the 13 benches of ``signoff/phalf.toml`` in the
+       datasheet run, read: every cell that a bench uses is its merged extraction (all six in the
+       whole-circuit benches, noise and model), and every deck that holds the filter or the loop
+       network holds phalf_wires.
    * - W2
      - moderate
      - The unswitched bench found the power-down devices by their schematic names, which an extraction
