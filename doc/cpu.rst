@@ -253,6 +253,15 @@ the machine, but no run of both commits at the same hour was made to separate it
 it stopped on the power-down bench, in 28.4 minutes and 150.1 CPU minutes. What this landing adds by its own runs is small: the three new configurations'
 benches took 356 s of wall time in all (loop 84 s and 24 s, clock 118 s, power 124 s, section 3).
 
+``.ci/run`` was run once more in the same way on commit 12eca8a (from 12:57 UTC), which sets abstol to
+10 pA in the power bench, draws every block through the shared module layout/drawing.py with the same
+geometry, and adds records. Every configuration ended with the same verdict, and every figure of the
+seven values.csv files equals that of the datasheet run but the power, 1.36239 against 1.3624 mW in the
+filter's configuration and 1.35011 against 1.35013 mW in the bias's. It took 25.2 minutes of wall time
+and 152.1 CPU minutes (9068 s user and 61 s system), within the 30 minutes of wall time and 2.1 CPU
+minutes over the 150. Run alone at 13:25 UTC, the power deck of the run of commit 533154e took 68.6 CPU
+s, against 86 s at 11:25 UTC and 55 s of wall time in that run at 07:29 UTC.
+
 ``make release`` ran every configuration once more, one after another, in the working tree of commit
 4bf4b8a from 12:16 UTC, beside ``make crossings``, and took 35.3 minutes of wall time and 174.5 CPU
 minutes. ``make crossings`` took 24.9 minutes of wall time and 46.1 CPU minutes beside it.

@@ -156,9 +156,12 @@ transistors' on planted capacitor imbalances, and `make gradient` runs the model
 gradient across each array. `make plots` redraws the layout plots and the datasheet plots from the last
 run in build/signoff/phalf (it installs matplotlib from doc/requirements-plots.txt). CI runs `.ci/run`,
 which installs the packages that the tests use, prints the open items of signoff/pending and calls
-`make test`. On a clean clone of commit 533154e with an empty HOME it took 24.3 minutes and 132.0 CPU
-minutes on eight cores, and on commit e5ce684 25.7 minutes and 139.3 CPU minutes with the same figures
-(PHALF simulation cost, section 4).
+`make test`, which runs the drawn blocks' configurations beside the filter's. On a clean clone of
+commit 52e4e5a with an empty HOME it took 32.6 minutes and 197.3 CPU minutes on eight cores, and on
+commit 12eca8a 25.2 minutes and 152.1 CPU minutes with the same figures but the power. Both are over the
+150 CPU minutes that the project allows, which stands open in `signoff/pending` as `run_cost`; the
+machine ran the previous landing's deck up to 1.5 times slower than when that landing took 139.3 CPU
+minutes (PHALF simulation cost, section 4).
 
 ## 5 Records
 
