@@ -177,8 +177,8 @@ def unswitched(text, cell):
     # A node that only the power-down devices drive would float, and the
     # wiring capacitors of such a node go with it
     removed = {node for name in present for node in nodes(found[name])} - set(upper_ports) - set(joins)
-    for node in sorted(removed & wired):
-        raise CellError(f"{cell}: node {node} of the power-down devices reaches other devices")
+    if removed & wired:
+        raise CellError(f"{cell}: node {min(removed & wired)} of the power-down devices reaches other devices")
     dropped = {name for name, tokens in kept.items() if set(nodes(tokens)) & removed}
 
     lines = [f".subckt {cell}{SUFFIX} {' '.join(ports)}"]
@@ -305,8 +305,10 @@ def drain_current(text, instance, cell, role_name):
 
 def replica(text):
     """Model and size of the PB reference, the bias cell's PMOS diode from PB to VDD."""
+    # An extraction writes drain and source in either order
     found = devices(subckt(text, "phalf_bias")[1])
-    diodes = [tokens for tokens in found.values() if is_mos(tokens) and nodes(tokens)[:3] == ["PB", "PB", "VDD"]]
+    diodes = [tokens for tokens in found.values()
+              if is_mos(tokens) and nodes(tokens)[1] == "PB" and {nodes(tokens)[0], nodes(tokens)[2]} == {"PB", "VDD"}]
     if len(diodes) != 1:
         raise CellError(f"phalf_bias: {len(diodes)} PMOS diodes from PB to VDD, not one")
     tokens = diodes[0]

@@ -113,6 +113,11 @@ def test_missing_or_doubled_cell_fails():
         unswitched.unswitched(CELLS, "phalf_ota")
 
 
+def test_reference_diode_is_found_with_its_source_written_first():
+    text = CELLS.replace("XMP1  PB    PB    VDD  VDD", "X29   VDD   PB    PB   VDD")
+    assert unswitched.replica(text) == "sg13_lv_pmos w=4u l=1u ng=2"
+
+
 def test_missing_reference_device_fails(tmp_path):
     with pytest.raises(CellError, match="0 PMOS diodes from PB to VDD"):
         unswitched.replica(CELLS.replace("XMP1  PB    PB ", "XMP1  PB    IBIAS "))
