@@ -159,7 +159,11 @@ Source   Kind                             Simulated
 circuit  extracted layout                 The whole filter (response, thd, psrr, startup, power, powerdown
                                           and clock benches).
 loop     extracted layout                 Both OTAs and CMFBs with both integrators and the bias, phases held
-                                          static, each loop broken by the Tian method (loop bench).
+                                          static, each loop broken by the Tian method at the OTA outputs
+                                          (loop bench). The CMFB figure is therefore the common-mode return
+                                          ratio at the OTA outputs, which counts every common-mode path
+                                          through them. Broken at CMC, the loop that the CMFB closes has less
+                                          margin, and in runs outside sign-off it still met 60 degrees.
 settle   extracted layout                 Two copies of the whole filter, one whose read phases last 500 ns
                                           (settle bench).
 cells    extracted layout                 The bias and the CMFB against copies without their power-down
@@ -178,8 +182,9 @@ model    model                            The z-domain model with the capacitors
 The rows of the PHALF specification, as locked in ``signoff/phalf.limits.toml``, are given in the table
 below, in the unit of their limit. Where a row is run at -40 and 85 C, a cell gives both figures (-40 /
 85 C), each the worst of its runs. The psrr rows give the worst, the median and the best of the 16
-mismatch samples at tt. The noise, power and function_tt rows are set at tt alone, and the mismatch
-samples are run at tt only, so their other cells read not run.
+mismatch samples at tt. The noise, power and function_tt rows are set at tt alone, and sign-off runs the
+mismatch samples at tt only, so their other cells read not run. The psrr_60 cell at ss_cold comes from
+runs outside sign-off (section 7).
 
 =============== =============== ================== =============== =============== ================ =======
 Row             Limit           tt                 ss_cold         ff_hot          Status           Source
@@ -189,7 +194,8 @@ gain_200k       -3.5 to -2.5 dB -3.0381            -3.0439         -3.0385      
 function_tt     -3.5 to -2.5 dB -3.0381            not run         not run         met              circuit
 thd_100k        -60 dBc at most -91.0              -67.0           -90.2           met              circuit
 psrr            45 dB at least  70.2 / 73.7 / 81.1 not run         not run         met              circuit
-psrr_60         60 dB at least  70.2 / 73.7 / 81.1 not run         not run         met, stretch     circuit
+psrr_60         60 dB at least  70.2 / 73.7 / 81.1 fails under     not run         met at tt,       circuit
+                                                   mismatch                        fails at ss_cold
 ota_pm          60 deg at least 66.9               74.0            61.5            met              loop
 cmfb_pm         60 deg at least 120.5              119.0           112.5           met              loop
 startup         30 mV at most   2.7                11.8            11.7            met              circuit
@@ -251,7 +257,8 @@ These rows hold the summing-node common mode 10 us after the supply ramp, the lo
 the output common mode of both integrators at the end of the settle bench's 500 ns phases, the
 output-stage current and the pair's current of one OTA with both inputs at the supply, the power-down
 devices' effect on the bias and CMFB in operation, the power-down figures of section 8, and the model's
-own gain at 200 kHz, which a capacitor fault must move.
+own gain at 200 kHz, which a capacitor fault must move. The pd_wake_up figures are for PD falling at one
+point of the tone, and PD falling elsewhere takes longer (section 8).
 
 The settle bench runs two copies of the whole filter, whose input steps from -0.3 to +0.3 V differential
 behind 1 kOhm, the largest step of a full-scale signal. One copy is clocked normally. In the other the
@@ -572,12 +579,17 @@ Sample Rejection Offset   Sample Rejection Offset
 8      71.7 dB   0.85 mV  16     72.5 dB   -0.26 mV
 ====== ========= ======== ====== ========= ========
 
-The worst sample (13) keeps 25.2 dB above the 45 dB row and 10.2 dB above the 60 dB stretch row, and the
-median is 73.7 dB. Every MOS device, resistor and capacitor of the six extractions draws its own
+At tt the worst sample (13) keeps 25.2 dB above the 45 dB row and 10.2 dB above the 60 dB stretch row,
+and the median is 73.7 dB. Every MOS device, resistor and capacitor of the six extractions draws its own
 mismatch, so each sample differs from the sample of the same seed in earlier runs, whose drawn blocks
 were fewer. Both integrators are drawn so that every coefficient's P and N pieces share a centroid
 and each side's wiring is the other's image under a half turn, and their extracted P and N capacitances
 agree in pairs. The figure is therefore set by mismatch.
+
+The stretch row is met at tt and fails at ss_cold under mismatch. Run outside sign-off at ss_cold on the
+whole filter with every block extracted, the psrr bench read under 60 dB in most of its mismatch samples
+while the 45 dB row held. The stretch row gates nothing, and the case stands in ``signoff/pending`` as
+``psrr_60_ss_cold``.
 
 The floor of the measurement is recorded in PHALF simulation cost, section 5, from the run of commit
 7cff7c9, before the power-down devices and the longer P1. Run without the tone, the two worst samples of
@@ -719,10 +731,11 @@ Largest load added on PB, VCMO, VCMI, CMC (fF) 5, pd_added_load       2.689  2.6
 
 In power-down the supply current is leakage, 40 times higher at ff_hot than at tt. The largest added
 load is on PB, where the drawn pull-up and its wiring add 2.7 fF, against 0.38 fF from the schematic's
-devices alone. The wake-up is set by
-the filter's own poles once the bias and the CMFBs have returned, and the output is back within 6 mV 2.4
-to 2.7 us after PD falls. A planted fault (``cmc_pull_up_polarity``) drives the CMFBs'
-pull-ups from PD instead of its inverse, which holds CMC at VDD in operation. It fails
+devices alone. The wake-up is set by the filter's own poles once the bias and the CMFBs have returned.
+For PD falling at the bench's one point of the tone, the output is back within 6 mV 2.4 to 2.7 us after
+PD falls. PD falling at another point takes longer, because the output then has further to go, and in
+runs outside sign-off it stayed within the 10 us row. A planted fault (``cmc_pull_up_polarity``) drives
+the CMFBs' pull-ups from PD instead of its inverse, which holds CMC at VDD in operation. It fails
 ``loop_output_cm`` at every corner, and outside CI the power-down bench at tt read 560 mV of output
 common-mode error with it.
 
@@ -930,6 +943,9 @@ reason, beside the project's own open items.
      - The filter drawn whole, one script that places the six leaves and wires them, is not built. The
        wires between the blocks are estimates of stated length in spice/phalf_wires.sp, and design
        review T1 to T7 wait for it.
+   * - ``psrr_60_ss_cold``
+     - The stretch row of supply rejection (60 dB) fails at ss_cold under mismatch in runs outside
+       sign-off, which runs the mismatch samples at tt alone (section 7). It gates nothing.
 
 The other rows of the list come from the release run below, which names what the sign-off left out, and
 ``fourth_order_cascade`` stands for the specification's fourth-order cascade, which comes later, and for
@@ -983,7 +999,7 @@ release run printed besides the noise row are given in the table below, with wha
      - none, because each row is set at tt with its reason in the limits
    * - stretch row psrr_60 met
      - filter
-     - none
+     - pending row ``psrr_60_ss_cold``
    * - no [[fault]] is listed (faults not applicable)
      - CMFB, integrator 2, bias
      - none, because the layout faults of the OTA, integrator 1 and the phase generator are the
@@ -1045,6 +1061,7 @@ W4   moderate advance, loaded edge and power held on the drawn generator     sig
 W5   minor    the generator's last drivers given their two drawn fingers     lvs of the phase generator
 W6   moderate short benches in the new configurations, run beside the filter PHALF simulation cost, pending run_cost
 W7   moderate abstol of 10 pA in the power-down bench                        powerdown bench at every corner
+W8   minor    stretch, CMFB and wake-up figures stated with their conditions pending psrr_60_ss_cold
 ==== ======== ============================================================== ===========================================
 
 The bandwidth budget of R6 and R8 is not met as planned. The model bench reads each OTA's unity-gain

@@ -479,3 +479,9 @@ datasheet run of this landing (PHALF datasheet, section 4), with every block of 
        block extracted).
      - ``powerdown`` bench at every corner: 0.0140, 0.0020 and 0.570 uA in power-down, wake-up 2.41 to
        2.66 us.
+   * - W8
+     - minor
+     - The documents called the stretch supply rejection met, the CMFB figure at the OTA outputs the
+       CMFB loop's margin, and one PD point's wake-up time the wake-up.
+     - Each is now stated with its conditions.
+     - Pending row ``psrr_60_ss_cold``.

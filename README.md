@@ -48,9 +48,9 @@ circuit with every block extracted, a block with its neighbours, or the Python m
 | Gain at 200 kHz at tt alone (function_tt) | -3.5 to -2.5 dB | -3.038 dB | tt | whole circuit, every block extracted (response bench) | met |
 | THD at 100 kHz, 0.6 Vppd | -60 dBc at most | -67.0 dBc | ss_cold | whole circuit, every block extracted (thd bench) | met |
 | Supply rejection, 20 mV at 300 kHz, 16 mismatch samples | 45 dB at least | 70.2 dB | tt, sample 13 | whole circuit, every block extracted (psrr bench) | met |
-| Supply rejection, stretch | 60 dB at least | 70.2 dB | tt, sample 13 | whole circuit, every block extracted (psrr bench) | met |
+| Supply rejection, stretch | 60 dB at least | 70.2 dB | tt, sample 13 | whole circuit, every block extracted (psrr bench) | met at tt, fails at ss_cold under mismatch |
 | OTA phase margin, both OTAs and phases | 60 deg at least | 61.5 deg | ff_hot | both OTAs, CMFBs and integrators and the bias, extracted (loop bench) | met |
-| CMFB phase margin, both OTAs and phases | 60 deg at least | 112.5 deg | ff_hot | the same (loop bench) | met |
+| CMFB phase margin, as the common-mode return ratio at the OTA outputs, both OTAs and phases | 60 deg at least | 112.5 deg | ff_hot | the same (loop bench) | met |
 | Output common-mode error 10 us after the ramp | 30 mV at most | 11.8 mV | ss_cold | whole circuit, every block extracted (startup bench) | met |
 | Output noise to 4 MHz, estimate | 150 uV at most | 179.3 uV | tt | extracted OTA .noise with the extracted integrators' and CMFBs' capacitors, and kT/C (noise bench) | not met, out of reach, pending |
 | Power | 1.5 mW at most | 1.362 mW | tt | whole circuit, every block extracted (power bench) | met |
@@ -65,9 +65,12 @@ corner with every block extracted, given in the table below.
 | Figure | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
 | Supply current 20 us after PD rises, clock running | 1 uA at tt, 5 uA at every corner | 0.014 uA | 0.002 uA | 0.570 uA | met |
-| Wake-up: output within 6 mV of its earlier value after PD falls, 100 kHz at 0.3 Vppd | 10 us at most | 2.53 us | 2.41 us | 2.66 us | met |
+| Wake-up: output within 6 mV of its earlier value after PD falls at one point of a 100 kHz tone of 0.3 Vppd | 10 us at most | 2.53 us | 2.41 us | 2.66 us | met |
 | Output common-mode error with PD low | 30 mV at most | 0.1 mV | 8.3 mV | 12.4 mV | met |
 | Largest phase distance from its off level in power-down | 0.1 V at most | 2.5 uV | 2.4 uV | 6.0 uV | met |
+
+The wake-up figures are for PD falling at one point of the tone. PD falling at another point takes
+longer, because the output then has further to go, and in runs outside sign-off it stayed within 10 us.
 
 The other project rows held the summing nodes at 0.291 to 0.306 V 10 us after the ramp, the loop bench's
 operating point inside its windows, both loops' margins at -40 and 85 C of every corner (OTA at least
@@ -76,17 +79,22 @@ supply at 120.8 uA or more (row 100 uA) with its pair carrying 4.4 nA at most (r
 integrators' output common mode at the end of the settle bench's 500 ns phases within 15.8 mV of VCMO
 (row 30 mV), and PB's current and the divider ratios within 0.091 and 0.058 % of the cells without their
 power-down devices (rows 0.5 and 0.1 %), which add 2.69 fF at most to any node (row 5 fF). The six
-planted faults were caught.
+planted faults were caught. The loop bench breaks each loop at the OTA outputs, so its CMFB figures count
+every common-mode path through them, not the CMFB loop alone. Broken at CMC, the OTA's common-mode
+control input, the CMFB loop has less margin, and in runs outside sign-off it still met 60 degrees.
 
-The noise estimate is the only row not met. It is dominated by OTA2's wideband noise in its hold phase,
-and after three recorded attempts it is marked out of reach in the locked limits and stays pending.
+The noise estimate is the only binding row not met. It is dominated by OTA2's wideband noise in its hold
+phase, and after three recorded attempts it is marked out of reach in the locked limits and stays pending.
 Supply rejection is set by mismatch, because both integrators are drawn with every coefficient's P and N
-pieces about one centroid and with each side's wiring the other's image under a half turn. On the
-circuit before the power-down mode, the worst of 16 samples read 0.3 dB under that of a run of all 16
-at reltol 1e-4, while single samples moved by more (PHALF simulation cost, section 5). The runs at the
-crossings of the operating ranges are recorded in PHALF block crossings. Every crossing read there meets
-its row. The power bench at ff_cold_high stopped on its time step and was run again by hand with abstol at
-10 pA, which the power bench now sets.
+pieces about one centroid and with each side's wiring the other's image under a half turn. The stretch
+row of 60 dB, which gates nothing, is met at tt, where sign-off runs the mismatch samples, and fails at
+ss_cold under mismatch. Run outside sign-off at ss_cold, the psrr bench read under 60 dB in most samples
+while the 45 dB row held, and the case stands in `signoff/pending` as `psrr_60_ss_cold`. On the circuit
+before the power-down mode, the worst of 16 samples read 0.3 dB under that of a run of all 16 at reltol
+1e-4, while single samples moved by more (PHALF simulation cost, section 5). The runs at the crossings of
+the operating ranges are recorded in PHALF block crossings. Every crossing read there meets its row. The
+power bench at ff_cold_high stopped on its time step and was run again by hand with abstol at 10 pA,
+which the power bench now sets.
 
 Integrator 2 transfers into the 1 pF load in P1. Read in the whole filter after a full-scale input step,
 it settled to 0.068 % at ss_cold and 85 C with equal phases, so the phase generator delays the rising
