@@ -262,6 +262,16 @@ and 152.1 CPU minutes (9068 s user and 61 s system), within the 30 minutes of wa
 minutes over the 150. Run alone at 13:25 UTC, the power deck of the run of commit 533154e took 68.6 CPU
 s, against 86 s at 11:25 UTC and 55 s of wall time in that run at 07:29 UTC.
 
+The last ``.ci/run``, in the same way on commit b1a1649 (from 22:39 UTC), follows 12eca8a with the
+bias diode lookup of model/unswitched.py (commit ed33aa6) and changes to documents alone. Every
+configuration ended with the same verdict and the 262 unit tests passed. Every figure of the filter's
+report agrees with the datasheet run to the digits that the datasheet prints, and the power reads
+1.36239 mW, as in the run of commit 12eca8a. The block configurations' figures were not compared. It
+took 35.7 minutes of wall time and 213.2 CPU minutes (12708 s user and 84 s system), over both the 30
+minutes and the 150. In ``signoff/phalf.toml`` the rows took 1624 s of wall time and the planted faults
+473 s, against 1482 s and 417 s in the datasheet run. The decks are those of commit 12eca8a, so the rise
+is put down to the machine, whose speed was not measured in this run.
+
 ``make release`` ran every configuration once more, one after another, in the working tree of commit
 4bf4b8a from 12:16 UTC, beside ``make crossings``, and took 35.3 minutes of wall time and 174.5 CPU
 minutes. ``make crossings`` took 24.9 minutes of wall time and 46.1 CPU minutes beside it.

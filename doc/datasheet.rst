@@ -936,9 +936,9 @@ reason, beside the project's own open items.
        Output noise, attempts 1 to 3, the locked limits mark the row out of reach, and the floor is
        analysed in the note Output noise over its limit (section 6).
    * - ``run_cost``
-     - The last ``.ci/run`` took 152.1 CPU minutes and 25.2 minutes of wall time on eight cores, against
-       the 150 and 30 that the project allows. The datasheet run took 197.3 and 32.6, when the machine
-       ran the previous landing's deck about 1.5 times slower than in that landing's run (section 13).
+     - The last ``.ci/run``, on commit b1a1649, took 213.2 CPU minutes and 35.7 minutes of wall time on
+       eight cores, against the 150 and 30 that the project allows. The run of commit 12eca8a, with the
+       same decks, took 152.1 and 25.2, and the datasheet run 197.3 and 32.6 (section 13).
    * - ``filter_cell``
      - The filter drawn whole, one script that places the six leaves and wires them, is not built. The
        wires between the blocks are estimates of stated length in spice/phalf_wires.sp, and design
@@ -1102,9 +1102,10 @@ ota_start             DC only                             3 corners             
 
 The whole datasheet run, ``.ci/run`` on a clean clone with an empty HOME, took 32.6 minutes of wall time
 and 197.3 CPU minutes on eight cores, while the machine ran the previous landing's power deck about 1.5
-times slower than in that landing's run. The last run, on commit 12eca8a with the same figures but the
-power, took 25.2 minutes and 152.1 CPU minutes. The CPU time is over the 150 minutes that this project
-allows in both runs, and the item stands in ``signoff/pending`` as ``run_cost`` (PHALF simulation cost,
+times slower than in that landing's run. The run of commit 12eca8a, with the same figures but the
+power, took 25.2 minutes and 152.1 CPU minutes, and the last run, of commit b1a1649 with the same decks,
+35.7 minutes and 213.2 CPU minutes. The CPU time is over the 150 minutes that this project
+allows in every run, and the item stands in ``signoff/pending`` as ``run_cost`` (PHALF simulation cost,
 section 4). In ``signoff/phalf.toml`` the rows took 1482 s of wall time and the six planted faults 417 s. The
 CPU time bounds the wall time on a machine with two cores, where ``make test`` would take about
 99 minutes, within the 120 minutes of CI.

@@ -166,7 +166,8 @@ run in build/signoff/phalf (it installs matplotlib from doc/requirements-plots.t
 which installs the packages that the tests use, prints the open items of signoff/pending and calls
 `make test`, which runs the drawn blocks' configurations beside the filter's. On a clean clone of
 commit 52e4e5a with an empty HOME it took 32.6 minutes and 197.3 CPU minutes on eight cores, and on
-commit 12eca8a 25.2 minutes and 152.1 CPU minutes with the same figures but the power. Both are over the
+commit 12eca8a 25.2 minutes and 152.1 CPU minutes with the same figures but the power. The last run, of
+commit b1a1649 with the same decks, took 35.7 minutes and 213.2 CPU minutes. All are over the
 150 CPU minutes that the project allows, which stands open in `signoff/pending` as `run_cost`; the
 machine ran the previous landing's deck up to 1.5 times slower than when that landing took 139.3 CPU
 minutes (PHALF simulation cost, section 4).
